@@ -1,0 +1,50 @@
+# emmloop build and checks
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+SIGNOFF ?= signoff
+CONFIG ?= signoff/emmloop.toml
+BENCH ?= wakeup
+CORNER ?= tt
+CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+WAKE_RUN := build/signoff/emmloop.sim.wakeup/spec/wakeup/tt
+
+.PHONY: all rtl wakeup bench unit signoff test clean
+
+all: rtl
+
+# sequencer for co-simulation
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p $(dir $@)
+	rm -f $@
+	iverilog -g2012 -o $@ -s sequencer $< -l $(CELLS)/sg13g2_udp.v -l $(CELLS)/sg13g2_stdcell.v 2>&1 \
+	  | { grep -v "sorry: ifnone with an edge-sensitive path" || true; }
+	@test -s $@
+
+# wake-up at the typical corner, with its plot
+wakeup: rtl
+	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt
+	$(PYTHON) scripts/plot_wakeup.py $(WAKE_RUN)/wakeup.txt doc/plots/wakeup.png
+
+# one bench at one corner: make bench BENCH=loop CORNER=ss_cold
+bench: rtl
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: unit signoff
+
+clean:
+	rm -rf build

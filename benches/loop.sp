@@ -1,0 +1,144 @@
+emmloop loop stability, each loop broken in turn
+
+.include spice/emmloop.spice
+.include spice/ea.spice
+.include benches/bench_loop.spice
+
+* state: 1 for CLOSE (Cf in, loop through the bench), 0 for SAMPLE
+.param closed = 1
+.param step0 = 0
+.param step1 = 0
+
+* probe levels, all zero but the one under measurement
+.param v_ea = 0 i_ea = 0
+.param v_sample = 0 i_sample = 0
+.param v_ota_cm = 0 i_ota_cm = 0
+.param v_ost_cm = 0 i_ost_cm = 0
+.param v_cartesian = 0
+
+* supplies
+vsupply vdd 0 {vdd}
+
+* static controls, as the level shifters give them in each state
+vpd_h pd_h 0 0
+vpd_hb pd_hb 0 {vdd}
+vpre_h pre_h 0 {closed * vdd}
+vpre_hb pre_hb 0 {(1 - closed) * vdd}
+vsamp_h samp_h 0 {(1 - closed) * vdd}
+vsamp_hb samp_hb 0 {closed * vdd}
+vosten_h osten_h 0 {(1 - closed) * vdd}
+vosten_hb osten_hb 0 {closed * vdd}
+vcfsh_h cfsh_h 0 {(1 - closed) * vdd}
+vcfsh_hb cfsh_hb 0 {closed * vdd}
+vcfon_h cfon_h 0 {closed * vdd}
+vcfon_hb cfon_hb 0 {(1 - closed) * vdd}
+vg0_h g0_h 0 {step0 * vdd}
+vg0_hb g0_hb 0 {(1 - step0) * vdd}
+vg1_h g1_h 0 {step1 * vdd}
+vg1_hb g1_hb 0 {(1 - step1) * vdd}
+vready ready 0 {closed * 1.2}
+
+* baseband input at its zero code
+vzero vin 0 0
+xsource inp inn vin 0 baseband_source vcm={vdd/2}
+
+* analog core with its loops open at the probes
+xcore vdd 0 inp inn fbp fbn outp outn
++ pd_h pd_hb pre_h pre_hb samp_h samp_hb osten_h osten_hb cfsh_h cfsh_hb cfon_h cfon_hb
++ g0_h g0_hb g1_h g1_hb bias_ok_h
++ ota_outp ota_outn sense_p sense_n ota_cmfb_out ota_cmfb_in ost_cmfb_out ost_cmfb_in emmloop_core
+xloop outp outn ready fbp fbn pa fb_in 0 bench_loop vcm={vdd/2}
+
+* error amplifier loop, at the OTA outputs (differential)
+vea_p outp ota_outp dc 0 ac {v_ea / 2}
+vea_n outn ota_outn dc 0 ac {-v_ea / 2}
+iea_p 0 ota_outp dc 0 ac {i_ea}
+iea_n 0 ota_outn dc 0 ac {-i_ea}
+
+* offset-sampling loop, at the transconductor inputs (differential)
+vsample_p sense_p outp dc 0 ac {v_sample / 2}
+vsample_n sense_n outn dc 0 ac {-v_sample / 2}
+isample_p 0 outp dc 0 ac {i_sample}
+isample_n 0 outn dc 0 ac {-i_sample}
+
+* common-mode loops
+vota_cm ota_cmfb_in ota_cmfb_out dc 0 ac {v_ota_cm}
+iota_cm 0 ota_cmfb_out dc 0 ac {i_ota_cm}
+vost_cm ost_cmfb_in ost_cmfb_out dc 0 ac {v_ost_cm}
+iost_cm 0 ost_cmfb_out dc 0 ac {i_ost_cm}
+
+* Cartesian loop, at the demodulator input, which draws no current
+vcartesian fb_in pa dc 0 ac {v_cartesian}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* loop closed through the bench: error amplifier, its common mode, Cartesian loop
+alterparam v_ea = 1
+reset
+ac dec 20 10 1g
+wrdata ea_voltage.txt v(ota_outp) v(ota_outn) v(outp) v(outn) v(xcore.xea.sump) v(xcore.xea.sumn)
+alterparam v_ea = 0
+alterparam i_ea = 1
+reset
+ac dec 20 10 1g
+wrdata ea_current.txt i(vea_p) i(vea_n)
+alterparam i_ea = 0
+
+alterparam v_ota_cm = 1
+reset
+ac dec 20 10 1g
+wrdata ota_cm_voltage.txt v(ota_cmfb_out) v(ota_cmfb_in)
+alterparam v_ota_cm = 0
+alterparam i_ota_cm = 1
+reset
+ac dec 20 10 1g
+wrdata ota_cm_current.txt i(vota_cm)
+alterparam i_ota_cm = 0
+
+alterparam v_cartesian = 1
+reset
+ac dec 20 10 1g
+wrdata cartesian_0.txt v(pa) v(fb_in)
+alterparam step0 = 1
+reset
+ac dec 20 10 1g
+wrdata cartesian_1.txt v(pa) v(fb_in)
+alterparam step0 = 0
+alterparam step1 = 1
+reset
+ac dec 20 10 1g
+wrdata cartesian_2.txt v(pa) v(fb_in)
+alterparam step0 = 1
+reset
+ac dec 20 10 1g
+wrdata cartesian_3.txt v(pa) v(fb_in)
+alterparam step0 = 0
+alterparam step1 = 0
+alterparam v_cartesian = 0
+
+* sampling: offset loop and the transconductor's common mode
+alterparam closed = 0
+alterparam v_sample = 1
+reset
+ac dec 20 10 1g
+wrdata sample_voltage.txt v(sense_p) v(sense_n) v(outp) v(outn)
+alterparam v_sample = 0
+alterparam i_sample = 1
+reset
+ac dec 20 10 1g
+wrdata sample_current.txt i(vsample_p) i(vsample_n)
+alterparam i_sample = 0
+
+alterparam v_ost_cm = 1
+reset
+ac dec 20 10 1g
+wrdata ost_cm_voltage.txt v(ost_cmfb_out) v(ost_cmfb_in)
+alterparam v_ost_cm = 0
+alterparam i_ost_cm = 1
+reset
+ac dec 20 10 1g
+wrdata ost_cm_current.txt i(vost_cm)
+.endc
+.end

@@ -1,0 +1,63 @@
+emmloop offset with and without cancellation
+
+.include spice/emmloop.spice
+.include spice/ea.spice
+.include benches/bench_loop.spice
+
+.param t_pd = 1u
+.param cal_level = {vdd_digital}
+
+* supplies
+vsupply vdd 0 {vdd}
+vdigital vdd_digital 0 {vdd_digital}
+
+* pins: pd is high from the start, with a 4 ns dip at 10 ns because the co-simulated
+* logic sees only changes and needs an edge for its reset
+vpd pd_src 0 pwl(0 {vdd_digital} 10n {vdd_digital} 12n 0 14n 0 16n {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0)
+rpd pd_src pd 50
+vcal cal_src 0 {cal_level}
+rcal cal_src cal_en 50
+vgain1 gain1_src 0 0
+rgain1 gain1_src gain1 50
+vgain0 gain0_src 0 0
+rgain0 gain0_src gain0 50
+xclock clk 0 clock_source level={vdd_digital}
+cready ready 0 50f
+
+* baseband input at its zero code
+vzero vin 0 0
+xsource inp inn vin 0 baseband_source vcm={vdd/2}
+
+* macro and bench loop
+xdut vdd 0 vdd_digital inp inn fbp fbn outp outn pd clk cal_en gain1 gain0 ready emmloop
+xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
+
+.option method=gear
+.control
+save v(pd) v(ready) v(pa) v(xdut.xcore.hold_p) v(xdut.xcore.hold_n) v(xdut.samp)
+
+* run with cancellation
+tran 5n 20u
+meas tran t_ready when v(ready)=0.6 rise=1
+meas tran pa_cal avg v(pa) from=19u to=20u
+let residual_uv = abs(pa_cal) / 2 * 1e6
+meas tran t_hold when v(xdut.samp)=0.6 fall=1
+let t_before = t_hold - 20n
+let t_settled = t_hold + 300n
+let t_late = t_hold + 500n
+meas tran hold_entry find v(xdut.xcore.hold_p)-v(xdut.xcore.hold_n) at=$&t_before
+meas tran hold_exit avg v(xdut.xcore.hold_p)-v(xdut.xcore.hold_n) from=$&t_settled to=$&t_late
+let hold_step_uv = (hold_exit - hold_entry) * 1e6
+
+* same sample, cancellation off
+alterparam cal_level = 0
+reset
+tran 5n 8u
+meas tran pa_raw avg v(pa) from=7u to=8u
+let raw_uv = abs(pa_raw) / 2 * 1e6
+
+echo "residual_uv = $&residual_uv"
+echo "raw_uv = $&raw_uv"
+echo "hold_step_uv = $&hold_step_uv"
+.endc
+.end

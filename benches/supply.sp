@@ -1,0 +1,57 @@
+emmloop supply current, active and in power-down
+
+.include spice/emmloop.spice
+.include spice/ea.spice
+.include benches/bench_loop.spice
+
+.param t_pd = 1u
+.param t_sleep = 20u
+
+* supplies
+vsupply vdd 0 {vdd}
+vdigital vdd_digital 0 {vdd_digital}
+
+* pins: pd is high from the start, with a 4 ns dip at 10 ns because the co-simulated
+* logic sees only changes and needs an edge for its reset
+vpd pd_src 0 pwl(0 {vdd_digital} 10n {vdd_digital} 12n 0 14n 0 16n {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0 {t_sleep} 0 {t_sleep + 2n} {vdd_digital})
+rpd pd_src pd 50
+vcal cal_src 0 {vdd_digital}
+rcal cal_src cal_en 50
+vgain1 gain1_src 0 0
+rgain1 gain1_src gain1 50
+vgain0 gain0_src 0 0
+rgain0 gain0_src gain0 50
+xclock clk 0 clock_source level={vdd_digital}
+cready ready 0 50f
+
+* baseband input at its zero code
+vzero vin 0 0
+xsource inp inn vin 0 baseband_source vcm={vdd/2}
+
+* macro and bench loop
+xdut vdd 0 vdd_digital inp inn fbp fbn outp outn pd clk cal_en gain1 gain0 ready emmloop
+xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
+
+.option method=gear
+.control
+save v(ready) i(vsupply) i(vdigital)
+tran 5n 40u
+
+* active: loop closed, before the power-down
+meas tran i_vdd_active avg i(vsupply) from=18u to=19.5u
+meas tran i_digital_active avg i(vdigital) from=18u to=19.5u
+let active_ma = -(i_vdd_active + i_digital_active) * 1e3
+
+* power-down, after the nodes have settled
+meas tran i_vdd_pd avg i(vsupply) from=36u to=40u
+meas tran i_digital_pd avg i(vdigital) from=36u to=40u
+let pd_ua = -(i_vdd_pd + i_digital_pd) * 1e6
+let pd_vdd_ua = -i_vdd_pd * 1e6
+let pd_digital_ua = -i_digital_pd * 1e6
+
+echo "active_ma = $&active_ma"
+echo "pd_ua = $&pd_ua"
+echo "pd_vdd_ua = $&pd_vdd_ua"
+echo "pd_digital_ua = $&pd_digital_ua"
+.endc
+.end

@@ -1,0 +1,46 @@
+emmloop wake-up into a closed, offset-corrected loop
+
+.include spice/emmloop.spice
+.include spice/ea.spice
+.include benches/bench_loop.spice
+
+.param t_pd = 2u
+.param t_gain = 19u
+
+* supplies
+vsupply vdd 0 {vdd}
+vdigital vdd_digital 0 {vdd_digital}
+
+* pins: pd is high from the start, with a 4 ns dip at 10 ns because the co-simulated
+* logic sees only changes and needs an edge for its reset
+vpd pd_src 0 pwl(0 {vdd_digital} 10n {vdd_digital} 12n 0 14n 0 16n {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0)
+rpd pd_src pd 50
+vcal cal_src 0 {vdd_digital}
+rcal cal_src cal_en 50
+* gain pins: step 0 through the wake-up, step 3 after ready (latched, so no effect)
+vgain1 gain1_src 0 pwl(0 0 {t_gain} 0 {t_gain + 2n} {vdd_digital})
+rgain1 gain1_src gain1 50
+vgain0 gain0_src 0 pwl(0 0 {t_gain} 0 {t_gain + 2n} {vdd_digital})
+rgain0 gain0_src gain0 50
+xclock clk 0 clock_source level={vdd_digital}
+cready ready 0 50f
+
+* baseband input at its zero code
+vzero vin 0 0
+xsource inp inn vin 0 baseband_source vcm={vdd/2}
+
+* macro and bench loop
+xdut vdd 0 vdd_digital inp inn fbp fbn outp outn pd clk cal_en gain1 gain0 ready emmloop
+xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
+
+.option method=gear
+.control
+save v(pd) v(ready) v(pa) v(outp) v(outn) v(xdut.xcore.hold_p) v(xdut.xcore.hold_n)
+tran 5n 24u
+
+* hand the waveform to the wake-up measurement
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.txt v(pd) v(ready) v(pa) v(outp) v(outn) v(xdut.xcore.hold_p) v(xdut.xcore.hold_n)
+.endc
+.end

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading it against the
+specification and the locked limits, with each failing case worked by hand
+from the plan's own numbers. A second reading of the plan added the cases S1
+to S3. The table gives each case, the fix taken and the test or run that
+covers it now. Runs at typical are named by their bench; the slow and fast
+corners of the review cases come with the corner work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R1
+     - high
+     - An inverting feedback amplifier makes the Cartesian loop positive
+       (loop gain +100), and a 0.1 mV residual runs away within 4 us of ready.
+     - The feedback amplifier's outputs cross into the summing nodes. The
+       stages are +1, -50 and +2, so the loop gain is -100.
+     - ``loop`` prints ``loop_gain_100hz`` (row ``loop_sign``, -150 to -50 at
+       tt). ``wakeup`` at tt measures the last instant above 1 mV after ready.
+   * - R2
+     - high
+     - A power amplifier compressed at 0.7 of full scale peaks below the
+       loop's demand, and past its peak the loop turns positive and latches.
+     - The bench amplifier has its 1 dB point at full scale and is flat past
+       the cubic's peak (1.17 of full scale).
+     - The bench loop (``benches/bench_loop.spice``) clamps the cubic at its
+       peak. ``drift`` at ff_hot runs a full-scale 200 kHz tone through the
+       closed loop and prints ``pa_peak_v``. The 1 kHz tone at steps 0 and 3
+       is pending (``tone_bench``).
+   * - R3
+     - high
+     - gain[1:0] acting at once moves the demodulator offset's share of the
+       null, and the residual grows to 1.14 mV.
+     - gain[1:0] is latched when pd falls, as cal_en is.
+     - ``wakeup`` sets the gain pins to step 3 at 19 us, after ready, and
+       takes ``residual_uv`` at 23 to 24 us.
+   * - R4
+     - high
+     - With the ost only switched off in CLOSE, the hold switch's outer node
+       drifts to vdd and the PMOS leaks about 15 pA at 85 C.
+     - The ost outputs are parked at the reference in every state but
+       SAMPLE, so both switch devices stay more than 1.3 V into cut-off.
+     - ``drift`` at ff_hot prints the outer nodes against the reference
+       (``outer_p_mv``, ``outer_n_mv``) and each hold node's leakage
+       (``leak_p_pa``, ``leak_n_pa``).
+   * - R5
+     - high
+     - A 100 us vdd ramp with pd low lets the fixed counts end SAMPLE with
+       vdd at 0.41 V.
+     - BIAS ends only when bias_ok is high. pd must be high while
+       vdd_digital ramps. See S2 for the stronger rule.
+     - ``bias`` prints ``ramp_us``. The Icarus case that powers up with pd
+       low is pending (``sequencer_bench``).
+   * - R6
+     - high
+     - The clock runs in power-down and 13 flops draw 2.6 uA from
+       vdd_digital, which d_cosim does not show.
+     - pd gates the clock ahead of every flop in sg13g2_lgcp_1.
+     - Pending: ``supply`` at ff_hot with the sequencer as synthesized
+       standard cells comes with the flow (``pd_current`` row).
+   * - R7
+     - medium
+     - After a long power-down the hold pair may sit at a rail, and a weak
+       divider leaves it 0.7 V low at SAMPLE entry.
+     - A reference buffer of 10 kOhm or less precharges the hold pair in
+       BIAS.
+     - ``precharge`` at tt starts the hold pair at 0 V and at vdd and prints
+       the residual of each (rows ``precharge_low``, ``precharge_high``).
+   * - R8
+     - medium
+     - At an OTA bandwidth of 15 MHz the sampling loop's margin is 54.5
+       degrees.
+     - The OTA keeps 28 MHz or more with Cf out.
+     - ``loop`` prints ``sample_pm_deg`` (row ``sample_pm``).
+   * - R9
+     - medium
+     - Parking the ost and opening the hold switch on one edge costs 0.36 mV
+       for each 10 ns of overlap.
+     - The switch opens in the first HOLD cycle and the ost is parked from
+       the second.
+     - ``offset`` prints ``hold_step_uv``, the hold-pair differential across
+       HOLD entry. The run with 15 mV of added source offset at ss_cold comes
+       with the corner work.
+   * - R10
+     - low
+     - An error at the OTA input reaches the baseband input multiplied by
+       2.02, which doubles the drift estimate.
+     - Budgets are input-referred, and the leakage budget is 0.3 pA per hold
+       node.
+     - ``drift`` refers its figure to the baseband input (1/30, then 2.02).
+   * - S1
+     - high
+     - bias_ok swings to vdd and would drive a thin-oxide gate of the
+       1.2 V synchroniser at up to 3.6 V.
+     - level_shift holds a down shifter: two sg13_hv inverters supplied from
+       vdd_digital.
+     - Every whole-macro bench (``wakeup``, ``offset``, ``drift``,
+       ``supply``) runs bias_ok through it.
+   * - S2
+     - high
+     - With pd low, a 10 ms vdd ramp starts the bias near 2 V, and the null
+       is taken with the OTA out of its supply range. bias_ok cannot tell.
+     - pd must stay high until both vdd and vdd_digital are within their
+       ranges. The claim that bias_ok covers a supply ramp is dropped.
+     - The rule stands in the README's port table. ``bias`` prints
+       ``ramp_us``.
+   * - S3
+     - medium
+     - Rows that the specification sets on the extracted core could pass on
+       schematics, and the 2 MOhm network is never drawn.
+     - ea is drawn whole, with ea_network, and the wake-up and loop benches
+       run on the extracted netlists of every drawn cell.
+     - Pending (``extracted_core``): until then wake, ea_pm and ea_ugb are
+       schematic figures only.

@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+"""Loop gain, crossover and phase margin from the loop bench's ac tables."""
+
+import argparse
+import cmath
+import math
+import os
+import sys
+from pathlib import Path
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_ac(path):
+    """Read an ngspice wrdata table of complex vectors (re, im column pairs)."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    names = lines[0].split()
+    if len(names) < 3 or names[0] != "frequency" or (len(names) - 1) % 2:
+        raise MeasureError(f"{path}: header is not frequency and column pairs")
+    vectors = names[1::2]
+    if names[2::2] != vectors:
+        raise MeasureError(f"{path}: columns do not come in re, im pairs")
+    table = {"frequency": []}
+    for name in vectors:
+        table[name.lower()] = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value not finite")
+        table["frequency"].append(values[0])
+        for index, name in enumerate(vectors):
+            table[name.lower()].append(complex(values[1 + 2 * index], values[2 + 2 * index]))
+    if len(table["frequency"]) < 2:
+        raise MeasureError(f"{path}: fewer than two frequencies")
+    return table
+
+
+def vector(table, name):
+    try:
+        return table[name.lower()]
+    except KeyError:
+        raise MeasureError(f"no vector {name}") from None
+
+
+def tian(voltage_run, current_run, injected=1.0):
+    """Return ratio from a voltage and a current injection at one break.
+
+    voltage_run: lists (x, y) of the load-side and source-side voltages with the
+    series source on. current_run: the current through the series source
+    (ngspice sign, into its x terminal) with the shunt source of size injected on.
+    """
+    load_side, source_side = voltage_run
+    result = []
+    for x, y, probe in zip(load_side, source_side, current_run):
+        if x == 0 or probe == 0:
+            raise MeasureError("a probe reads zero")
+        voltage_ratio = -y / x
+        into_load = -probe
+        current_ratio = (injected - into_load) / into_load
+        result.append((voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2))
+    return result
+
+
+def unwrap(phases):
+    """Phases in degrees, with jumps of more than 180 degrees taken out."""
+    result = [phases[0]]
+    for phase in phases[1:]:
+        step = phase - result[-1]
+        step -= 360 * round(step / 360)
+        result.append(result[-1] + step)
+    return result
+
+
+def crossover(frequency, gain):
+    """First frequency where |gain| falls through 1, and the phase margin there.
+
+    The margin is 180 degrees plus the phase of the return ratio, which starts
+    near 0 degrees for a negative loop.
+    """
+    magnitude = [abs(value) for value in gain]
+    phase = unwrap([math.degrees(cmath.phase(value)) for value in gain])
+    # Start the unwrapped phase within (-180, 180] at the lowest frequency, and
+    # below -90 degrees for a loop that is positive there (phase above 45 degrees), so that its margin
+    # comes out at zero or below.
+    phase = [value - 360 * round(phase[0] / 360) for value in phase]
+    if phase[0] > 45:
+        phase = [value - 360 for value in phase]
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below 1 at the lowest frequency")
+    for index in range(1, len(frequency)):
+        if magnitude[index - 1] > 1 >= magnitude[index]:
+            low = math.log10(magnitude[index - 1])
+            high = math.log10(magnitude[index])
+            fraction = low / (low - high)
+            log_frequency = math.log10(frequency[index - 1]) + fraction * (
+                math.log10(frequency[index]) - math.log10(frequency[index - 1]))
+            crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+            return 10 ** log_frequency, 180 + crossing_phase
+    raise MeasureError("the loop gain never falls through 1")
+
+
+def at_frequency(frequency, values, target):
+    """Value at the sample nearest to target, on a log scale."""
+    nearest = min(range(len(frequency)), key=lambda index: abs(math.log(frequency[index] / target)))
+    return values[nearest]
+
+
+def differential(table, positive, negative):
+    return [p - n for p, n in zip(vector(table, positive), vector(table, negative))]
+
+
+def differential_current(table, positive, negative):
+    return [(p - n) / 2 for p, n in zip(vector(table, positive), vector(table, negative))]
+
+
+def measure(folder):
+    folder = Path(folder)
+    figures = {}
+
+    # error amplifier loop at the OTA outputs
+    voltage = read_ac(folder / "ea_voltage.txt")
+    current = read_ac(folder / "ea_current.txt")
+    load_side = differential(voltage, "v(outp)", "v(outn)")
+    source_side = differential(voltage, "v(ota_outp)", "v(ota_outn)")
+    ratio = tian((load_side, source_side), differential_current(current, "i(vea_p)", "i(vea_n)"))
+    crossing, margin = crossover(voltage["frequency"], ratio)
+    figures["ea_crossover_mhz"] = crossing / 1e6
+    figures["ea_pm_deg"] = margin
+
+    # OTA gain under its load, from the summing node to its outputs
+    summing = differential(voltage, "v(xcore.xea.sump)", "v(xcore.xea.sumn)")
+    gain = [y / s for y, s in zip(source_side, summing)]
+    figures["ugb_mhz"] = crossover(voltage["frequency"], gain)[0] / 1e6
+
+    # common-mode loops
+    margins = []
+    for name, probe in (("ota_cm", "i(vota_cm)"), ("ost_cm", "i(vost_cm)")):
+        voltage = read_ac(folder / f"{name}_voltage.txt")
+        current = read_ac(folder / f"{name}_current.txt")
+        nodes = "ota_cmfb" if name == "ota_cm" else "ost_cmfb"
+        ratio = tian((vector(voltage, f"v({nodes}_in)"), vector(voltage, f"v({nodes}_out)")),
+                     vector(current, probe))
+        crossing, margin = crossover(voltage["frequency"], ratio)
+        figures[f"{name}_pm_deg"] = margin
+        margins.append(margin)
+    figures["cmfb_pm_deg"] = min(margins)
+
+    # offset-sampling loop at the transconductor inputs
+    voltage = read_ac(folder / "sample_voltage.txt")
+    current = read_ac(folder / "sample_current.txt")
+    ratio = tian((differential(voltage, "v(sense_p)", "v(sense_n)"), differential(voltage, "v(outp)", "v(outn)")),
+                 differential_current(current, "i(vsample_p)", "i(vsample_n)"))
+    crossing, margin = crossover(voltage["frequency"], ratio)
+    figures["sample_crossover_khz"] = crossing / 1e3
+    figures["sample_pm_deg"] = margin
+
+    # Cartesian loop at each gain step; the demodulator input draws no current
+    margins = []
+    for step in range(4):
+        table = read_ac(folder / f"cartesian_{step}.txt")
+        forward = [p / f for p, f in zip(vector(table, "v(pa)"), vector(table, "v(fb_in)"))]
+        ratio = [-value for value in forward]
+        crossing, margin = crossover(table["frequency"], ratio)
+        figures[f"loop_step{step}_khz"] = crossing / 1e3
+        figures[f"loop_step{step}_pm_deg"] = margin
+        margins.append(margin)
+        if step == 0:
+            figures["loop_gain_100hz"] = at_frequency(table["frequency"], forward, 100.0).real
+    figures["loop_pm_deg"] = min(margins)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    arguments = parser.parse_args(argv)
+    print(f"reading the ac tables in {arguments.folder}", file=sys.stderr)
+    try:
+        figures = measure(arguments.folder)
+    except MeasureError as error:
+        print(f"loop_measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

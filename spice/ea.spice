@@ -1,0 +1,23 @@
+* ea: error amplifier as placed
+
+* OTA and network with the OTA outputs and its common-mode loop brought out
+* apart from the network, so that a stability bench can break them.
+.subckt ea_open vdd vss inp inn fbp fbn ota_outp ota_outn outp outn auxp auxn vcm ib pd_h pd_hb
++ cfon_h cfon_hb cfsh_h cfsh_hb cmfb_out cmfb_in
+
+* OTA, its inputs on the summing nodes
+Xota vdd vss sump sumn ota_outp ota_outn auxp auxn vcm ib pd_h pd_hb cmfb_out cmfb_in ea_ota
+
+* resistors and integrating capacitors
+Xnetwork vdd vss inp inn fbp fbn sump sumn outp outn cfon_h cfon_hb cfsh_h cfsh_hb ea_network
+
+* wire estimates
+Cw_sump sump vss 20f
+Cw_sumn sumn vss 20f
+
+.ends ea_open
+
+.subckt ea vdd vss inp inn fbp fbn outp outn auxp auxn vcm ib pd_h pd_hb cfon_h cfon_hb cfsh_h cfsh_hb
+Xea vdd vss inp inn fbp fbn outp outn outp outn auxp auxn vcm ib pd_h pd_hb cfon_h cfon_hb cfsh_h cfsh_hb
++ vcmfb vcmfb ea_open
+.ends ea

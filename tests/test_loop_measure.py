@@ -1,0 +1,156 @@
+"""Loop measurement against loops with known answers."""
+
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import loop_measure  # noqa: E402
+
+FREQUENCY = [10 ** (1 + index / 50) for index in range(401)]
+
+
+def integrator_with_pole(unity, pole, sign=1):
+    """Return ratio (unity / jf) / (1 + jf / pole), and its exact crossover and margin."""
+    values = [sign * (unity / (1j * f)) / (1 + 1j * f / pole) for f in FREQUENCY]
+    square = (-1 + math.sqrt(1 + 4 * unity ** 2 / pole ** 2)) * pole ** 2 / 2
+    crossing = math.sqrt(square)
+    margin = 90 - math.degrees(math.atan(crossing / pole))
+    return values, crossing, margin
+
+
+def test_tian_recovers_a_loaded_loop():
+    # source -gain*v(x) behind source_impedance, load_impedance at x: loop gain gain*ZL/(ZS+ZL)
+    gain, source_impedance = 100.0, 1e3
+    load_side, source_side, probe, exact = [], [], [], []
+    for f in FREQUENCY:
+        load_impedance = 1 / (1e-3 + 2j * math.pi * f * 1e-9)
+        voltage_ratio = gain + source_impedance / load_impedance
+        current_ratio = (1 + gain) * load_impedance / source_impedance
+        load_side.append(1.0)
+        source_side.append(-voltage_ratio)
+        probe.append(-1 / (1 + current_ratio))
+        exact.append(gain * load_impedance / (source_impedance + load_impedance))
+    result = loop_measure.tian((load_side, source_side), probe)
+    for got, want in zip(result, exact):
+        assert abs(got - want) <= 1e-9 * abs(want)
+
+
+def test_crossover_and_margin():
+    values, crossing, margin = integrator_with_pole(1e6, 3e6)
+    found_crossing, found_margin = loop_measure.crossover(FREQUENCY, values)
+    assert found_crossing == pytest.approx(crossing, rel=0.01)
+    assert found_margin == pytest.approx(margin, abs=0.5)
+
+
+def test_margin_falls_with_a_closer_pole():
+    _, _, wide = integrator_with_pole(1e6, 10e6)
+    _, _, narrow = integrator_with_pole(1e6, 0.5e6)
+    assert loop_measure.crossover(FREQUENCY, integrator_with_pole(1e6, 10e6)[0])[1] == pytest.approx(wide, abs=0.5)
+    assert loop_measure.crossover(FREQUENCY, integrator_with_pole(1e6, 0.5e6)[0])[1] == pytest.approx(narrow, abs=0.5)
+    assert narrow < wide
+
+
+def test_positive_loop_has_no_margin():
+    values, _, _ = integrator_with_pole(1e6, 3e6, sign=-1)
+    assert loop_measure.crossover(FREQUENCY, values)[1] <= 0
+
+
+def test_gain_below_one_fails():
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.crossover(FREQUENCY, [0.5 / (1 + 1j * f / 1e3) for f in FREQUENCY])
+
+
+def lossy_integrator(pole):
+    """Cartesian-like return ratio: 100 at DC, a 4 kHz corner, then a pole."""
+    return [100 / (1 + 1j * f / 4e3) / (1 + 1j * f / pole) for f in FREQUENCY]
+
+
+def write_table(path, columns):
+    names = list(columns)
+    header = ["frequency"] + [name for name in names for _ in (0, 1)]
+    rows = [" ".join(header)]
+    for index, f in enumerate(FREQUENCY):
+        fields = [f"{f:.9e}"]
+        for name in names:
+            value = columns[name][index]
+            fields += [f"{value.real:.12e}", f"{value.imag:.12e}"]
+        rows.append(" ".join(fields))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_ideal_break(folder, stem, load_p, load_n, source_p, source_n, probe_p, probe_n, ratio):
+    """Tables of a break whose source side is ideal, so that the return ratio is exact."""
+    if probe_n is None:
+        write_table(folder / f"{stem}_voltage.txt", {load_p: [1.0] * len(ratio), source_p: [-r for r in ratio]})
+        write_table(folder / f"{stem}_current.txt", {probe_p: [-1e-12] * len(ratio)})
+        return
+    write_table(folder / f"{stem}_voltage.txt", {
+        source_p: [-r / 2 for r in ratio], source_n: [r / 2 for r in ratio],
+        load_p: [0.5] * len(ratio), load_n: [-0.5] * len(ratio)})
+    write_table(folder / f"{stem}_current.txt", {probe_p: [-1e-12] * len(ratio), probe_n: [1e-12] * len(ratio)})
+
+
+def synthetic_run(folder, cartesian_poles, cm_poles):
+    ea, _, _ = integrator_with_pole(20e6, 60e6)
+    write_ideal_break(folder, "ea", "v(outp)", "v(outn)", "v(ota_outp)", "v(ota_outn)", "i(vea_p)", "i(vea_n)", ea)
+    # summing node held so that the OTA gain is ten times the return ratio
+    voltage = loop_measure.read_ac(folder / "ea_voltage.txt")
+    columns = {name: values for name, values in voltage.items() if name != "frequency"}
+    columns["v(xcore.xea.sump)"] = [-0.05] * len(ea)
+    columns["v(xcore.xea.sumn)"] = [0.05] * len(ea)
+    write_table(folder / "ea_voltage.txt", columns)
+    for name, pole in zip(("ota_cm", "ost_cm"), cm_poles):
+        ratio, _, _ = integrator_with_pole(5e6, pole)
+        write_ideal_break(folder, name, f"v({name[:3]}_cmfb_in)", None, f"v({name[:3]}_cmfb_out)", None,
+                          f"i(v{name})", None, ratio)
+    sample, _, _ = integrator_with_pole(100e3, 1e6)
+    write_ideal_break(folder, "sample", "v(sense_p)", "v(sense_n)", "v(outp)", "v(outn)",
+                      "i(vsample_p)", "i(vsample_n)", sample)
+    for step, pole in enumerate(cartesian_poles):
+        ratio = lossy_integrator(pole)
+        write_table(folder / f"cartesian_{step}.txt",
+                    {"v(pa)": [-r for r in ratio], "v(fb_in)": [1.0] * len(ratio)})
+
+
+def test_whole_run_picks_the_worst_step_in_either_order(tmp_path):
+    first = tmp_path / "first"
+    second = tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    synthetic_run(first, [4e6, 1e6, 4e6, 4e6], [20e6, 5e6])
+    synthetic_run(second, [4e6, 4e6, 4e6, 1e6], [5e6, 20e6])
+    worst_loop = loop_measure.crossover(FREQUENCY, lossy_integrator(1e6))[1]
+    best_loop = loop_measure.crossover(FREQUENCY, lossy_integrator(4e6))[1]
+    assert worst_loop < best_loop - 5
+    _, _, worst_cm = integrator_with_pole(5e6, 5e6)
+    for folder in (first, second):
+        figures = loop_measure.measure(folder)
+        assert figures["loop_pm_deg"] == pytest.approx(worst_loop, abs=0.5)
+        assert figures["cmfb_pm_deg"] == pytest.approx(worst_cm, abs=0.5)
+        _, _, ea_margin = integrator_with_pole(20e6, 60e6)
+        assert figures["ea_pm_deg"] == pytest.approx(ea_margin, abs=0.5)
+        assert figures["ugb_mhz"] == pytest.approx(
+            loop_measure.crossover(FREQUENCY, [10 * value for value in integrator_with_pole(20e6, 60e6)[0]])[0] / 1e6,
+            rel=0.01)
+        assert figures["loop_gain_100hz"] == pytest.approx(-100, rel=0.01)
+
+
+def test_missing_table_fails(tmp_path):
+    synthetic_run(tmp_path, [4e6] * 4, [20e6, 20e6])
+    (tmp_path / "sample_current.txt").unlink()
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.measure(tmp_path)
+    assert loop_measure.main([str(tmp_path)]) == 1
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("frequency v(a) v(a)\n1e3 0.5 nonsense\n")
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.read_ac(path)
