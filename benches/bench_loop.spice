@@ -25,11 +25,20 @@ bmod mod vss v = 4 * v(enable) * (v(outp) - v(outn))
 bpa pa_raw vss v = min(max(v(mod), -peak_in), peak_in) - compress * min(max(v(mod), -peak_in), peak_in)**3
 
 * lag: 50 ns delay, then a 5 MHz pole
-* The line is driven and ended in its own impedance, so the gain of 0.5 is made up by bdelay.
-rline_in pa_raw line_in 50
-tline line_in vss line_out vss z0=50 td=50n
-rline_out line_out vss 50
-bdelay pa_delayed vss v = 2 * v(line_out)
+* The delay is a four-section LC line of 50 Ohm, which passes DC in an
+* operating point. Driven and ended in its own impedance, its gain of 0.5 is
+* made up by bdelay.
+rline_in pa_raw line0 50
+lline1 line0 line1 0.625u
+cline1 line1 vss 250p
+lline2 line1 line2 0.625u
+cline2 line2 vss 250p
+lline3 line2 line3 0.625u
+cline3 line3 vss 250p
+lline4 line3 line4 0.625u
+cline4 line4 vss 250p
+rline_out line4 vss 50
+bdelay pa_delayed vss v = 2 * v(line4)
 rpole pa_delayed pa 31.83
 cpole pa vss 1n
 

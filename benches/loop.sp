@@ -70,6 +70,13 @@ iost_cm 0 ost_cmfb_out dc 0 ac {i_ost_cm}
 * Cartesian loop, at the demodulator input, which draws no current
 vcartesian fb_in pa dc 0 ac {v_cartesian}
 
+* Anchor each hold node to the reference through 1 GOhm. In SAMPLE the hold
+* pair's level rests on the transconductor's weak common-mode loop, and
+* Newton from zero finds a false operating point with the pair near ground.
+* Above 10 Hz the anchors are far above the 20 pF hold capacitors' impedance.
+ranchor_p xcore.hold_p xcore.vcm 1g
+ranchor_n xcore.hold_n xcore.vcm 1g
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -13,20 +13,24 @@ class MeasureError(Exception):
     pass
 
 
+class TableError(MeasureError):
+    """A table that is missing, garbled or short of a vector."""
+
+
 def read_ac(path):
     """Read an ngspice wrdata table of complex vectors (re, im column pairs)."""
     path = Path(path)
     if not path.exists():
-        raise MeasureError(f"{path}: missing")
+        raise TableError(f"{path}: missing")
     lines = path.read_text().splitlines()
     if not lines:
-        raise MeasureError(f"{path}: empty file")
+        raise TableError(f"{path}: empty file")
     names = lines[0].split()
     if len(names) < 3 or names[0] != "frequency" or (len(names) - 1) % 2:
-        raise MeasureError(f"{path}: header is not frequency and column pairs")
+        raise TableError(f"{path}: header is not frequency and column pairs")
     vectors = names[1::2]
     if names[2::2] != vectors:
-        raise MeasureError(f"{path}: columns do not come in re, im pairs")
+        raise TableError(f"{path}: columns do not come in re, im pairs")
     table = {"frequency": []}
     for name in vectors:
         table[name.lower()] = []
@@ -35,18 +39,18 @@ def read_ac(path):
         if not fields:
             continue
         if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+            raise TableError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
         try:
             values = [float(field) for field in fields]
         except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from None
+            raise TableError(f"{path}:{number}: {error}") from None
         if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: value not finite")
+            raise TableError(f"{path}:{number}: value not finite")
         table["frequency"].append(values[0])
         for index, name in enumerate(vectors):
             table[name.lower()].append(complex(values[1 + 2 * index], values[2 + 2 * index]))
     if len(table["frequency"]) < 2:
-        raise MeasureError(f"{path}: fewer than two frequencies")
+        raise TableError(f"{path}: fewer than two frequencies")
     return table
 
 
@@ -54,7 +58,7 @@ def vector(table, name):
     try:
         return table[name.lower()]
     except KeyError:
-        raise MeasureError(f"no vector {name}") from None
+        raise TableError(f"no vector {name}") from None
 
 
 def tian(voltage_run, current_run, injected=1.0):
@@ -128,11 +132,7 @@ def differential_current(table, positive, negative):
     return [(p - n) / 2 for p, n in zip(vector(table, positive), vector(table, negative))]
 
 
-def measure(folder):
-    folder = Path(folder)
-    figures = {}
-
-    # error amplifier loop at the OTA outputs
+def error_amplifier(folder, figures):
     voltage = read_ac(folder / "ea_voltage.txt")
     current = read_ac(folder / "ea_current.txt")
     load_side = differential(voltage, "v(outp)", "v(outn)")
@@ -142,25 +142,30 @@ def measure(folder):
     figures["ea_crossover_mhz"] = crossing / 1e6
     figures["ea_pm_deg"] = margin
 
-    # OTA gain under its load, from the summing node to its outputs
+    # OTA gain under its load: the return ratio over the feedback factor from
+    # the loaded output to the summing node
     summing = differential(voltage, "v(xcore.xea.sump)", "v(xcore.xea.sumn)")
-    gain = [y / s for y, s in zip(source_side, summing)]
+    gain = [r * x / s for r, x, s in zip(ratio, load_side, summing)]
     figures["ugb_mhz"] = crossover(voltage["frequency"], gain)[0] / 1e6
 
-    # common-mode loops
+
+def common_mode(folder, figures):
     margins = []
-    for name, probe in (("ota_cm", "i(vota_cm)"), ("ost_cm", "i(vost_cm)")):
+    for name, nodes, probe in (("ota_cm", "ota_cmfb", "i(vota_cm)"), ("ost_cm", "ost_cmfb", "i(vost_cm)")):
         voltage = read_ac(folder / f"{name}_voltage.txt")
         current = read_ac(folder / f"{name}_current.txt")
-        nodes = "ota_cmfb" if name == "ota_cm" else "ost_cmfb"
         ratio = tian((vector(voltage, f"v({nodes}_in)"), vector(voltage, f"v({nodes}_out)")),
                      vector(current, probe))
-        crossing, margin = crossover(voltage["frequency"], ratio)
+        try:
+            margin = crossover(voltage["frequency"], ratio)[1]
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
         figures[f"{name}_pm_deg"] = margin
         margins.append(margin)
     figures["cmfb_pm_deg"] = min(margins)
 
-    # offset-sampling loop at the transconductor inputs
+
+def sampling(folder, figures):
     voltage = read_ac(folder / "sample_voltage.txt")
     current = read_ac(folder / "sample_current.txt")
     ratio = tian((differential(voltage, "v(sense_p)", "v(sense_n)"), differential(voltage, "v(outp)", "v(outn)")),
@@ -169,20 +174,43 @@ def measure(folder):
     figures["sample_crossover_khz"] = crossing / 1e3
     figures["sample_pm_deg"] = margin
 
-    # Cartesian loop at each gain step; the demodulator input draws no current
+
+def cartesian(folder, figures):
+    # the demodulator input draws no current, so the voltage ratio is the return ratio
     margins = []
     for step in range(4):
         table = read_ac(folder / f"cartesian_{step}.txt")
         forward = [p / f for p, f in zip(vector(table, "v(pa)"), vector(table, "v(fb_in)"))]
-        ratio = [-value for value in forward]
-        crossing, margin = crossover(table["frequency"], ratio)
+        if step == 0:
+            figures["loop_gain_100hz"] = at_frequency(table["frequency"], forward, 100.0).real
+        crossing, margin = crossover(table["frequency"], [-value for value in forward])
         figures[f"loop_step{step}_khz"] = crossing / 1e3
         figures[f"loop_step{step}_pm_deg"] = margin
         margins.append(margin)
-        if step == 0:
-            figures["loop_gain_100hz"] = at_frequency(table["frequency"], forward, 100.0).real
     figures["loop_pm_deg"] = min(margins)
-    return figures
+
+
+LOOPS = (("error amplifier", error_amplifier), ("common mode", common_mode),
+         ("sampling", sampling), ("Cartesian", cartesian))
+
+
+def measure(folder):
+    """Figures of every loop, and a message for each loop that could not be judged.
+
+    A loop whose gain never reaches 1 gets no figure, so that its row is
+    reported as not measured. A missing or garbled table stops the run.
+    """
+    folder = Path(folder)
+    figures = {}
+    problems = []
+    for name, function in LOOPS:
+        try:
+            function(folder, figures)
+        except MeasureError as error:
+            if isinstance(error, TableError):
+                raise
+            problems.append(f"{name} loop: {error}")
+    return figures, problems
 
 
 def main(argv=None):
@@ -191,10 +219,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     print(f"reading the ac tables in {arguments.folder}", file=sys.stderr)
     try:
-        figures = measure(arguments.folder)
+        figures, problems = measure(arguments.folder)
     except MeasureError as error:
         print(f"loop_measure: {error}", file=sys.stderr)
         return 1
+    for problem in problems:
+        print(f"loop_measure: {problem}; its figures are left out", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -99,11 +99,12 @@ def write_ideal_break(folder, stem, load_p, load_n, source_p, source_n, probe_p,
 def synthetic_run(folder, cartesian_poles, cm_poles):
     ea, _, _ = integrator_with_pole(20e6, 60e6)
     write_ideal_break(folder, "ea", "v(outp)", "v(outn)", "v(ota_outp)", "v(ota_outn)", "i(vea_p)", "i(vea_n)", ea)
-    # summing node held so that the OTA gain is ten times the return ratio
+    # feedback factor of 0.1 from the loaded output to the summing node, so
+    # that the OTA gain is ten times the return ratio
     voltage = loop_measure.read_ac(folder / "ea_voltage.txt")
     columns = {name: values for name, values in voltage.items() if name != "frequency"}
-    columns["v(xcore.xea.sump)"] = [-0.05] * len(ea)
-    columns["v(xcore.xea.sumn)"] = [0.05] * len(ea)
+    columns["v(xcore.xea.sump)"] = [0.05] * len(ea)
+    columns["v(xcore.xea.sumn)"] = [-0.05] * len(ea)
     write_table(folder / "ea_voltage.txt", columns)
     for name, pole in zip(("ota_cm", "ost_cm"), cm_poles):
         ratio, _, _ = integrator_with_pole(5e6, pole)
@@ -130,7 +131,8 @@ def test_whole_run_picks_the_worst_step_in_either_order(tmp_path):
     assert worst_loop < best_loop - 5
     _, _, worst_cm = integrator_with_pole(5e6, 5e6)
     for folder in (first, second):
-        figures = loop_measure.measure(folder)
+        figures, problems = loop_measure.measure(folder)
+        assert problems == []
         assert figures["loop_pm_deg"] == pytest.approx(worst_loop, abs=0.5)
         assert figures["cmfb_pm_deg"] == pytest.approx(worst_cm, abs=0.5)
         _, _, ea_margin = integrator_with_pole(20e6, 60e6)
@@ -139,6 +141,16 @@ def test_whole_run_picks_the_worst_step_in_either_order(tmp_path):
             loop_measure.crossover(FREQUENCY, [10 * value for value in integrator_with_pole(20e6, 60e6)[0]])[0] / 1e6,
             rel=0.01)
         assert figures["loop_gain_100hz"] == pytest.approx(-100, rel=0.01)
+
+
+def test_loop_below_unity_is_left_out(tmp_path):
+    synthetic_run(tmp_path, [4e6] * 4, [20e6, 20e6])
+    weak = [0.5 / (1 + 1j * f / 1e3) for f in FREQUENCY]
+    write_ideal_break(tmp_path, "ost_cm", "v(ost_cmfb_in)", None, "v(ost_cmfb_out)", None, "i(vost_cm)", None, weak)
+    figures, problems = loop_measure.measure(tmp_path)
+    assert "cmfb_pm_deg" not in figures and "ost_cm_pm_deg" not in figures
+    assert "ea_pm_deg" in figures and "loop_pm_deg" in figures and "sample_pm_deg" in figures
+    assert len(problems) == 1 and "ost_cm" in problems[0]
 
 
 def test_missing_table_fails(tmp_path):
