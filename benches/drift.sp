@@ -1,63 +1,80 @@
-emmloop hold drift under a full-scale tone
+emmloop hold-node leakage in CLOSE under a full-scale tone
 
 .include spice/emmloop.spice
 .include spice/ea.spice
 .include benches/bench_loop.spice
 
-.param t_pd = 1u
+* held differential, the edge of the correction range
+.param hold_split = 0.3
 
 * supplies
 vsupply vdd 0 {vdd}
-vdigital vdd_digital 0 {vdd_digital}
 
-* pins: pd is high from the start, with a 4 ns dip at 10 ns because the co-simulated
-* logic sees only changes and needs an edge for its reset
-vpd pd_src 0 pwl(0 {vdd_digital} 10n {vdd_digital} 12n 0 14n 0 16n {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0)
-rpd pd_src pd 50
-vcal cal_src 0 {vdd_digital}
-rcal cal_src cal_en 50
-vgain1 gain1_src 0 0
-rgain1 gain1_src gain1 50
-vgain0 gain0_src 0 0
-rgain0 gain0_src gain0 50
-xclock clk 0 clock_source level={vdd_digital}
-cready ready 0 50f
+* static controls of CLOSE after a calibration, as the level shifters give them
+vpd_h pd_h 0 0
+vpd_hb pd_hb 0 {vdd}
+vpre_h pre_h 0 0
+vpre_hb pre_hb 0 {vdd}
+vsamp_h samp_h 0 0
+vsamp_hb samp_hb 0 {vdd}
+vosten_h osten_h 0 0
+vosten_hb osten_hb 0 {vdd}
+vcfsh_h cfsh_h 0 0
+vcfsh_hb cfsh_hb 0 {vdd}
+vcfon_h cfon_h 0 {vdd}
+vcfon_hb cfon_hb 0 0
+vg0_h g0_h 0 0
+vg0_hb g0_hb 0 {vdd}
+vg1_h g1_h 0 0
+vg1_hb g1_hb 0 {vdd}
+vready ready 0 1.2
 
-* full-scale 200 kHz tone once the loop is closed
-vtone vin 0 sin(0 1 200k 16u)
+* full-scale 200 kHz tone through the closed loop
+vtone vin 0 sin(0 1 200k)
 xsource inp inn vin 0 baseband_source vcm={vdd/2}
 
-* macro and bench loop
-xdut vdd 0 vdd_digital inp inn fbp fbn outp outn pd clk cal_en gain1 gain0 ready emmloop
+* analog core with every loop closed, and the bench loop
+xcore vdd 0 inp inn fbp fbn outp outn
++ pd_h pd_hb pre_h pre_hb samp_h samp_hb osten_h osten_hb cfsh_h cfsh_hb cfon_h cfon_hb
++ g0_h g0_hb g1_h g1_hb bias_ok_h
++ outp outn outp outn ota_cmfb ota_cmfb ost_cmfb ost_cmfb emmloop_core
 xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
 
-* Tight current and voltage tolerances, because the leakage moves each hold
-* node by well under a microvolt in the window.
-.option method=gear abstol=1e-15 vntol=1e-9
+* Hold each hold node at its held level with a bench source, whose current is
+* then the node's leakage. The 20 pF carries no current at a fixed voltage.
+vheld_p xcore.hold_p 0 {vdd/2 + hold_split/2}
+vheld_n xcore.hold_n 0 {vdd/2 - hold_split/2}
+
+* Shrink gmin, which ngspice puts across every junction: at 1e-12 S it adds
+* about 10 pA of false leakage to each hold node, thirty times the real one.
+.option method=gear gmin=1e-15 abstol=1e-14
 .control
-save v(ready) v(xdut.xcore.hold_p) v(xdut.xcore.hold_n) v(xdut.xcore.ost_p) v(xdut.xcore.ost_n) v(xdut.xcore.vcm) v(pa)
-tran 5n 32u
+save v(xcore.ost_p) v(xcore.ost_n) v(xcore.vcm) v(pa) i(vheld_p) i(vheld_n)
+tran 5n 15u
 
-* average each hold node over one tone period at each end of the window
-meas tran hold_p_early avg v(xdut.xcore.hold_p) from=17u to=22u
-meas tran hold_p_late avg v(xdut.xcore.hold_p) from=27u to=32u
-meas tran hold_n_early avg v(xdut.xcore.hold_n) from=17u to=22u
-meas tran hold_n_late avg v(xdut.xcore.hold_n) from=27u to=32u
-let slope_p = (hold_p_late - hold_p_early) / 10u
-let slope_n = (hold_n_late - hold_n_early) / 10u
-let leak_p_pa = slope_p * 20p * 1e12
-let leak_n_pa = slope_n * 20p * 1e12
+* leakage out of each hold node, averaged over two tone periods
+meas tran leak_p avg i(vheld_p) from=5u to=15u
+meas tran leak_n avg i(vheld_n) from=5u to=15u
+let leak_p_pa = leak_p * 1e12
+let leak_n_pa = leak_n * 1e12
 
-* refer the differential drift over 100 ms to the baseband input
-* Attenuation 1/30 into the auxiliary pair, then 2.02 from the summing node to the input.
-let drift_uv = abs(slope_p - slope_n) * 0.1 / 30 * 2.02 * 1e6
+* refer the drift over 100 ms to the baseband input
+* The larger leakage counts as wholly differential: 20 pF, then 1/30 into
+* the auxiliary pair and 2.02 from the summing node to the input.
+let leak_worst = abs(leak_p)
+if abs(leak_n) > leak_worst
+  let leak_worst = abs(leak_n)
+end
+let drift_uv = leak_worst * 0.1 / 20p / 30 * 2.02 * 1e6
 
 * outer node of the open switch against the reference
-meas tran outer_p avg v(xdut.xcore.ost_p)-v(xdut.xcore.vcm) from=17u to=32u
-meas tran outer_n avg v(xdut.xcore.ost_n)-v(xdut.xcore.vcm) from=17u to=32u
+let outer_p_diff = v(xcore.ost_p) - v(xcore.vcm)
+let outer_n_diff = v(xcore.ost_n) - v(xcore.vcm)
+meas tran outer_p avg outer_p_diff from=5u to=15u
+meas tran outer_n avg outer_n_diff from=5u to=15u
 let outer_p_mv = outer_p * 1e3
 let outer_n_mv = outer_n * 1e3
-meas tran pa_peak max v(pa) from=22u to=32u
+meas tran pa_peak max v(pa) from=5u to=15u
 
 echo "drift_uv = $&drift_uv"
 echo "leak_p_pa = $&leak_p_pa"

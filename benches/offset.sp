@@ -5,7 +5,8 @@ emmloop offset with and without cancellation
 .include benches/bench_loop.spice
 
 .param t_pd = 1u
-.param cal_level = {vdd_digital}
+.param t_sleep = 18u
+.param t_rewake = 19u
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -13,9 +14,11 @@ vdigital vdd_digital 0 {vdd_digital}
 
 * pins: pd is high from the start, with a 4 ns dip at 10 ns because the co-simulated
 * logic sees only changes and needs an edge for its reset
-vpd pd_src 0 pwl(0 {vdd_digital} 10n {vdd_digital} 12n 0 14n 0 16n {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0)
+* second wake-up, with calibration off, on the same mismatch sample
+vpd pd_src 0 pwl(0 {vdd_digital} 10n {vdd_digital} 12n 0 14n 0 16n {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0
++ {t_sleep} 0 {t_sleep + 2n} {vdd_digital} {t_rewake} {vdd_digital} {t_rewake + 2n} 0)
 rpd pd_src pd 50
-vcal cal_src 0 {cal_level}
+vcal cal_src 0 pwl(0 {vdd_digital} {t_sleep + 0.5u} {vdd_digital} {t_sleep + 0.5u + 2n} 0)
 rcal cal_src cal_en 50
 vgain1 gain1_src 0 0
 rgain1 gain1_src gain1 50
@@ -34,30 +37,32 @@ xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
 
 .option method=gear
 .control
-save v(pd) v(ready) v(pa) v(xdut.xcore.hold_p) v(xdut.xcore.hold_n) v(xdut.samp)
+save v(ready) v(pa) v(xdut.xcore.hold_p) v(xdut.xcore.hold_n) v(xdut.samp)
+tran 5n 25u
+let hold_diff = v(xdut.xcore.hold_p) - v(xdut.xcore.hold_n)
 
-* run with cancellation
-tran 5n 20u
-meas tran t_ready when v(ready)=0.6 rise=1
-meas tran pa_cal avg v(pa) from=19u to=20u
+* with cancellation: the first wake-up
+meas tran pa_cal avg v(pa) from=17u to=18u
 let residual_uv = abs(pa_cal) / 2 * 1e6
+
+* hold pair across HOLD entry
 meas tran t_hold when v(xdut.samp)=0.6 fall=1
 let t_before = t_hold - 20n
 let t_settled = t_hold + 300n
 let t_late = t_hold + 500n
-meas tran hold_entry find v(xdut.xcore.hold_p)-v(xdut.xcore.hold_n) at=$&t_before
-meas tran hold_exit avg v(xdut.xcore.hold_p)-v(xdut.xcore.hold_n) from=$&t_settled to=$&t_late
+meas tran hold_entry find hold_diff at=$&t_before
+meas tran hold_exit avg hold_diff from=$&t_settled to=$&t_late
 let hold_step_uv = (hold_exit - hold_entry) * 1e6
 
-* same sample, cancellation off
-alterparam cal_level = 0
-reset
-tran 5n 8u
-meas tran pa_raw avg v(pa) from=7u to=8u
+* without cancellation: the second wake-up
+meas tran t_ready_raw when v(ready)=0.6 rise=2
+meas tran pa_raw avg v(pa) from=24u to=25u
 let raw_uv = abs(pa_raw) / 2 * 1e6
 
 echo "residual_uv = $&residual_uv"
 echo "raw_uv = $&raw_uv"
 echo "hold_step_uv = $&hold_step_uv"
+let ready_raw_us = t_ready_raw * 1e6
+echo "ready_raw_us = $&ready_raw_us"
 .endc
 .end

@@ -5,6 +5,7 @@ emmloop wake-up with the hold pair parked at a rail
 .include benches/bench_loop.spice
 
 .param t_pd = 1u
+* hold_level 0 starts the pair at ground, 1 at vdd
 .param hold_level = 0
 
 * supplies
@@ -37,25 +38,12 @@ xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
 
 .option method=gear
 .control
-save v(ready) v(pa) v(xdut.xcore.hold_p) v(xdut.xcore.hold_n)
-
-* hold pair from ground
+save v(ready) v(pa) v(xdut.xcore.hold_p)
 tran 5n 20u
-meas tran hold_low_start find v(xdut.xcore.hold_p) at=10n
-meas tran pa_low avg v(pa) from=19u to=20u
-let residual_uv_low = abs(pa_low) / 2 * 1e6
-
-* hold pair from vdd
-alterparam hold_level = 1
-reset
-tran 5n 20u
-meas tran hold_high_start find v(xdut.xcore.hold_p) at=10n
-meas tran pa_high avg v(pa) from=19u to=20u
-let residual_uv_high = abs(pa_high) / 2 * 1e6
-
-echo "hold_low_start_v = $&hold_low_start"
-echo "hold_high_start_v = $&hold_high_start"
-echo "residual_uv_low = $&residual_uv_low"
-echo "residual_uv_high = $&residual_uv_high"
+meas tran hold_start find v(xdut.xcore.hold_p) at=10n
+meas tran pa_end avg v(pa) from=19u to=20u
+let residual_uv = abs(pa_end) / 2 * 1e6
+echo "hold_start_v = $&hold_start"
+echo "residual_uv = $&residual_uv"
 .endc
 .end

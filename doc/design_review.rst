@@ -72,8 +72,9 @@ corners of the review cases come with the corner work.
        divider leaves it 0.7 V low at SAMPLE entry.
      - A reference buffer of 10 kOhm or less precharges the hold pair in
        BIAS.
-     - ``precharge`` at tt starts the hold pair at 0 V and at vdd and prints
-       the residual of each (rows ``precharge_low``, ``precharge_high``).
+     - ``precharge`` at tt starts the hold pair at 0 V and at vdd
+       (``hold_level`` 0 and 1) and prints the residual of each (row
+       ``precharge``).
    * - R8
      - medium
      - At an OTA bandwidth of 15 MHz the sampling loop's margin is 54.5
