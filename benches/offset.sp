@@ -4,18 +4,20 @@ emmloop offset with and without cancellation
 .include spice/ea.spice
 .include benches/bench_loop.spice
 
-.param t_pd = 1u
-.param t_sleep = 18u
-.param t_rewake = 19u
+.param t_pd = 1.5u
+.param t_sleep = 18.5u
+.param t_rewake = 19.5u
 
-* supplies
-vsupply vdd 0 {vdd}
-vdigital vdd_digital 0 {vdd_digital}
+* supplies, ramped in 1 us from zero with pd high
+* The run starts from zero (uic), because the powered-down operating point,
+* with most nodes floating, does not converge at ss_cold.
+vsupply vdd 0 pwl(0 0 1u {vdd})
+vdigital vdd_digital 0 pwl(0 0 1u {vdd_digital})
 
-* pins: pd is high from the start, with a 4 ns dip at 10 ns because the co-simulated
-* logic sees only changes and needs an edge for its reset
-* second wake-up, with calibration off, on the same mismatch sample
-vpd pd_src 0 pwl(0 {vdd_digital} 10n {vdd_digital} 12n 0 14n 0 16n {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0
+* pins: pd rises with vdd_digital, which gives the co-simulated logic the
+* edge that it needs for its reset, and falls for two wake-ups, the second
+* with calibration off, on the same mismatch sample
+vpd pd_src 0 pwl(0 0 1u {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0
 + {t_sleep} 0 {t_sleep + 2n} {vdd_digital} {t_rewake} {vdd_digital} {t_rewake + 2n} 0)
 rpd pd_src pd 50
 vcal cal_src 0 pwl(0 {vdd_digital} {t_sleep + 0.5u} {vdd_digital} {t_sleep + 0.5u + 2n} 0)
@@ -24,7 +26,7 @@ vgain1 gain1_src 0 0
 rgain1 gain1_src gain1 50
 vgain0 gain0_src 0 0
 rgain0 gain0_src gain0 50
-xclock clk 0 clock_source level={vdd_digital}
+xclock clk 0 clock_source level={vdd_digital} delay=1u
 cready ready 0 50f
 
 * baseband input at its zero code
@@ -38,11 +40,11 @@ xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
 .option method=gear
 .control
 save v(ready) v(pa) v(xdut.xcore.hold_p) v(xdut.xcore.hold_n) v(xdut.samp)
-tran 5n 25u
+tran 5n 25.5u uic
 let hold_diff = v(xdut.xcore.hold_p) - v(xdut.xcore.hold_n)
 
 * with cancellation: the first wake-up
-meas tran pa_cal avg v(pa) from=17u to=18u
+meas tran pa_cal avg v(pa) from=17.5u to=18.5u
 let residual_uv = abs(pa_cal) / 2 * 1e6
 
 * hold pair across HOLD entry
@@ -56,7 +58,7 @@ let hold_step_uv = (hold_exit - hold_entry) * 1e6
 
 * without cancellation: the second wake-up
 meas tran t_ready_raw when v(ready)=0.6 rise=2
-meas tran pa_raw avg v(pa) from=24u to=25u
+meas tran pa_raw avg v(pa) from=24.5u to=25.5u
 let raw_uv = abs(pa_raw) / 2 * 1e6
 
 echo "residual_uv = $&residual_uv"

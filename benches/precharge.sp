@@ -8,13 +8,15 @@ emmloop wake-up with the hold pair parked at a rail
 * hold_level 0 starts the pair at ground, 1 at vdd
 .param hold_level = 0
 
-* supplies
+* supplies, on from the start of a run from zero (uic), because the
+* powered-down operating point, with most nodes floating, does not converge
+* at ss_cold
 vsupply vdd 0 {vdd}
 vdigital vdd_digital 0 {vdd_digital}
 
-* pins: pd is high from the start, with a 4 ns dip at 10 ns because the co-simulated
-* logic sees only changes and needs an edge for its reset
-vpd pd_src 0 pwl(0 {vdd_digital} 10n {vdd_digital} 12n 0 14n 0 16n {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0)
+* pins: pd rises in the first 20 ns, which gives the co-simulated logic the
+* edge that it needs for its reset
+vpd pd_src 0 pwl(0 0 20n {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0)
 rpd pd_src pd 50
 vcal cal_src 0 {vdd_digital}
 rcal cal_src cal_en 50
@@ -34,13 +36,19 @@ xdut vdd 0 vdd_digital inp inn fbp fbn outp outn pd clk cal_en gain1 gain0 ready
 xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
 
 * hold pair drifted to a rail in a long power-down
-.ic v(xdut.xcore.hold_p)={hold_level * vdd} v(xdut.xcore.hold_n)={hold_level * vdd}
+* A bench switch parks the pair at the rail in the first 0.8 us of the
+* power-down and then lets go.
+vpark park 0 {hold_level * vdd}
+vforce force 0 pwl(0 1 0.8u 1 0.81u 0)
+sforce_p xdut.xcore.hold_p park force 0 park_switch
+sforce_n xdut.xcore.hold_n park force 0 park_switch
+.model park_switch sw(vt=0.5 vh=0 ron=100 roff=1e14)
 
 .option method=gear
 .control
 save v(ready) v(pa) v(xdut.xcore.hold_p)
-tran 5n 20u
-meas tran hold_start find v(xdut.xcore.hold_p) at=10n
+tran 5n 20u uic
+meas tran hold_start find v(xdut.xcore.hold_p) at=0.8u
 meas tran pa_end avg v(pa) from=19u to=20u
 let residual_uv = abs(pa_end) / 2 * 1e6
 echo "hold_start_v = $&hold_start"

@@ -7,13 +7,15 @@ emmloop wake-up into a closed, offset-corrected loop
 .param t_pd = 2u
 .param t_gain = 19u
 
-* supplies
-vsupply vdd 0 {vdd}
-vdigital vdd_digital 0 {vdd_digital}
+* supplies, ramped in 1 us from zero with pd high
+* The run starts from zero (uic), because the powered-down operating point,
+* with most nodes floating, does not converge at ss_cold.
+vsupply vdd 0 pwl(0 0 1u {vdd})
+vdigital vdd_digital 0 pwl(0 0 1u {vdd_digital})
 
-* pins: pd is high from the start, with a 4 ns dip at 10 ns because the co-simulated
-* logic sees only changes and needs an edge for its reset
-vpd pd_src 0 pwl(0 {vdd_digital} 10n {vdd_digital} 12n 0 14n 0 16n {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0)
+* pins: pd rises with vdd_digital, which gives the co-simulated logic the
+* edge that it needs for its reset
+vpd pd_src 0 pwl(0 0 1u {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0)
 rpd pd_src pd 50
 vcal cal_src 0 {vdd_digital}
 rcal cal_src cal_en 50
@@ -22,7 +24,7 @@ vgain1 gain1_src 0 pwl(0 0 {t_gain} 0 {t_gain + 2n} {vdd_digital})
 rgain1 gain1_src gain1 50
 vgain0 gain0_src 0 pwl(0 0 {t_gain} 0 {t_gain + 2n} {vdd_digital})
 rgain0 gain0_src gain0 50
-xclock clk 0 clock_source level={vdd_digital}
+xclock clk 0 clock_source level={vdd_digital} delay=1u
 cready ready 0 50f
 
 * baseband input at its zero code
@@ -36,7 +38,7 @@ xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
 .option method=gear
 .control
 save v(pd) v(ready) v(pa) v(outp) v(outn) v(xdut.xcore.hold_p) v(xdut.xcore.hold_n)
-tran 5n 24u
+tran 5n 24u uic
 
 * hand the waveform to the wake-up measurement
 set wr_singlescale

@@ -35,9 +35,13 @@ Figures are from schematic runs at the corner named.
   when it changes, so a pd pin held high from the operating point reached
   the logic as 0 and the flops stayed unknown. Raising pd at 5 ns from a low
   start fixed the logic, but then the operating point had every block on
-  with unknown controls, and it failed. The benches now hold pd high from
-  the start with a 4 ns dip at 10 ns, which the logic sees as an edge while
-  the analog stays powered down.
+  with unknown controls, and it failed. The benches now start from zero
+  (uic) with both supplies and pd ramping up together in 1 us, as in a
+  power-up, and the logic sees pd rise as an edge.
+- **The powered-down operating point did not converge at ss_cold,** and
+  every node came out as NaN. Most nodes float in power-down, with only a
+  few fA of leakage at -40 C. The power-up start above takes no operating
+  point.
 - **The state counts came out short by up to five cycles.** adc_bridge gives
   an unknown level between its two thresholds, and the clock gate passed
   0 to x and x to 1 as two rising edges. The input bridge now has one
