@@ -47,12 +47,14 @@ let active_ma = -(i_vdd_active + i_digital_active) * 1e3
 * power-down, after the nodes have settled
 meas tran i_vdd_pd avg i(vsupply) from=36u to=40u
 meas tran i_digital_pd avg i(vdigital) from=36u to=40u
-let pd_ua = -(i_vdd_pd + i_digital_pd) * 1e6
+let pd_cosim_ua = -(i_vdd_pd + i_digital_pd) * 1e6
 let pd_vdd_ua = -i_vdd_pd * 1e6
 let pd_digital_ua = -i_digital_pd * 1e6
 
 echo "active_ma = $&active_ma"
-echo "pd_ua = $&pd_ua"
+* The row's figure pd_ua is not printed: it must count the sequencer as the
+* kit's standard cells, which draw from vdd_digital, and d_cosim draws nothing.
+echo "pd_cosim_ua = $&pd_cosim_ua"
 echo "pd_vdd_ua = $&pd_vdd_ua"
 echo "pd_digital_ua = $&pd_digital_ua"
 .endc

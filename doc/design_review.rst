@@ -31,10 +31,12 @@ corners of the review cases come with the corner work.
        loop's demand, and past its peak the loop turns positive and latches.
      - The bench amplifier has its 1 dB point at full scale and is flat past
        the cubic's peak (1.17 of full scale).
-     - The bench loop (``benches/bench_loop.spice``) clamps the cubic at its
-       peak. ``drift`` at ff_hot runs a full-scale 200 kHz tone through the
-       closed loop and prints ``pa_peak_v``. The 1 kHz tone at steps 0 and 3
-       is pending (``tone_bench``).
+     - ``tone`` at tt runs a full-scale 1 kHz tone through the closed loop
+       at steps 0 and 3 and prints the amplifier output's deviation from
+       -2/G times the input (row ``tone_tracking``, 1% of full scale) and
+       the OTA's peak output (row ``tone_swing``, 0.7 V). The bench loop
+       (``benches/bench_loop.spice``) clamps the cubic at its peak. The
+       ss_cold run comes with the corner work.
    * - R3
      - high
      - gain[1:0] acting at once moves the demodulator offset's share of the

@@ -1,0 +1,80 @@
+emmloop full-scale tone through the closed loop
+
+.include spice/emmloop.spice
+.include spice/ea.spice
+.include benches/bench_loop.spice
+
+* feedback gain step, 0 to 3
+.param step = 0
+.param step0 = {step - 2 * floor(step / 2)}
+.param step1 = {floor(step / 2)}
+
+* supplies
+vsupply vdd 0 {vdd}
+
+* static controls of CLOSE after a calibration, as the level shifters give them
+vpd_h pd_h 0 0
+vpd_hb pd_hb 0 {vdd}
+vpre_h pre_h 0 0
+vpre_hb pre_hb 0 {vdd}
+vsamp_h samp_h 0 0
+vsamp_hb samp_hb 0 {vdd}
+vosten_h osten_h 0 0
+vosten_hb osten_hb 0 {vdd}
+vcfsh_h cfsh_h 0 0
+vcfsh_hb cfsh_hb 0 {vdd}
+vcfon_h cfon_h 0 {vdd}
+vcfon_hb cfon_hb 0 0
+vg0_h g0_h 0 {step0 * vdd}
+vg0_hb g0_hb 0 {(1 - step0) * vdd}
+vg1_h g1_h 0 {step1 * vdd}
+vg1_hb g1_hb 0 {(1 - step1) * vdd}
+vready ready 0 1.2
+
+* closed-loop gain reference: the feedback step's gain, 0.5 dB a step
+vstep_gain step_gain 0 {10**(step * 0.5 / 20)}
+
+* full-scale 1 kHz tone, 2 Vpp differential
+vtone vin 0 sin(0 1 1k)
+xsource inp inn vin 0 baseband_source vcm={vdd/2}
+
+* analog core with every loop closed, and the bench loop
+xcore vdd 0 inp inn fbp fbn outp outn
++ pd_h pd_hb pre_h pre_hb samp_h samp_hb osten_h osten_hb cfsh_h cfsh_hb cfon_h cfon_hb
++ g0_h g0_hb g1_h g1_hb bias_ok_h
++ outp outn outp outn ota_cmfb ota_cmfb ost_cmfb ost_cmfb emmloop_core
+xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
+
+* hold pair anchored to the reference, as after a calibration with no offset
+ranchor_p xcore.hold_p xcore.vcm 1g
+ranchor_n xcore.hold_n xcore.vcm 1g
+
+.option method=gear
+.control
+save v(vin) v(pa) v(outp) v(outn) v(step_gain)
+tran 100n 1m 0 200n
+
+* The loop's gain from the input to the amplifier output is -2 over the
+* feedback step's gain. The error is taken against that, less its mean over
+* the period, which is the uncancelled offset.
+let gain = v(step_gain)[0]
+let error = v(pa) + 2 * v(vin) / gain
+meas tran error_mean avg error from=0 to=1m
+let deviation = abs(error - error_mean)
+meas tran deviation_max max deviation from=0 to=1m
+let tracking_error_pct = deviation_max / (2 / gain) * 100
+let offset_mv = error_mean * 1e3
+
+* OTA output swing and amplifier output peaks
+let ota = abs(v(outp) - v(outn))
+meas tran ota_peak_v max ota from=0 to=1m
+meas tran pa_max_v max v(pa) from=0 to=1m
+meas tran pa_min_v min v(pa) from=0 to=1m
+
+echo "tracking_error_pct = $&tracking_error_pct"
+echo "offset_mv = $&offset_mv"
+echo "ota_peak_v = $&ota_peak_v"
+echo "pa_max_v = $&pa_max_v"
+echo "pa_min_v = $&pa_min_v"
+.endc
+.end
