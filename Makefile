@@ -10,7 +10,7 @@ CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 WAKE_RUN := build/signoff/emmloop.sim.wakeup/spec/wakeup/tt
 
-.PHONY: all rtl wakeup bench unit signoff test clean
+.PHONY: all rtl wakeup bench block unit signoff test clean
 
 all: rtl
 
@@ -32,6 +32,10 @@ wakeup: rtl
 # one bench at one corner: make bench BENCH=loop CORNER=ss_cold
 bench: rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# one block bench at one corner: make block BENCH=ea_ota_ac CORNER=tt
+block:
+	$(SIGNOFF) sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -8,16 +8,17 @@ emmloop offset with and without cancellation
 .param t_sleep = 18.5u
 .param t_rewake = 19.5u
 
-* supplies, ramped in 1 us from zero with pd high
+* supplies from zero with pd high: vdd_digital in 50 ns, vdd in 1 us
 * The run starts from zero (uic), because the powered-down operating point,
 * with most nodes floating, does not converge at ss_cold.
 vsupply vdd 0 pwl(0 0 1u {vdd})
-vdigital vdd_digital 0 pwl(0 0 1u {vdd_digital})
+vdigital vdd_digital 0 pwl(0 0 50n {vdd_digital})
 
 * pins: pd rises with vdd_digital, which gives the co-simulated logic the
-* edge that it needs for its reset, and falls for two wake-ups, the second
+* edge that it needs for its reset while vdd is still low. An edge later in
+* the vdd ramp made Icarus step back in time when ngspice rejected a step., and falls for two wake-ups, the second
 * with calibration off, on the same mismatch sample
-vpd pd_src 0 pwl(0 0 1u {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0
+vpd pd_src 0 pwl(0 0 50n {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0
 + {t_sleep} 0 {t_sleep + 2n} {vdd_digital} {t_rewake} {vdd_digital} {t_rewake + 2n} 0)
 rpd pd_src pd 50
 vcal cal_src 0 pwl(0 {vdd_digital} {t_sleep + 0.5u} {vdd_digital} {t_sleep + 0.5u + 2n} 0)

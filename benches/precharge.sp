@@ -4,19 +4,20 @@ emmloop wake-up with the hold pair parked at a rail
 .include spice/ea.spice
 .include benches/bench_loop.spice
 
-.param t_pd = 1u
+.param t_pd = 1.5u
 * hold_level 0 starts the pair at ground, 1 at vdd
 .param hold_level = 0
 
-* supplies, on from the start of a run from zero (uic), because the
-* powered-down operating point, with most nodes floating, does not converge
-* at ss_cold
-vsupply vdd 0 {vdd}
-vdigital vdd_digital 0 {vdd_digital}
+* supplies from zero with pd high: vdd_digital in 50 ns, vdd in 1 us
+* The run starts from zero (uic), because the powered-down operating point,
+* with most nodes floating, does not converge at ss_cold.
+vsupply vdd 0 pwl(0 0 1u {vdd})
+vdigital vdd_digital 0 pwl(0 0 50n {vdd_digital})
 
-* pins: pd rises in the first 20 ns, which gives the co-simulated logic the
-* edge that it needs for its reset
-vpd pd_src 0 pwl(0 0 20n {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0)
+* pins: pd rises with vdd_digital, which gives the co-simulated logic the
+* edge that it needs for its reset while vdd is still low. An edge later in
+* the vdd ramp made Icarus step back in time when ngspice rejected a step.
+vpd pd_src 0 pwl(0 0 50n {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0)
 rpd pd_src pd 50
 vcal cal_src 0 {vdd_digital}
 rcal cal_src cal_en 50
@@ -24,7 +25,7 @@ vgain1 gain1_src 0 0
 rgain1 gain1_src gain1 50
 vgain0 gain0_src 0 0
 rgain0 gain0_src gain0 50
-xclock clk 0 clock_source level={vdd_digital}
+xclock clk 0 clock_source level={vdd_digital} delay=1u
 cready ready 0 50f
 
 * baseband input at its zero code
@@ -36,10 +37,10 @@ xdut vdd 0 vdd_digital inp inn fbp fbn outp outn pd clk cal_en gain1 gain0 ready
 xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
 
 * hold pair drifted to a rail in a long power-down
-* A bench switch parks the pair at the rail in the first 0.8 us of the
+* A bench switch parks the pair at the rail in the first 1.2 us of the
 * power-down and then lets go.
 vpark park 0 {hold_level * vdd}
-vforce force 0 pwl(0 1 0.8u 1 0.81u 0)
+vforce force 0 pwl(0 1 1.2u 1 1.21u 0)
 sforce_p xdut.xcore.hold_p park force 0 park_switch
 sforce_n xdut.xcore.hold_n park force 0 park_switch
 .model park_switch sw(vt=0.5 vh=0 ron=100 roff=1e14)
@@ -48,7 +49,7 @@ sforce_n xdut.xcore.hold_n park force 0 park_switch
 .control
 save v(ready) v(pa) v(xdut.xcore.hold_p)
 tran 5n 20u uic
-meas tran hold_start find v(xdut.xcore.hold_p) at=0.8u
+meas tran hold_start find v(xdut.xcore.hold_p) at=1.2u
 meas tran pa_end avg v(pa) from=19u to=20u
 let residual_uv = abs(pa_end) / 2 * 1e6
 echo "hold_start_v = $&hold_start"

@@ -7,15 +7,16 @@ emmloop wake-up into a closed, offset-corrected loop
 .param t_pd = 2u
 .param t_gain = 19u
 
-* supplies, ramped in 1 us from zero with pd high
+* supplies from zero with pd high: vdd_digital in 50 ns, vdd in 1 us
 * The run starts from zero (uic), because the powered-down operating point,
 * with most nodes floating, does not converge at ss_cold.
 vsupply vdd 0 pwl(0 0 1u {vdd})
-vdigital vdd_digital 0 pwl(0 0 1u {vdd_digital})
+vdigital vdd_digital 0 pwl(0 0 50n {vdd_digital})
 
 * pins: pd rises with vdd_digital, which gives the co-simulated logic the
-* edge that it needs for its reset
-vpd pd_src 0 pwl(0 0 1u {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0)
+* edge that it needs for its reset while vdd is still low. An edge later in
+* the vdd ramp made Icarus step back in time when ngspice rejected a step.
+vpd pd_src 0 pwl(0 0 50n {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0)
 rpd pd_src pd 50
 vcal cal_src 0 {vdd_digital}
 rcal cal_src cal_en 50

@@ -27,17 +27,42 @@ One macro is one channel. The Q channel is a second copy.
 
 ## Results
 
-Figures from the schematic (transistor level with estimated wire loads),
-simulated with ngspice through the `signoff` tool. No block is drawn yet, so
-no figure comes from an extracted layout. Each row names the bench that
-makes it. The full table, with every corner, is written to
-`build/signoff/emmloop/spec/table.md` by a run of `make test`.
+Every figure below is from the schematic (transistor level, with junction
+areas and estimated wire loads), simulated in ngspice by `signoff run
+signoff/emmloop.toml`, the run that `make test` makes. No block is drawn
+yet, so none comes from an extracted layout. The corners are tt (3.3 V,
+27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 85 C). Each row gives the
+worst corner and the bench that made it.
 
-| figure | limit | tt | run |
-|---|---|---|---|
-| input-referred offset after wake-up | 1000 uV | see `make test` | `wakeup` |
-| wake-up time, pd to offset within 1 mV | 20 us | see `make test` | `wakeup` |
-| active supply current | 2 mA | see `make test` | `supply` |
+| figure | limit | result | worst at | bench |
+|---|---|---|---|---|
+| input-referred offset after wake-up | 1000 uV | 35.5 uV | ss_cold | wakeup |
+| wake-up time, pd to offset within 1 mV | 20 us | 15.6 us | ss_cold | wakeup |
+| offset after cancellation, 10 mismatch samples a corner | 1000 uV | 189 uV | ss_cold | offset |
+| offset before cancellation (reported) | | 13.8 mV | ff_hot | offset |
+| drift in hold over 100 ms | 500 uV | 39 uV | ff_hot | drift |
+| error amplifier phase margin, full load | 55 deg | 74.1 deg | ff_hot | loop |
+| error amplifier unity-gain bandwidth, full load | 10 MHz | 84.2 MHz | ss_cold | loop |
+| Cartesian loop phase margin, every step | 55 deg | 71.9 deg | ff_hot | loop |
+| sampling loop phase margin | 55 deg | 90.0 deg (ss_cold not shown) | tt | loop |
+| common-mode loops' phase margin | 55 deg | 89.6 deg (ss_cold not shown) | tt | loop |
+| bias start-up after pd | 2 us | 0.12 us | ss_cold | bias |
+| active supply current | 2 mA | 1.10 mA | tt | supply |
+| power-down current | 1 uA | not counted yet | | supply |
+| full-scale 1 kHz tone, tracking error | 1% | 0.33% | tt | tone |
+
+The power-down current must count the sequencer as the kit's standard
+cells, which comes with the flow. With the sequencer co-simulated, which
+draws nothing, the macro takes 0.56 uA at ff_hot. At ss_cold the loop bench
+finds its SAMPLE operating point in a collapsed state of the
+transconductor's common-mode loop, so the sampling loop's margin is shown at
+tt and ff_hot only. `signoff/pending` lists these and every other open item.
+
+The plot below is made by `make wakeup` (ngspice through `signoff sim`, tt,
+schematic). The input-referred offset stays at zero until ready, because the
+modulator is muted, and settles within 1.1 us after it.
+
+![Wake-up at tt](doc/plots/wakeup.png)
 
 ## Use
 
@@ -51,9 +76,10 @@ every configuration in `signoff/`):
 
     make test
 
-One bench at one corner:
+One bench at one corner, or one block bench:
 
     make bench BENCH=loop CORNER=ss_cold
+    make block BENCH=ea_ota_ac CORNER=tt
 
 The project needs `signoff`, the sign-off tool installed on the machine, with
 ngspice, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. The last

@@ -115,3 +115,17 @@ Figures are from schematic runs at the corner named.
   makes both of its wake-ups in one transient, with a power-down between
   them, and the precharge bench takes its start level from the row's `at`
   list instead of a second run.
+- **The loop bench finds no sampling-loop gain at ss_cold (open).** Even
+  with the anchors and with nodesets at vcm, the SAMPLE operating point puts
+  the transconductor's outputs and the hold pair at 0.25 V, with the
+  common-mode trims off, while the wake-up transient at ss_cold holds the
+  hold pair at 1.51 V all through SAMPLE. A common-mode catch (an NMOS
+  follower from vcm on each output) only moved the collapsed point to
+  0.59 V, so it was taken out again. The transconductor's common-mode loop
+  needs more range before sample_pm and its cmfb_pm can be shown at
+  ss_cold.
+- **Some offset runs were voided by a time reversal in the co-simulation.**
+  pd reached the logic while vdd was still ramping, and when ngspice
+  rejected a step there it called Icarus with an earlier time. vdd_digital
+  and pd now ramp in 50 ns, ahead of vdd, so that the logic's first edge
+  comes while the analog is still dark.
