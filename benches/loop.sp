@@ -20,6 +20,9 @@ emmloop loop stability, each loop broken in turn
 vsupply vdd 0 {vdd}
 
 * static controls, as the level shifters give them in each state
+* The shifters themselves are left out: with them one of the twelve ac
+* operating points failed to converge, and in a static state their outputs
+* are the rails.
 vpd_h pd_h 0 0
 vpd_hb pd_hb 0 {vdd}
 vpre_h pre_h 0 {closed * vdd}
@@ -36,7 +39,8 @@ vg0_h g0_h 0 {step0 * vdd}
 vg0_hb g0_hb 0 {(1 - step0) * vdd}
 vg1_h g1_h 0 {step1 * vdd}
 vg1_hb g1_hb 0 {(1 - step1) * vdd}
-vready ready 0 {closed * 1.2}
+vready ready 0 {closed * vdd_digital}
+vdigital vdd_digital 0 {vdd_digital}
 
 * baseband input at its zero code
 vzero vin 0 0

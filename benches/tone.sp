@@ -11,25 +11,23 @@ emmloop full-scale tone through the closed loop
 
 * supplies
 vsupply vdd 0 {vdd}
+vdigital vdd_digital 0 {vdd_digital}
 
-* static controls of CLOSE after a calibration, as the level shifters give them
-vpd_h pd_h 0 0
-vpd_hb pd_hb 0 {vdd}
-vpre_h pre_h 0 0
-vpre_hb pre_hb 0 {vdd}
-vsamp_h samp_h 0 0
-vsamp_hb samp_hb 0 {vdd}
-vosten_h osten_h 0 0
-vosten_hb osten_hb 0 {vdd}
-vcfsh_h cfsh_h 0 0
-vcfsh_hb cfsh_hb 0 {vdd}
-vcfon_h cfon_h 0 {vdd}
-vcfon_hb cfon_hb 0 0
-vg0_h g0_h 0 {step0 * vdd}
-vg0_hb g0_hb 0 {(1 - step0) * vdd}
-vg1_h g1_h 0 {step1 * vdd}
-vg1_hb g1_hb 0 {(1 - step1) * vdd}
-vready ready 0 1.2
+* sequencer outputs of CLOSE after a calibration, held static, through the
+* level shifters
+vlogic_pd pd 0 0
+vlogic_pre pre 0 0
+vlogic_samp samp 0 0
+vlogic_osten osten 0 0
+vlogic_cfsh cfsh 0 0
+vlogic_cfon cfon 0 {vdd_digital}
+vlogic_g0 g0 0 {step0 * vdd_digital}
+vlogic_g1 g1 0 {step1 * vdd_digital}
+xshift vdd vdd_digital 0 pd pre samp osten cfsh cfon g0 g1 bias_ok_h
++ pd_h pd_hb pre_h pre_hb samp_h samp_hb osten_h osten_hb cfsh_h cfsh_hb cfon_h cfon_hb
++ g0_h g0_hb g1_h g1_hb bias_ok level_shift
+
+vready ready 0 {vdd_digital}
 
 * closed-loop gain reference: the feedback step's gain, 0.5 dB a step
 vstep_gain step_gain 0 {10**(step * 0.5 / 20)}

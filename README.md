@@ -40,7 +40,7 @@ worst corner and the bench that made it.
 | wake-up time, pd to offset within 1 mV | 20 us | 15.6 us | ss_cold | wakeup |
 | offset after cancellation, 10 mismatch samples a corner | 1000 uV | 189 uV | ss_cold | offset |
 | offset before cancellation (reported) | | 13.8 mV | ff_hot | offset |
-| drift in hold over 100 ms | 500 uV | 39 uV | ff_hot | drift |
+| drift in hold over 100 ms | 500 uV | 44 uV | ff_hot | drift |
 | error amplifier phase margin, full load | 55 deg | 74.1 deg | ff_hot | loop |
 | error amplifier unity-gain bandwidth, full load | 10 MHz | 84.2 MHz | ss_cold | loop |
 | Cartesian loop phase margin, every step | 55 deg | 71.9 deg | ff_hot | loop |

@@ -129,3 +129,8 @@ Figures are from schematic runs at the corner named.
   rejected a step there it called Icarus with an earlier time. vdd_digital
   and pd now ramp in 50 ns, ahead of vdd, so that the logic's first edge
   comes while the analog is still dark.
+- **The loop bench lost an operating point with the level shifters in.** The
+  drift and tone benches drive the core's controls through the real level
+  shifters from static logic levels. In the loop bench that made one of its
+  twelve ac operating points fail, so there the shifters' outputs are given
+  as rails, which is what they are in a static state.
