@@ -49,7 +49,7 @@ worst corner and the bench that made it.
 | bias start-up after pd | 2 us | 0.12 us | ss_cold | bias |
 | active supply current | 2 mA | 1.10 mA | tt | supply |
 | power-down current | 1 uA | not counted yet | | supply |
-| full-scale 1 kHz tone, tracking error | 1% | 0.33% | tt | tone |
+| full-scale 1 kHz tone, tracking error | 1% | 0.44% | tt, step 3 | tone |
 
 The power-down current must count the sequencer as the kit's standard
 cells, which comes with the flow. With the sequencer co-simulated, which
