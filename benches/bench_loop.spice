@@ -63,3 +63,23 @@ rsrc_n src_n inn 1k
 vclock clk_src vss pulse(0 {level} {delay} 2n 2n 48n 100n)
 rclock clk_src clk 50
 .ends clock_source
+
+* Analog core in CLOSE after a calibration, every loop closed, with the
+* sequencer's outputs held static and passed through the level shifters
+.subckt closed_core vdd vdd_digital vss inp inn fbp fbn outp outn params: step=0
+vlogic_pd pd vss 0
+vlogic_pre pre vss 0
+vlogic_samp samp vss 0
+vlogic_osten osten vss 0
+vlogic_cfsh cfsh vss 0
+vlogic_cfon cfon vss {vdd_digital}
+vlogic_g0 g0 vss {(step - 2 * floor(step / 2)) * vdd_digital}
+vlogic_g1 g1 vss {floor(step / 2) * vdd_digital}
+xshift vdd vdd_digital vss pd pre samp osten cfsh cfon g0 g1 bias_ok_h
++ pd_h pd_hb pre_h pre_hb samp_h samp_hb osten_h osten_hb cfsh_h cfsh_hb cfon_h cfon_hb
++ g0_h g0_hb g1_h g1_hb bias_ok level_shift
+xcore vdd vss inp inn fbp fbn outp outn
++ pd_h pd_hb pre_h pre_hb samp_h samp_hb osten_h osten_hb cfsh_h cfsh_hb cfon_h cfon_hb
++ g0_h g0_hb g1_h g1_hb bias_ok_h
++ outp outn outp outn ota_cmfb ota_cmfb ost_cmfb ost_cmfb emmloop_core
+.ends closed_core

@@ -11,43 +11,27 @@ emmloop hold-node leakage in CLOSE under a full-scale tone
 vsupply vdd 0 {vdd}
 vdigital vdd_digital 0 {vdd_digital}
 
-* sequencer outputs of CLOSE after a calibration, held static, through the
-* level shifters
-vlogic_pd pd 0 0
-vlogic_pre pre 0 0
-vlogic_samp samp 0 0
-vlogic_osten osten 0 0
-vlogic_cfsh cfsh 0 0
-vlogic_cfon cfon 0 {vdd_digital}
-vlogic_g0 g0 0 0
-vlogic_g1 g1 0 0
-xshift vdd vdd_digital 0 pd pre samp osten cfsh cfon g0 g1 bias_ok_h
-+ pd_h pd_hb pre_h pre_hb samp_h samp_hb osten_h osten_hb cfsh_h cfsh_hb cfon_h cfon_hb
-+ g0_h g0_hb g1_h g1_hb bias_ok level_shift
-
+* modulator enabled, as in CLOSE
 vready ready 0 {vdd_digital}
 
 * full-scale 200 kHz tone through the closed loop
 vtone vin 0 sin(0 1 200k)
 xsource inp inn vin 0 baseband_source vcm={vdd/2}
 
-* analog core with every loop closed, and the bench loop
-xcore vdd 0 inp inn fbp fbn outp outn
-+ pd_h pd_hb pre_h pre_hb samp_h samp_hb osten_h osten_hb cfsh_h cfsh_hb cfon_h cfon_hb
-+ g0_h g0_hb g1_h g1_hb bias_ok_h
-+ outp outn outp outn ota_cmfb ota_cmfb ost_cmfb ost_cmfb emmloop_core
+* analog core in CLOSE with every loop closed, and the bench loop
+xclosed vdd vdd_digital 0 inp inn fbp fbn outp outn closed_core
 xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
 
 * Hold each hold node at its held level with a bench source, whose current is
 * then the node's leakage. The 20 pF carries no current at a fixed voltage.
-vheld_p xcore.hold_p 0 {vdd/2 + hold_split/2}
-vheld_n xcore.hold_n 0 {vdd/2 - hold_split/2}
+vheld_p xclosed.xcore.hold_p 0 {vdd/2 + hold_split/2}
+vheld_n xclosed.xcore.hold_n 0 {vdd/2 - hold_split/2}
 
 * Shrink gmin, which ngspice puts across every junction: at 1e-12 S it adds
 * about 10 pA of false leakage to each hold node, thirty times the real one.
 .option method=gear gmin=1e-15 abstol=1e-14
 .control
-save v(xcore.ost_p) v(xcore.ost_n) v(xcore.vcm) v(pa) i(vheld_p) i(vheld_n)
+save v(xclosed.xcore.ost_p) v(xclosed.xcore.ost_n) v(xclosed.xcore.vcm) v(pa) i(vheld_p) i(vheld_n)
 tran 5n 15u
 
 * leakage out of each hold node, averaged over two tone periods
@@ -66,8 +50,8 @@ end
 let drift_uv = leak_worst * 0.1 / 20p / 30 * 2.02 * 1e6
 
 * outer node of the open switch against the reference
-let outer_p_diff = v(xcore.ost_p) - v(xcore.vcm)
-let outer_n_diff = v(xcore.ost_n) - v(xcore.vcm)
+let outer_p_diff = v(xclosed.xcore.ost_p) - v(xclosed.xcore.vcm)
+let outer_n_diff = v(xclosed.xcore.ost_n) - v(xclosed.xcore.vcm)
 meas tran outer_p avg outer_p_diff from=5u to=15u
 meas tran outer_n avg outer_n_diff from=5u to=15u
 let outer_p_mv = outer_p * 1e3

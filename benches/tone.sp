@@ -6,27 +6,12 @@ emmloop full-scale tone through the closed loop
 
 * feedback gain step, 0 to 3
 .param step = 0
-.param step0 = {step - 2 * floor(step / 2)}
-.param step1 = {floor(step / 2)}
 
 * supplies
 vsupply vdd 0 {vdd}
 vdigital vdd_digital 0 {vdd_digital}
 
-* sequencer outputs of CLOSE after a calibration, held static, through the
-* level shifters
-vlogic_pd pd 0 0
-vlogic_pre pre 0 0
-vlogic_samp samp 0 0
-vlogic_osten osten 0 0
-vlogic_cfsh cfsh 0 0
-vlogic_cfon cfon 0 {vdd_digital}
-vlogic_g0 g0 0 {step0 * vdd_digital}
-vlogic_g1 g1 0 {step1 * vdd_digital}
-xshift vdd vdd_digital 0 pd pre samp osten cfsh cfon g0 g1 bias_ok_h
-+ pd_h pd_hb pre_h pre_hb samp_h samp_hb osten_h osten_hb cfsh_h cfsh_hb cfon_h cfon_hb
-+ g0_h g0_hb g1_h g1_hb bias_ok level_shift
-
+* modulator enabled, as in CLOSE
 vready ready 0 {vdd_digital}
 
 * closed-loop gain reference: the feedback step's gain, 0.5 dB a step
@@ -36,16 +21,13 @@ vstep_gain step_gain 0 {10**(step * 0.5 / 20)}
 vtone vin 0 sin(0 1 1k)
 xsource inp inn vin 0 baseband_source vcm={vdd/2}
 
-* analog core with every loop closed, and the bench loop
-xcore vdd 0 inp inn fbp fbn outp outn
-+ pd_h pd_hb pre_h pre_hb samp_h samp_hb osten_h osten_hb cfsh_h cfsh_hb cfon_h cfon_hb
-+ g0_h g0_hb g1_h g1_hb bias_ok_h
-+ outp outn outp outn ota_cmfb ota_cmfb ost_cmfb ost_cmfb emmloop_core
+* analog core in CLOSE with every loop closed, and the bench loop
+xclosed vdd vdd_digital 0 inp inn fbp fbn outp outn closed_core step={step}
 xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
 
 * hold pair anchored to the reference, as after a calibration with no offset
-ranchor_p xcore.hold_p xcore.vcm 1g
-ranchor_n xcore.hold_n xcore.vcm 1g
+ranchor_p xclosed.xcore.hold_p xclosed.xcore.vcm 1g
+ranchor_n xclosed.xcore.hold_n xclosed.xcore.vcm 1g
 
 .option method=gear
 .control

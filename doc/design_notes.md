@@ -134,3 +134,21 @@ Figures are from schematic runs at the corner named.
   shifters from static logic levels. In the loop bench that made one of its
   twelve ac operating points fail, so there the shifters' outputs are given
   as rails, which is what they are in a static state.
+- **The first drift figure was exactly zero.** It took the slope of each hold
+  node over 10 us of the whole wake-up, but at 0.1 pA the node moves by tens
+  of nV, below what the solver resolves, so both windows read the same. A
+  zero would have passed the row. The drift bench now holds each hold node
+  with a bench source in CLOSE and reads the source's current.
+- **The held sources then read 10 pA per hold node.** That was ngspice's gmin
+  of 1e-12 S across every junction, at 1.8 V. With gmin at 1e-15 S the
+  leakage is 0.11 to 0.13 pA at ff_hot. Tighter settings move it by a few
+  hundredths of a pA, which is the floor of this estimate.
+- **The OTA's unity-gain frequency was never found at first.** It was taken
+  as the OTA output over the summing node in the voltage-injection run,
+  where the injected source sits at the output, so the ratio never fell to
+  1. It is now the return ratio over the feedback factor from the loaded
+  output to the summing node.
+- **A wider common-mode trim in the transconductor left its false operating
+  point as it was.** Trims of 0 to 1.33 uA with a smaller fixed tail left
+  the loop bench's SAMPLE point at 0.4 V (tt), now with the trims fully off.
+  The change was taken out.
