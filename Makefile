@@ -9,10 +9,13 @@ CORNER ?= tt
 CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 WAKE_RUN := build/signoff/emmloop.sim.wakeup/spec/wakeup/tt
+KLAYOUT ?= klayout
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN := ost hold_switch hold_cap
 
-.PHONY: all rtl wakeup bench block unit signoff test clean
+.PHONY: all rtl layout wakeup bench block unit signoff test clean
 
-all: rtl
+all: rtl layout
 
 # sequencer for co-simulation
 rtl: build/rtl/sequencer.vvp
@@ -22,6 +25,14 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	rm -f $@
 	iverilog -g2012 -o $@ -s sequencer $< -l $(CELLS)/sg13g2_udp.v -l $(CELLS)/sg13g2_stdcell.v 2>&1 \
 	  | { grep -v "sorry: ifnone with an edge-sensitive path" || true; }
+	@test -s $@
+
+# drawn core cells, one GDS each
+layout: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
+
+build/gds/%.gds: layout/draw.py layout/parts.py layout/%.py
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -t -r layout/draw.py -rd cell=$* -rd out=$@
 	@test -s $@
 
 # wake-up at the typical corner, with its plot

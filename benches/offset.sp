@@ -1,12 +1,11 @@
-emmloop offset with and without cancellation
+emmloop offset before and after cancellation
 
 .include spice/emmloop.spice
-.include spice/ea.spice
 .include benches/bench_loop.spice
 
 .param t_pd = 1.5u
-.param t_sleep = 18.5u
-.param t_rewake = 19.5u
+.param added_offset = 0
+.param source_offset = {added_offset}
 
 * supplies from zero with pd high: vdd_digital in 50 ns, vdd in 1 us
 * The run starts from zero (uic), because the powered-down operating point,
@@ -16,12 +15,10 @@ vdigital vdd_digital 0 pwl(0 0 50n {vdd_digital})
 
 * pins: pd rises with vdd_digital, which gives the co-simulated logic the
 * edge that it needs for its reset while vdd is still low. An edge later in
-* the vdd ramp made Icarus step back in time when ngspice rejected a step., and falls for two wake-ups, the second
-* with calibration off, on the same mismatch sample
-vpd pd_src 0 pwl(0 0 50n {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0
-+ {t_sleep} 0 {t_sleep + 2n} {vdd_digital} {t_rewake} {vdd_digital} {t_rewake + 2n} 0)
+* the vdd ramp made Icarus step back in time when ngspice rejected a step.
+vpd pd_src 0 pwl(0 0 50n {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0)
 rpd pd_src pd 50
-vcal cal_src 0 pwl(0 {vdd_digital} {t_sleep + 0.5u} {vdd_digital} {t_sleep + 0.5u + 2n} 0)
+vcal cal_src 0 {vdd_digital}
 rcal cal_src cal_en 50
 vgain1 gain1_src 0 0
 rgain1 gain1_src gain1 50
@@ -32,7 +29,7 @@ cready ready 0 50f
 
 * baseband input at its zero code
 vzero vin 0 0
-xsource inp inn vin 0 baseband_source vcm={vdd/2}
+xsource inp inn vin 0 baseband_source vcm={vdd/2} offset_in={2m + source_offset}
 
 * macro and bench loop
 xdut vdd 0 vdd_digital inp inn fbp fbn outp outn pd clk cal_en gain1 gain0 ready emmloop
@@ -40,11 +37,11 @@ xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
 
 .option method=gear
 .control
-save v(ready) v(pa) v(xdut.xcore.hold_p) v(xdut.xcore.hold_n) v(xdut.samp)
-tran 5n 25.5u uic
+save v(ready) v(pa) v(outp) v(outn) v(xdut.xcore.hold_p) v(xdut.xcore.hold_n) v(xdut.samp)
+tran 5n 18.5u uic
 let hold_diff = v(xdut.xcore.hold_p) - v(xdut.xcore.hold_n)
 
-* with cancellation: the first wake-up
+* with cancellation
 meas tran pa_cal avg v(pa) from=17.5u to=18.5u
 let residual_uv = abs(pa_cal) / 2 * 1e6
 
@@ -57,15 +54,19 @@ meas tran hold_entry find hold_diff at=$&t_before
 meas tran hold_exit avg hold_diff from=$&t_settled to=$&t_late
 let hold_step_uv = (hold_exit - hold_entry) * 1e6
 
-* without cancellation: the second wake-up
-meas tran t_ready_raw when v(ready)=0.6 rise=2
-meas tran pa_raw avg v(pa) from=24.5u to=25.5u
-let raw_uv = abs(pa_raw) / 2 * 1e6
+* without cancellation: the open loop at the end of BIAS
+* The hold pair still sits at the reference and the modulator is muted, so
+* the OTA output carries the whole offset times Rf/Rin (50). The loop gain of
+* 100 would take 1 % off it once closed.
+meas tran t_sample when v(xdut.samp)=0.6 rise=1
+let t_open = t_sample - 300n
+let t_open_end = t_sample - 50n
+let ota_out = v(outp) - v(outn)
+meas tran ota_open avg ota_out from=$&t_open to=$&t_open_end
+let raw_uv = abs(ota_open) / 50 * 1e6
 
 echo "residual_uv = $&residual_uv"
 echo "raw_uv = $&raw_uv"
 echo "hold_step_uv = $&hold_step_uv"
-let ready_raw_us = t_ready_raw * 1e6
-echo "ready_raw_us = $&ready_raw_us"
 .endc
 .end

@@ -1,7 +1,6 @@
 emmloop wake-up with the hold pair parked at a rail
 
 .include spice/emmloop.spice
-.include spice/ea.spice
 .include benches/bench_loop.spice
 
 .param t_pd = 1.5u

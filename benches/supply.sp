@@ -1,7 +1,6 @@
 emmloop supply current, active and in power-down
 
 .include spice/emmloop.spice
-.include spice/ea.spice
 .include benches/bench_loop.spice
 
 .param t_pd = 1.5u

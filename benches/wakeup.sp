@@ -1,7 +1,6 @@
 emmloop wake-up into a closed, offset-corrected loop
 
 .include spice/emmloop.spice
-.include spice/ea.spice
 .include benches/bench_loop.spice
 
 .param t_pd = 2u

@@ -113,10 +113,15 @@ def measure(table, limit=1e-3, window=1e-6):
             fraction = (error[last] - limit) / (error[last] - error[last + 1])
             settled = max(settled, time[last] + fraction * (time[last + 1] - time[last]))
 
+    # largest input-referred error after ready, the key-up transient
+    after = [error[index] for index in range(len(time)) if time[index] >= ready_at]
+    keyup = max(after)
+
     return {
         "wake_us": (settled - released) * 1e6,
         "ready_us": (ready_at - released) * 1e6,
         "residual_uv": residual * 1e6,
+        "keyup_peak_mv": keyup * 1e3,
     }
 
 

@@ -1,8 +1,9 @@
 * ea: error amplifier as placed
 
-* OTA and network with the OTA outputs and its common-mode loop brought out
-* apart from the network, so that a stability bench can break them.
-.subckt ea_open vdd vss inp inn fbp fbn ota_outp ota_outn outp outn auxp auxn vcm ib pd_h pd_hb
+* The OTA outputs and its common-mode loop leave the cell apart from the
+* network and its sense (ota_out to out, cmfb_out to cmfb_in), so that a
+* stability bench can break them. The level above joins each pair.
+.subckt ea vdd vss inp inn fbp fbn ota_outp ota_outn outp outn auxp auxn vcm ib pd_h pd_hb
 + cfon_h cfon_hb cfsh_h cfsh_hb cmfb_out cmfb_in
 
 * OTA, its inputs on the summing nodes
@@ -15,9 +16,4 @@ Xnetwork vdd vss inp inn fbp fbn sump sumn outp outn cfon_h cfon_hb cfsh_h cfsh_
 Cw_sump sump vss 20f
 Cw_sumn sumn vss 20f
 
-.ends ea_open
-
-.subckt ea vdd vss inp inn fbp fbn outp outn auxp auxn vcm ib pd_h pd_hb cfon_h cfon_hb cfsh_h cfsh_hb
-Xea vdd vss inp inn fbp fbn outp outn outp outn auxp auxn vcm ib pd_h pd_hb cfon_h cfon_hb cfsh_h cfsh_hb
-+ vcmfb vcmfb ea_open
 .ends ea

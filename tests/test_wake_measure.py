@@ -44,6 +44,35 @@ def test_known_decay():
     assert figures["residual_uv"] == pytest.approx(200.0, rel=0.01)
 
 
+def test_keyup_peak_after_ready_only():
+    # a 30 mV pulse before ready is muted output and does not count; 9 mV after ready is 4.5 mV at the input
+    def pa(time, t_ready):
+        if 3e-6 < time < 4e-6:
+            return 30e-3
+        if t_ready + 0.2e-6 < time < t_ready + 0.4e-6:
+            return -9e-3
+        return 0.1e-3
+    figures = wake_measure.measure(waveform(pa))
+    assert figures["keyup_peak_mv"] == pytest.approx(4.5, rel=0.01)
+
+
+def test_keyup_peak_takes_the_larger_of_two():
+    def pa_first_larger(time, t_ready):
+        if t_ready + 0.2e-6 < time < t_ready + 0.4e-6:
+            return 8e-3
+        if t_ready + 1.0e-6 < time < t_ready + 1.2e-6:
+            return -4e-3
+        return 0.0
+    def pa_second_larger(time, t_ready):
+        if t_ready + 0.2e-6 < time < t_ready + 0.4e-6:
+            return 4e-3
+        if t_ready + 1.0e-6 < time < t_ready + 1.2e-6:
+            return -8e-3
+        return 0.0
+    assert wake_measure.measure(waveform(pa_first_larger))["keyup_peak_mv"] == pytest.approx(4.0, rel=0.01)
+    assert wake_measure.measure(waveform(pa_second_larger))["keyup_peak_mv"] == pytest.approx(4.0, rel=0.01)
+
+
 def test_negative_offset_counts_the_same():
     positive = wake_measure.measure(waveform(decaying(20e-3, 0.5e-6, 0.4e-3)))
     negative = wake_measure.measure(waveform(decaying(-20e-3, 0.5e-6, -0.4e-3)))

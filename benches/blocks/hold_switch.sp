@@ -74,6 +74,14 @@ Xsr vdd 0 vcmr vcmr hpr hnr vcmr low high pz_h pz_hb low high hold_switch
 Xcr hpr hnr 0 hold_cap
 .ic v(hpz)=0 v(hnz)=0 v(hpr)={vdd} v(hnr)={vdd}
 
+* on-resistance over the hold range: 5 mV across a closed switch
+.csparam supply = {vdd}
+Vref_on vcmo 0 {vdd / 2}
+Vhold holdo 0 {vdd / 2}
+Vacross apo holdo dc 5m
+Vback anode holdo dc 5m
+Xso vdd 0 apo anode holdo holdo vcmo high low low high low high hold_switch
+
 .option method=gear reltol=1e-4
 .control
 save hp0 hn0 hpp hnp hpn hnn vcm0 vcmp vcmn hpl hnl hpk hnk hpz hnz hpr hnr vcmz vcmr
@@ -131,5 +139,17 @@ meas tran tz when ez=0.01 fall=last
 meas tran tr when er=0.01 fall=last
 let tpre = 1e6*(max(tz, tr) - 0.1e-6)
 echo "precharge_us = $&tpre"
+
+* on-resistance from vcm - 0.3 V to vcm + 0.3 V
+let low_end = supply / 2 - 0.3
+let high_end = supply / 2 + 0.3
+dc Vhold $&low_end $&high_end 0.01
+let ron = 5m / abs(i(Vacross)) / 1e3
+let ron_max = vecmax(ron)
+let ron_min = vecmin(ron)
+let ron_top = ron[length(ron) - 1]
+echo "ron_max_kohm = $&ron_max"
+echo "ron_min_kohm = $&ron_min"
+echo "ron_top_kohm = $&ron_top"
 .endc
 .end
