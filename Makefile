@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 WAKE_RUN := build/signoff/emmloop.sim.wakeup/spec/wakeup/tt
 KLAYOUT ?= klayout
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-DRAWN := ost hold_switch hold_cap
+DRAWN := ea ost hold_switch hold_cap
 
 .PHONY: all rtl layout wakeup bench block unit signoff test clean
 

@@ -123,3 +123,74 @@ corners of the review cases come with the corner work.
        run on the extracted netlists of every drawn cell.
      - Pending (``extracted_core``): until then wake, ea_pm and ea_ugb are
        schematic figures only.
+   * - R11
+     - high
+     - The hold switch was an NMOS with an NMOS dummy, not the
+       dummy-compensated transmission gate, and kept only about 0.3 V of
+       overdrive at the top of the hold range at ss_cold and 3.0 V.
+     - A transmission gate with a half-size dummy for each device, each
+       dummy driven through two inverters from its main gate. The PMOS
+       devices sit in an n-well tied to vcm, which keeps their junctions
+       within the hold range and their gate-induced leakage low.
+     - ``drift`` at ff_hot prints each hold node's leakage and counts both
+       as opposing (the sum of their magnitudes). ``hold_switch`` (cell
+       configuration) holds that sum to 1.48 pA on the extracted cell at
+       every corner. The block bench ``hold_switch`` prints the
+       on-resistance over vcm +- 0.3 V (``make block BENCH=hold_switch``
+       at ss_cold, and at ff_hot with ``--at vdd=3.0``).
+   * - R12
+     - high
+     - The loop bench's SAMPLE point put the transconductor's outputs near
+       0.25 V at ss_cold, and the other corners leaned on 1 GOhm anchors.
+     - See R14 for the operating point. The anchors are gone.
+     - ``loop`` prints ``sample_pm_deg`` and ``cmfb_pm_deg`` at every corner
+       (rows ``sample_pm`` and ``cmfb_pm``). The block bench ``ost`` runs a
+       transient from outputs at 0 V and at vdd at every corner.
+   * - R13
+     - medium
+     - The loop bench drove the core's controls from ideal rails.
+     - The controls come through level_shift from static logic levels.
+     - ``loop`` at every corner.
+   * - R14
+     - medium
+     - Every operating point of the loop, drift and tone benches came from
+       ngspice's transient fallback after gmin and source stepping failed
+       on singular rppd segment nodes.
+     - The project's simulator options add 1e-15 S from every node to
+       ground (``rshunt``), which removes the singular rppd nodes and adds
+       under 2 fA to a hold node. Where Newton still fails, a bench runs a
+       transient from its operating point and prints how far the main
+       nodes move.
+     - ``loop``, ``drift``, ``tone`` and ``fbamp`` logs, and the settling
+       figures that they print.
+   * - R15
+     - low
+     - The review cases waited for the corners.
+     - Run at the corners named below.
+     - R2: ``tone`` at tt and ss_cold. R3: ``wakeup`` at every corner. R5:
+       ``bias`` (``ramp_us``) at every corner. R7: ``precharge`` at every
+       corner. R8: ``loop`` (``sample_pm_deg``) at every corner. R9:
+       ``offset`` at ss_cold with 15 mV added to the source offset (row
+       ``hold_entry``), which prints ``hold_step_uv``.
+   * - R16
+     - low
+     - Cf is connected at ready while it holds the output's level, so the
+       loop carries a key-up transient of a few mV input-referred.
+     - None required. The figure is reported.
+     - ``wakeup`` prints ``keyup_peak_mv`` at every corner.
+   * - R17
+     - high
+     - Extraction makes the co-simulated transients about 1.8 times slower,
+       and CI would pass 40 minutes.
+     - The offset bench takes its raw figure from the open loop before
+       SAMPLE in the same wake-up, the supply bench ends 9.5 us after the
+       power-down, and the configurations run side by side.
+     - The whole CI run is timed at each landing.
+   * - R18
+     - medium
+     - ea was a wrapper with its loop-break pins joined, so a drawn ea would
+       be compared with unlike netlists and simulated by no deck.
+     - spice/ea.spice defines ea as the open cell with the break-pin pairs
+       as ports, and the top level joins them.
+     - ``wakeup`` and ``loop``, whose notes no longer list ea as schematic
+       once its layout is in.

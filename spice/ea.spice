@@ -12,8 +12,4 @@ Xota vdd vss sump sumn ota_outp ota_outn auxp auxn vcm ib pd_h pd_hb cmfb_out cm
 * resistors and integrating capacitors
 Xnetwork vdd vss inp inn fbp fbn sump sumn outp outn cfon_h cfon_hb cfsh_h cfsh_hb ea_network
 
-* wire estimates
-Cw_sump sump vss 20f
-Cw_sumn sumn vss 20f
-
 .ends ea

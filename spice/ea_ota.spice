@@ -78,13 +78,4 @@ XMpd_cmfb vcmfb pd_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps
 XMpd_outp outp pd_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, adds little output capacitance
 XMpd_outn outn pd_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, adds little output capacitance
 
-* wire estimates
-Cw_fold_p fold_p vss 20f
-Cw_fold_n fold_n vss 20f
-Cw_tail tail vss 10f
-Cw_vbn vbn vss 10f
-Cw_vbpc vbpc vss 10f
-Cw_vbnc vbnc vss 10f
-Cw_vcmfb vcmfb vss 10f
-
 .ends ea_ota
