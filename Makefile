@@ -8,12 +8,14 @@ BENCH ?= wakeup
 CORNER ?= tt
 CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELL_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+JOBS ?= 8
 WAKE_RUN := build/signoff/emmloop.sim.wakeup/spec/wakeup/tt
 KLAYOUT ?= klayout
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := ea ost hold_switch hold_cap
 
-.PHONY: all rtl layout wakeup bench block unit signoff test clean
+.PHONY: all rtl layout layout-plot crossed wakeup bench block unit signoff test clean
 
 all: rtl layout
 
@@ -35,6 +37,15 @@ build/gds/%.gds: layout/draw.py layout/parts.py layout/%.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -t -r layout/draw.py -rd cell=$* -rd out=$@
 	@test -s $@
 
+# picture of the drawn core for the README
+layout-plot: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/plot.py -rd out=doc/plots/core_layout.png
+
+# block benches at the crossed corners, outside CI
+CROSSED := slow_cold_high,fast_hot_low,slow_mos_fast_rc,fast_mos_slow_rc,slow_n_fast_p,fast_n_slow_p
+crossed:
+	$(SIGNOFF) sim benches/blocks/crossed.toml ea_ota_ac ea_loop ost hold_switch level_shift fbamp_ac bias --corner $(CROSSED)
+
 # wake-up at the typical corner, with its plot
 wakeup: rtl
 	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt
@@ -51,13 +62,25 @@ block:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+# The drawn cells' configurations run one core each beside the macro's.
+signoff: rtl layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@for config in $(CELL_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config -j 1 > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; \
+	echo "signoff run $(CONFIG)"; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS); status=$$?; \
+	wait; \
+	for config in $(CELL_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 test: unit signoff
 

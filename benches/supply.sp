@@ -4,7 +4,7 @@ emmloop supply current, active and in power-down
 .include benches/bench_loop.spice
 
 .param t_pd = 1.5u
-.param t_sleep = 20u
+.param t_sleep = 18.5u
 
 * supplies from zero with pd high: vdd_digital in 50 ns, vdd in 1 us
 * The run starts from zero (uic), because the powered-down operating point,
@@ -37,19 +37,22 @@ xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
 .option method=gear
 .control
 save v(ready) i(vsupply) i(vdigital)
-tran 5n 40u uic
+tran 5n 28u uic
 
 * active: loop closed, before the power-down
-meas tran i_vdd_active avg i(vsupply) from=18u to=19.5u
-meas tran i_digital_active avg i(vdigital) from=18u to=19.5u
+meas tran i_vdd_active avg i(vsupply) from=17u to=18.5u
+meas tran i_digital_active avg i(vdigital) from=17u to=18.5u
 let active_ma = -(i_vdd_active + i_digital_active) * 1e3
 
 * power-down, after the nodes have settled
-meas tran i_vdd_pd avg i(vsupply) from=36u to=40u
-meas tran i_digital_pd avg i(vdigital) from=36u to=40u
+meas tran i_vdd_pd avg i(vsupply) from=25u to=28u
+meas tran i_digital_pd avg i(vdigital) from=25u to=28u
+meas tran i_vdd_early avg i(vsupply) from=22u to=25u
+meas tran i_digital_early avg i(vdigital) from=22u to=25u
 let pd_cosim_ua = -(i_vdd_pd + i_digital_pd) * 1e6
 let pd_vdd_ua = -i_vdd_pd * 1e6
 let pd_digital_ua = -i_digital_pd * 1e6
+let pd_early_ua = -(i_vdd_early + i_digital_early) * 1e6
 
 echo "active_ma = $&active_ma"
 * The row's figure pd_ua is not printed: it must count the sequencer as the
@@ -57,5 +60,6 @@ echo "active_ma = $&active_ma"
 echo "pd_cosim_ua = $&pd_cosim_ua"
 echo "pd_vdd_ua = $&pd_vdd_ua"
 echo "pd_digital_ua = $&pd_digital_ua"
+echo "pd_early_ua = $&pd_early_ua"
 .endc
 .end

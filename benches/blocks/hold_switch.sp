@@ -143,8 +143,9 @@ echo "precharge_us = $&tpre"
 * on-resistance from vcm - 0.3 V to vcm + 0.3 V
 let low_end = supply / 2 - 0.3
 let high_end = supply / 2 + 0.3
+save i(Vacross)
 dc Vhold $&low_end $&high_end 0.01
-let ron = 5m / abs(i(Vacross)) / 1e3
+let ron = 5e-3 / abs(i(Vacross)) / 1e3
 let ron_max = vecmax(ron)
 let ron_min = vecmin(ron)
 let ron_top = ron[length(ron) - 1]

@@ -152,3 +152,65 @@ Figures are from schematic runs at the corner named.
   point as it was.** Trims of 0 to 1.33 uA with a smaller fixed tail left
   the loop bench's SAMPLE point at 0.4 V (tt), now with the trims fully off.
   The change was taken out.
+
+## Operating points
+
+- **The operating points of the whole core fell back to a transient one.**
+  gmin stepping stopped on singular nodes inside the rppd segments (the
+  r3_cmc model's internal nodes, and mid-nodes such as rin_p3 and
+  aux_mid), and source stepping then failed too. The simulator options now
+  add 1e-15 S from every node to ground (rshunt). With it the feedback
+  amplifier's bench converges at tt through source stepping. The extra
+  current on a hold node at 1.8 V is under 2 fA, against 0.1 to 0.9 pA of
+  junction leakage.
+
+## Hold switch as a transmission gate
+
+- **Hold-node leakage rose to 0.67 pA per node at ff_hot (schematic).** The
+  PMOS of the transmission gate sits in an n-well tied to vcm, so on the
+  node held 0.15 V above vcm its drain junction is 0.15 V forward-biased
+  at 85 C. The plan's 0.3 pA per node is missed, but the drift row counts
+  the sum of both nodes against 500 uV, which allows 1.48 pA. The
+  hold_switch configuration holds that sum on the extracted cell (0.89 pA
+  at ff_hot).
+
+## Layout
+
+- **Magic gave a shorted dummy its node's whole Metal1 area as junction
+  area** (as = 7.57 um2 and ps = 94.5 um on a 0.4 um dummy), which
+  raised the extracted hold-node leakage from 0.67 to 0.95 pA. Every strip
+  on a hold node now climbs to Metal2 right at its end, which leaves
+  0.81 pA on the worst node.
+- **NBL.a failed where an ntap1 partly overlapped a wide n-well.** The DRC
+  deck grows its own buried layer under wide wells, and the union with the
+  tap's left notches. The tap strip now runs along a whole side of the
+  well.
+- **TGO.b and TGO.e failed at guard rings and between close PMOS.** The
+  device boxes now include the thick-oxide marks that the script draws,
+  and each half of the hold switch has one thick-oxide mark.
+- **M1.d, M2.d and M4.d failed on single via stacks,** whose pads are
+  under the minimum area. Stacks have two rows or columns, and Metal4 pads
+  are 0.4 um.
+- **Same-net risers of the hold switch's NMOS and PMOS were 0.4 um apart**
+  (M2.b, M3.b, V2.b). Each PMOS now sits directly over its NMOS twin.
+- **LU.a failed in the transconductor,** whose 20 um PMOS fingers left
+  diffusion more than 20 um from an n-tie. Every PMOS row has a second
+  ntap strip.
+- **ea's LVS saw 46 nets against 44.** The Cf top plates were drawn on
+  nets of their own names. They were renamed to the switch nets.
+- **ea's LVS failed on the schematic's wire-estimate capacitors,** which
+  the checker refuses as ideal elements. A drawn cell gets its wiring from
+  extraction, so the estimates left ea and ea_ota. The extraction gives
+  far more than they estimated: 116 to 133 fF on the summing nodes and
+  114 to 151 fF on the folding nodes and tail, against 10 to 20 fF.
+- **One 20 pF Cf plate exceeds the kit's largest MIM (MIM.g).** Each Cf is
+  four 5 pF units, in common centroid with the other side's.
+
+## Run time
+
+- **The extracted wake-up at ss_cold took 13.4 minutes.** With the
+  sequencer's d_cosim in the circuit, ngspice cuts trtol from 7 to 1 for
+  every device, and the time step follows. `set xtrtol=7` in the
+  simulator's start-up keeps the default, and the same run took 5.3
+  minutes with wake_us, residual_uv and keyup_peak_mv equal to four
+  digits (15.564 us, 33.4 uV, 4.29 mV).
