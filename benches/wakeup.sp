@@ -6,10 +6,12 @@ emmloop wake-up into a closed, offset-corrected loop
 .param t_pd = 2u
 .param t_gain = 19u
 
-* supplies from zero with pd high: vdd_digital in 50 ns, vdd in 1 us
+* supplies from zero with pd high: vdd_digital in 50 ns, then vdd in 1 us
 * The run starts from zero (uic), because the powered-down operating point,
-* with most nodes floating, does not converge at ss_cold.
-vsupply vdd 0 pwl(0 0 1u {vdd})
+* with most nodes floating, does not converge at ss_cold. vdd waits until pd
+* has reached the logic, so that the logic's first edge comes while the
+* analog is still dark.
+vsupply vdd 0 pwl(0 0 100n 0 1.1u {vdd})
 vdigital vdd_digital 0 pwl(0 0 50n {vdd_digital})
 
 * pins: pd rises with vdd_digital, which gives the co-simulated logic the
@@ -24,7 +26,7 @@ vgain1 gain1_src 0 pwl(0 0 {t_gain} 0 {t_gain + 2n} {vdd_digital})
 rgain1 gain1_src gain1 50
 vgain0 gain0_src 0 pwl(0 0 {t_gain} 0 {t_gain + 2n} {vdd_digital})
 rgain0 gain0_src gain0 50
-xclock clk 0 clock_source level={vdd_digital} delay=1u
+xclock clk 0 clock_source level={vdd_digital} delay=1.2u
 cready ready 0 50f
 
 * baseband input at its zero code

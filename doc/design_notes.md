@@ -208,6 +208,12 @@ Figures are from schematic runs at the corner named.
 
 ## Run time
 
+- **A precharge run at ss_cold stopped on a time reversal in the
+  co-simulation** (29 ns, hold pair parked at vdd). pd reached the logic
+  while vdd was ramping, and ngspice rejected a step there after Icarus had
+  moved on. vdd now starts its ramp at 100 ns, after pd has reached the
+  logic, and the clock starts at 1.2 us, after vdd has settled.
+
 - **The extracted wake-up at ss_cold took 13.4 minutes.** With the
   sequencer's d_cosim in the circuit, ngspice cuts trtol from 7 to 1 for
   every device, and the time step follows. `set xtrtol=7` in the
