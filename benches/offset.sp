@@ -7,26 +7,25 @@ emmloop offset before and after cancellation
 .param added_offset = 0
 .param source_offset = {added_offset}
 
-* supplies from zero with pd high: vdd_digital in 50 ns, then vdd in 1 us
+* supplies from zero: vdd_digital in 50 ns, then vdd in 1 us from 200 ns
 * The run starts from zero (uic), because the powered-down operating point,
-* with most nodes floating, does not converge at ss_cold. vdd waits until pd
-* has reached the logic, so that the logic's first edge comes while the
-* analog is still dark.
-vsupply vdd 0 pwl(0 0 100n 0 1.1u {vdd})
+* with most nodes floating, does not converge at ss_cold.
+vsupply vdd 0 pwl(0 0 200n 0 1.2u {vdd})
 vdigital vdd_digital 0 pwl(0 0 50n {vdd_digital})
 
-* pins: pd rises with vdd_digital, which gives the co-simulated logic the
-* edge that it needs for its reset while vdd is still low. An edge later in
-* the vdd ramp made Icarus step back in time when ngspice rejected a step.
-vpd pd_src 0 pwl(0 0 50n {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0)
+* pins: cal_en and pd rise as clean edges after vdd_digital has settled and
+* before vdd ramps, which gives the co-simulated logic its reset edge while
+* every node is still. An edge during a supply ramp made Icarus step back in
+* time when ngspice rejected a step.
+vpd pd_src 0 pwl(0 0 150n 0 152n {vdd_digital} {t_pd} {vdd_digital} {t_pd + 2n} 0)
 rpd pd_src pd 50
-vcal cal_src 0 {vdd_digital}
+vcal cal_src 0 pwl(0 0 100n 0 102n {vdd_digital})
 rcal cal_src cal_en 50
 vgain1 gain1_src 0 0
 rgain1 gain1_src gain1 50
 vgain0 gain0_src 0 0
 rgain0 gain0_src gain0 50
-xclock clk 0 clock_source level={vdd_digital} delay=1.2u
+xclock clk 0 clock_source level={vdd_digital} delay=1.3u
 cready ready 0 50f
 
 * baseband input at its zero code

@@ -81,6 +81,19 @@ One bench at one corner, or one block bench:
     make bench BENCH=loop CORNER=ss_cold
     make block BENCH=ea_ota_ac CORNER=tt
 
+Draw the core cells into `build/gds/` (this comes with `make test`), and
+redraw the picture of the core in `doc/plots/core_layout.png`:
+
+    make layout
+    make layout-plot
+
+Run the block benches at the crossed corners (slow and cold at 3.6 V, fast
+and hot at 3.0 V, slow transistors with fast passives and the reverse, and
+the two skewed corners). This is a longer sweep outside CI, and its last
+results are given in the design notes:
+
+    make crossed
+
 The project needs `signoff`, the sign-off tool installed on the machine, with
 ngspice, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. The last
 line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
@@ -129,9 +142,10 @@ at the reference.
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit per block, and the top level |
+| layout/ | the klayout.db script that draws ea, ost, hold_switch and hold_cap on the kit's PCells |
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | benches/ | ngspice decks of the sign-off benches, the bench loop, and block benches in blocks/ |
 | scripts/ | measurements that read the benches' waveforms, and the wake-up plot |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurement scripts, with their inputs in cases/ |
+| signoff/ | the macro's configuration, one configuration for each drawn cell, the locked limits and the pending list |
+| tests/ | unit tests of the measurement scripts, with their inputs in cases/, and the planted faults in faults/ |
 | doc/ | design review, design notes, plots |

@@ -208,11 +208,13 @@ Figures are from schematic runs at the corner named.
 
 ## Run time
 
-- **A precharge run at ss_cold stopped on a time reversal in the
-  co-simulation** (29 ns, hold pair parked at vdd). pd reached the logic
-  while vdd was ramping, and ngspice rejected a step there after Icarus had
-  moved on. vdd now starts its ramp at 100 ns, after pd has reached the
-  logic, and the clock starts at 1.2 us, after vdd has settled.
+- **Precharge and offset runs at ss_cold stopped on a time reversal in the
+  co-simulation** (at 29 and 30 ns). cal_en and pd were high from the
+  start, so their input buffers switched while vdd_digital ramped, and
+  ngspice rejected a step there after Icarus had moved on. Both pins now
+  rise as clean edges (cal_en at 100 ns, pd at 150 ns) after vdd_digital
+  has settled and before vdd ramps from 200 ns, and the clock starts at
+  1.3 us, after vdd has settled.
 
 - **The extracted wake-up at ss_cold took 13.4 minutes.** With the
   sequencer's d_cosim in the circuit, ngspice cuts trtol from 7 to 1 for
