@@ -65,10 +65,12 @@ rclock clk_src clk 50
 .ends clock_source
 
 * Analog core in CLOSE after a calibration, every loop closed, with the
-* sequencer's outputs held static and passed through the level shifters
-.subckt closed_core vdd vdd_digital vss inp inn fbp fbn outp outn params: step=0
+* sequencer's outputs held static and passed through the level shifters.
+* With precharge=1 the precharge switch stays on and holds the pair at vcm,
+* as after a calibration with no offset.
+.subckt closed_core vdd vdd_digital vss inp inn fbp fbn outp outn params: step=0 precharge=0
 vlogic_pd pd vss 0
-vlogic_pre pre vss 0
+vlogic_pre pre vss {precharge * vdd_digital}
 vlogic_samp samp vss 0
 vlogic_osten osten vss 0
 vlogic_cfsh cfsh vss 0

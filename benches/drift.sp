@@ -1,15 +1,14 @@
 emmloop hold-node leakage in CLOSE under a full-scale tone
 
 .include spice/emmloop.spice
-.include spice/ea.spice
 .include benches/bench_loop.spice
 
 * held differential, the edge of the correction range
 .param hold_split = 0.3
 
-* supplies
-vsupply vdd 0 {vdd}
-vdigital vdd_digital 0 {vdd_digital}
+* supplies, ramped from zero
+vsupply vdd 0 pwl(0 0 1u {vdd})
+vdigital vdd_digital 0 pwl(0 0 50n {vdd_digital})
 
 * modulator enabled, as in CLOSE
 vready ready 0 {vdd_digital}
@@ -32,31 +31,45 @@ vheld_n xclosed.xcore.hold_n 0 {vdd/2 - hold_split/2}
 .option method=gear gmin=1e-15 abstol=1e-14
 .control
 save v(xclosed.xcore.ost_p) v(xclosed.xcore.ost_n) v(xclosed.xcore.vcm) v(pa) i(vheld_p) i(vheld_n)
-tran 5n 15u
+
+* Start from zero and let the core settle for 15 us. An operating point of
+* this core needs the transient fallback, which with gmin at 1e-15 S stops on
+* a time step too small.
+tran 5n 25u uic
 
 * leakage out of each hold node, averaged over two tone periods
-meas tran leak_p avg i(vheld_p) from=5u to=15u
-meas tran leak_n avg i(vheld_n) from=5u to=15u
+meas tran leak_p avg i(vheld_p) from=15u to=25u
+meas tran leak_n avg i(vheld_n) from=15u to=25u
 let leak_p_pa = leak_p * 1e12
 let leak_n_pa = leak_n * 1e12
 
 * refer the drift over 100 ms to the baseband input
-* The larger leakage counts as wholly differential: 20 pF, then 1/30 into
-* the auxiliary pair and 2.02 from the summing node to the input.
-let leak_worst = abs(leak_p)
-if abs(leak_n) > leak_worst
-  let leak_worst = abs(leak_n)
-end
-let drift_uv = leak_worst * 0.1 / 20p / 30 * 2.02 * 1e6
+* The two leakages count as opposing, so their magnitudes add: 20 pF, then
+* 1/30 into the auxiliary pair and 2.02 from the summing node to the input.
+let leak_sum = abs(leak_p) + abs(leak_n)
+let drift_uv = leak_sum * 0.1 / 20p / 30 * 2.02 * 1e6
 
 * outer node of the open switch against the reference
 let outer_p_diff = v(xclosed.xcore.ost_p) - v(xclosed.xcore.vcm)
 let outer_n_diff = v(xclosed.xcore.ost_n) - v(xclosed.xcore.vcm)
-meas tran outer_p avg outer_p_diff from=5u to=15u
-meas tran outer_n avg outer_n_diff from=5u to=15u
+meas tran outer_p avg outer_p_diff from=15u to=25u
+meas tran outer_n avg outer_n_diff from=15u to=25u
 let outer_p_mv = outer_p * 1e3
 let outer_n_mv = outer_n * 1e3
-meas tran pa_peak max v(pa) from=5u to=15u
+meas tran pa_peak max v(pa) from=15u to=25u
+
+* how far the reference and the outer nodes move over the averaging window
+let settle = 0
+foreach node v(xclosed.xcore.vcm) v(xclosed.xcore.ost_p) v(xclosed.xcore.ost_n)
+  let trace = $node
+  meas tran window_start find trace at=15u
+  let moved = abs(trace - window_start)
+  meas tran window_moved max moved from=15u to=25u
+  if window_moved > settle
+    let settle = window_moved
+  end
+end
+let settle_mv = settle * 1e3
 
 echo "drift_uv = $&drift_uv"
 echo "leak_p_pa = $&leak_p_pa"
@@ -64,5 +77,6 @@ echo "leak_n_pa = $&leak_n_pa"
 echo "outer_p_mv = $&outer_p_mv"
 echo "outer_n_mv = $&outer_n_mv"
 echo "pa_peak_v = $&pa_peak"
+echo "settle_mv = $&settle_mv"
 .endc
 .end

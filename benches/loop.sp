@@ -1,7 +1,6 @@
 emmloop loop stability, each loop broken in turn
 
 .include spice/emmloop.spice
-.include spice/ea.spice
 .include benches/bench_loop.spice
 
 * state: 1 for CLOSE (Cf in, loop through the bench), 0 for SAMPLE
@@ -18,29 +17,25 @@ emmloop loop stability, each loop broken in turn
 
 * supplies
 vsupply vdd 0 {vdd}
-
-* static controls, as the level shifters give them in each state
-* The shifters themselves are left out: with them one of the twelve ac
-* operating points failed to converge, and in a static state their outputs
-* are the rails.
-vpd_h pd_h 0 0
-vpd_hb pd_hb 0 {vdd}
-vpre_h pre_h 0 {closed * vdd}
-vpre_hb pre_hb 0 {(1 - closed) * vdd}
-vsamp_h samp_h 0 {(1 - closed) * vdd}
-vsamp_hb samp_hb 0 {closed * vdd}
-vosten_h osten_h 0 {(1 - closed) * vdd}
-vosten_hb osten_hb 0 {closed * vdd}
-vcfsh_h cfsh_h 0 {(1 - closed) * vdd}
-vcfsh_hb cfsh_hb 0 {closed * vdd}
-vcfon_h cfon_h 0 {closed * vdd}
-vcfon_hb cfon_hb 0 {(1 - closed) * vdd}
-vg0_h g0_h 0 {step0 * vdd}
-vg0_hb g0_hb 0 {(1 - step0) * vdd}
-vg1_h g1_h 0 {step1 * vdd}
-vg1_hb g1_hb 0 {(1 - step1) * vdd}
-vready ready 0 {closed * vdd_digital}
 vdigital vdd_digital 0 {vdd_digital}
+
+* sequencer outputs as static logic levels
+* In CLOSE the precharge stays on, so that the hold pair sits at vcm through
+* its own switch, as after a calibration with no offset.
+vlogic_pd pd 0 0
+vlogic_pre pre 0 {closed * vdd_digital}
+vlogic_samp samp 0 {(1 - closed) * vdd_digital}
+vlogic_osten osten 0 {(1 - closed) * vdd_digital}
+vlogic_cfsh cfsh 0 {(1 - closed) * vdd_digital}
+vlogic_cfon cfon 0 {closed * vdd_digital}
+vlogic_g0 g0 0 {step0 * vdd_digital}
+vlogic_g1 g1 0 {step1 * vdd_digital}
+vready ready 0 {closed * vdd_digital}
+
+* level shifters
+xshift vdd vdd_digital 0 pd pre samp osten cfsh cfon g0 g1 bias_ok_h
++ pd_h pd_hb pre_h pre_hb samp_h samp_hb osten_h osten_hb cfsh_h cfsh_hb cfon_h cfon_hb
++ g0_h g0_hb g1_h g1_hb bias_ok level_shift
 
 * baseband input at its zero code
 vzero vin 0 0
@@ -74,82 +69,111 @@ iost_cm 0 ost_cmfb_out dc 0 ac {i_ost_cm}
 * Cartesian loop, at the demodulator input, which draws no current
 vcartesian fb_in pa dc 0 ac {v_cartesian}
 
-* Anchor each hold node to the reference through 1 GOhm. In SAMPLE the hold
-* pair's level rests on the transconductor's weak common-mode loop, and
-* Newton from zero finds a false operating point with the pair near ground.
-* Above 10 Hz the anchors are far above the 20 pF hold capacitors' impedance.
-ranchor_p xcore.hold_p xcore.vcm 1g
-ranchor_n xcore.hold_n xcore.vcm 1g
-
 .control
 set wr_singlescale
 set wr_vecnames
 
+* Each operating point comes from a transient from zero with the supplies
+* ramped in 5 us, and Newton, gmin and source stepping are skipped. Those fail
+* in CLOSE at every corner and in SAMPLE at ss_cold, and without the ramp the
+* transient itself can stop on a time step too small. The transient runs
+* 15 us in CLOSE and 250 us in SAMPLE, where the hold pair charges from 0 V at
+* about 13 mV/us, limited by the transconductor's common-mode loop. reset
+* restores the defaults, so optran follows every reset. A short transient
+* from each point below shows that nothing still moves.
+
 * loop closed through the bench: error amplifier, its common mode, Cartesian loop
 alterparam v_ea = 1
 reset
+optran 0 0 0 200n 15u 5u
 ac dec 20 10 1g
 wrdata ea_voltage.txt v(ota_outp) v(ota_outn) v(outp) v(outn) v(xcore.xea.sump) v(xcore.xea.sumn)
 alterparam v_ea = 0
 alterparam i_ea = 1
 reset
+optran 0 0 0 200n 15u 5u
 ac dec 20 10 1g
 wrdata ea_current.txt i(vea_p) i(vea_n)
 alterparam i_ea = 0
 
 alterparam v_ota_cm = 1
 reset
+optran 0 0 0 200n 15u 5u
 ac dec 20 10 1g
 wrdata ota_cm_voltage.txt v(ota_cmfb_out) v(ota_cmfb_in)
 alterparam v_ota_cm = 0
 alterparam i_ota_cm = 1
 reset
+optran 0 0 0 200n 15u 5u
 ac dec 20 10 1g
 wrdata ota_cm_current.txt i(vota_cm)
 alterparam i_ota_cm = 0
 
 alterparam v_cartesian = 1
 reset
+optran 0 0 0 200n 15u 5u
 ac dec 20 10 1g
 wrdata cartesian_0.txt v(pa) v(fb_in)
 alterparam step0 = 1
 reset
+optran 0 0 0 200n 15u 5u
 ac dec 20 10 1g
 wrdata cartesian_1.txt v(pa) v(fb_in)
 alterparam step0 = 0
 alterparam step1 = 1
 reset
+optran 0 0 0 200n 15u 5u
 ac dec 20 10 1g
 wrdata cartesian_2.txt v(pa) v(fb_in)
 alterparam step0 = 1
 reset
+optran 0 0 0 200n 15u 5u
 ac dec 20 10 1g
 wrdata cartesian_3.txt v(pa) v(fb_in)
 alterparam step0 = 0
 alterparam step1 = 0
 alterparam v_cartesian = 0
 
+* check that the CLOSE point has settled
+* The transient's own operating point needs the finer optran step: at ff_hot
+* it stops on a time step too small at 200 ns.
+reset
+optran 0 0 0 50n 15u 5u
+tran 100n 10u
+wrdata settle_close.txt v(xcore.hold_p) v(xcore.hold_n) v(xcore.ost_p) v(xcore.ost_n) v(outp) v(outn) v(xcore.vcm) v(ota_cmfb_in) v(ost_cmfb_in) v(xcore.fba_p) v(xcore.fba_n) v(pa)
+
 * sampling: offset loop and the transconductor's common mode
 alterparam closed = 0
 alterparam v_sample = 1
 reset
+optran 0 0 0 200n 250u 5u
 ac dec 20 10 1g
 wrdata sample_voltage.txt v(sense_p) v(sense_n) v(outp) v(outn)
 alterparam v_sample = 0
 alterparam i_sample = 1
 reset
+optran 0 0 0 200n 250u 5u
 ac dec 20 10 1g
 wrdata sample_current.txt i(vsample_p) i(vsample_n)
 alterparam i_sample = 0
 
 alterparam v_ost_cm = 1
 reset
+optran 0 0 0 200n 250u 5u
 ac dec 20 10 1g
 wrdata ost_cm_voltage.txt v(ost_cmfb_out) v(ost_cmfb_in)
 alterparam v_ost_cm = 0
 alterparam i_ost_cm = 1
 reset
+optran 0 0 0 200n 250u 5u
 ac dec 20 10 1g
 wrdata ost_cm_current.txt i(vost_cm)
+alterparam i_ost_cm = 0
+
+* check that the SAMPLE point has settled
+reset
+optran 0 0 0 50n 250u 5u
+tran 100n 10u
+wrdata settle_sample.txt v(xcore.hold_p) v(xcore.hold_n) v(xcore.ost_p) v(xcore.ost_n) v(outp) v(outn) v(xcore.vcm) v(ota_cmfb_in) v(ost_cmfb_in) v(xcore.fba_p) v(xcore.fba_n) v(pa)
 .endc
 .end

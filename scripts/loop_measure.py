@@ -54,6 +54,37 @@ def read_ac(path):
     return table
 
 
+def read_tran(path):
+    """Read an ngspice wrdata table of real vectors against time."""
+    path = Path(path)
+    if not path.exists():
+        raise TableError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise TableError(f"{path}: empty file")
+    names = lines[0].split()
+    if len(names) < 2 or names[0] != "time":
+        raise TableError(f"{path}: header is not time and vectors")
+    table = {name.lower(): [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise TableError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise TableError(f"{path}:{number}: {error}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise TableError(f"{path}:{number}: value not finite")
+        for name, value in zip(names, values):
+            table[name.lower()].append(value)
+    if len(table["time"]) < 2:
+        raise TableError(f"{path}: fewer than two time points")
+    return table
+
+
 def vector(table, name):
     try:
         return table[name.lower()]
@@ -190,8 +221,24 @@ def cartesian(folder, figures):
     figures["loop_pm_deg"] = min(margins)
 
 
+def settling(folder, figures):
+    """How far each state's key nodes move in a transient from its operating point.
+
+    A point that is a true equilibrium does not move. One that a transient
+    operating point left short of it (a hold pair still charging) keeps moving.
+    """
+    for state in ("close", "sample"):
+        table = read_tran(folder / f"settle_{state}.txt")
+        moved = max(abs(value - values[0]) for name, values in table.items() if name != "time" for value in values)
+        figures[f"settle_{state}_mv"] = moved * 1e3
+    table = read_tran(folder / "settle_sample.txt")
+    hold = [(p + n) / 2 - reference for p, n, reference in zip(
+        vector(table, "v(xcore.hold_p)"), vector(table, "v(xcore.hold_n)"), vector(table, "v(xcore.vcm)"))]
+    figures["sample_hold_cm_mv"] = hold[0] * 1e3
+
+
 LOOPS = (("error amplifier", error_amplifier), ("common mode", common_mode),
-         ("sampling", sampling), ("Cartesian", cartesian))
+         ("sampling", sampling), ("Cartesian", cartesian), ("operating point", settling))
 
 
 def measure(folder):

@@ -96,6 +96,19 @@ def write_ideal_break(folder, stem, load_p, load_n, source_p, source_n, probe_p,
     write_table(folder / f"{stem}_current.txt", {probe_p: [-1e-12] * len(ratio), probe_n: [1e-12] * len(ratio)})
 
 
+SETTLE_NODES = ["v(xcore.hold_p)", "v(xcore.hold_n)", "v(xcore.vcm)", "v(outp)"]
+
+
+def write_settle(path, moves, start=(1.64, 1.66, 1.65, 1.65)):
+    """A transient of 11 points in which each key node moves linearly by its entry of moves."""
+    rows = ["time " + " ".join(SETTLE_NODES)]
+    for index in range(11):
+        fraction = index / 10
+        values = [level + move * fraction for level, move in zip(start, moves)]
+        rows.append(f"{index * 1e-6:.6e} " + " ".join(f"{value:.12e}" for value in values))
+    path.write_text("\n".join(rows) + "\n")
+
+
 def synthetic_run(folder, cartesian_poles, cm_poles):
     ea, _, _ = integrator_with_pole(20e6, 60e6)
     write_ideal_break(folder, "ea", "v(outp)", "v(outn)", "v(ota_outp)", "v(ota_outn)", "i(vea_p)", "i(vea_n)", ea)
@@ -117,6 +130,8 @@ def synthetic_run(folder, cartesian_poles, cm_poles):
         ratio = lossy_integrator(pole)
         write_table(folder / f"cartesian_{step}.txt",
                     {"v(pa)": [-r for r in ratio], "v(fb_in)": [1.0] * len(ratio)})
+    write_settle(folder / "settle_close.txt", [0.0] * 4)
+    write_settle(folder / "settle_sample.txt", [0.0] * 4)
 
 
 def test_whole_run_picks_the_worst_step_in_either_order(tmp_path):
@@ -166,3 +181,49 @@ def test_garbled_table_fails(tmp_path):
     path.write_text("frequency v(a) v(a)\n1e3 0.5 nonsense\n")
     with pytest.raises(loop_measure.MeasureError):
         loop_measure.read_ac(path)
+
+
+def test_settling_takes_the_largest_move_in_either_order(tmp_path):
+    for moves in ([-3e-3, 1e-3, 0.0, 0.5e-3], [0.5e-3, 1e-3, 0.0, -3e-3]):
+        synthetic_run(tmp_path, [4e6] * 4, [20e6, 20e6])
+        write_settle(tmp_path / "settle_close.txt", moves)
+        write_settle(tmp_path / "settle_sample.txt", [2e-3, 0.0, 0.0, 0.0])
+        figures, problems = loop_measure.measure(tmp_path)
+        assert problems == []
+        assert figures["settle_close_mv"] == pytest.approx(3.0, rel=1e-6)
+        assert figures["settle_sample_mv"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_settling_counts_a_node_that_moves_and_returns(tmp_path):
+    synthetic_run(tmp_path, [4e6] * 4, [20e6, 20e6])
+    rows = ["time " + " ".join(SETTLE_NODES)]
+    for index, excursion in enumerate([0.0, 4e-3, 0.0]):
+        rows.append(f"{index * 1e-6:.6e} {1.64 + excursion:.12e} 1.66 1.65 1.65")
+    (tmp_path / "settle_close.txt").write_text("\n".join(rows) + "\n")
+    assert loop_measure.measure(tmp_path)[0]["settle_close_mv"] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_hold_common_mode_keeps_its_sign(tmp_path):
+    synthetic_run(tmp_path, [4e6] * 4, [20e6, 20e6])
+    write_settle(tmp_path / "settle_sample.txt", [0.0] * 4, start=(1.60, 1.66, 1.65, 1.65))
+    assert loop_measure.measure(tmp_path)[0]["sample_hold_cm_mv"] == pytest.approx(-20.0, rel=1e-6)
+    write_settle(tmp_path / "settle_sample.txt", [0.0] * 4, start=(1.64, 1.70, 1.65, 1.65))
+    assert loop_measure.measure(tmp_path)[0]["sample_hold_cm_mv"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_missing_settle_table_fails(tmp_path):
+    synthetic_run(tmp_path, [4e6] * 4, [20e6, 20e6])
+    (tmp_path / "settle_sample.txt").unlink()
+    with pytest.raises(loop_measure.TableError):
+        loop_measure.measure(tmp_path)
+    assert loop_measure.main([str(tmp_path)]) == 1
+
+
+def test_garbled_settle_table_fails(tmp_path):
+    path = tmp_path / "settle.txt"
+    path.write_text("time v(a)\n0 1.65\n1e-6 nan\n")
+    with pytest.raises(loop_measure.TableError):
+        loop_measure.read_tran(path)
+    path.write_text("frequency v(a)\n0 1.65\n1e-6 1.66\n")
+    with pytest.raises(loop_measure.TableError):
+        loop_measure.read_tran(path)

@@ -44,6 +44,21 @@ X3 vdd3 0 inp3 inn3 outp3 outn3 vcm3 ib3 enh enhb ncm3 ncm3 ost
 Xc3 outp3 outn3 0 hold_cap
 .ic v(outp3)={vdd/2} v(outn3)={vdd/2}
 
+* common-mode recovery on the hold capacitors, from both outputs at 0 V and at vdd
+* The inputs sit at vcm, so only the common-mode loop acts.
+Vdd5 vdd5 0 {vdd}
+Xv5 vcm5 sup 0 vcmdiv
+Xb5 ib5 0 sup ibsink
+X5 vdd5 0 vcm5 vcm5 outp5 outn5 vcm5 ib5 enh enhb ncm5 ncm5 ost
+Xc5 outp5 outn5 0 hold_cap
+.ic v(outp5)=0 v(outn5)=0
+Vdd6 vdd6 0 {vdd}
+Xv6 vcm6 sup 0 vcmdiv
+Xb6 ib6 0 sup ibsink
+X6 vdd6 0 vcm6 vcm6 outp6 outn6 vcm6 ib6 enh enhb ncm6 ncm6 ost
+Xc6 outp6 outn6 0 hold_cap
+.ic v(outp6)={vdd} v(outn6)={vdd}
+
 * parked
 Vdd4 vdd4 0 {vdd}
 Xv4 vcm4 sup 0 vcmdiv
@@ -88,12 +103,36 @@ let gm_us = $gmval*1e6
 echo "gm_us = $&gm_us"
 echo "dc_gain = $&dc_gain"
 
-* slew rate between 0.1 V and 0.4 V differential
-tran 10n 4u
+* slew rate between 0.1 V and 0.4 V differential, and the common-mode recovery
+* From a rail the outputs slew back at 11 to 14 mV/us into 21 pF, with the
+* sense pair at the end of its range, which takes up to 145 us at ss_cold.
+tran 10n 200u 0 100n
 let vd3 = v(outp3) - v(outn3)
 meas tran t1 when vd3=0.1 rise=1
 meas tran t2 when vd3=0.4 rise=1
 let slew = 0.3/(t2-t1)/1e6
 echo "slew_v_us = $&slew"
+
+* common-mode error at the end of each recovery against the reference
+let cm_low = (v(outp5) + v(outn5)) / 2 - v(vcm5)
+let cm_high = (v(outp6) + v(outn6)) / 2 - v(vcm6)
+let end_low = cm_low[length(cm_low) - 1]
+let end_high = cm_high[length(cm_high) - 1]
+let cm_end_low_mv = end_low * 1e3
+let cm_end_high_mv = end_high * 1e3
+let cm_end_split_mv = abs(end_low - end_high) * 1e3
+echo "cm_end_low_mv = $&cm_end_low_mv"
+echo "cm_end_high_mv = $&cm_end_high_mv"
+echo "cm_end_split_mv = $&cm_end_split_mv"
+
+* time to come within 5 mV of the end level from each rail
+let settle_low = abs(cm_low - end_low)
+let settle_high = abs(cm_high - end_high)
+meas tran recover_low when settle_low=5m fall=last
+meas tran recover_high when settle_high=5m fall=last
+let recover_low_us = recover_low * 1e6
+let recover_high_us = recover_high * 1e6
+echo "recover_low_us = $&recover_low_us"
+echo "recover_high_us = $&recover_high_us"
 .endc
 .end
