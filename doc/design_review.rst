@@ -142,10 +142,14 @@ corners of the review cases come with the corner work.
      - high
      - The loop bench's SAMPLE point put the transconductor's outputs near
        0.25 V at ss_cold, and the other corners leaned on 1 GOhm anchors.
-     - See R14 for the operating point. The anchors are gone.
-     - ``loop`` prints ``sample_pm_deg`` and ``cmfb_pm_deg`` at every corner
-       (rows ``sample_pm`` and ``cmfb_pm``). The block bench ``ost`` runs a
-       transient from outputs at 0 V and at vdd at every corner.
+     - The point was the transient fallback's unfinished ramp, not a second
+       state: from 0 V the common-mode loop recharges the hold pair at about
+       13 mV/us, and the fallback stops after 10 us. The transconductor is
+       unchanged, and the anchors are gone (see R14).
+     - The block bench ``ost`` starts the outputs at 0 V and at vdd at every
+       corner and prints where each ends (``cm_end_low_mv``,
+       ``cm_end_high_mv``). ``loop`` prints ``sample_pm_deg`` and
+       ``cmfb_pm_deg`` at every corner (rows ``sample_pm`` and ``cmfb_pm``).
    * - R13
      - medium
      - The loop bench drove the core's controls from ideal rails.
@@ -156,13 +160,16 @@ corners of the review cases come with the corner work.
      - Every operating point of the loop, drift and tone benches came from
        ngspice's transient fallback after gmin and source stepping failed
        on singular rppd segment nodes.
-     - The project's simulator options add 1e-15 S from every node to
-       ground (``rshunt``), which removes the singular rppd nodes and adds
-       under 2 fA to a hold node. Where Newton still fails, a bench runs a
-       transient from its operating point and prints how far the main
-       nodes move.
-     - ``loop``, ``drift``, ``tone`` and ``fbamp`` logs, and the settling
-       figures that they print.
+     - The simulator options add 1e-15 S from every node to ground
+       (``rshunt``), which removes the singular nodes. Newton still fails on
+       the whole core, so the loop bench takes each point from a transient
+       with ramped supplies, long enough for the hold pair to settle (15 us
+       in CLOSE, 250 us in SAMPLE), and a short transient from that point
+       prints how far the main nodes still move. The drift and tone benches
+       start from zero and settle before they measure.
+     - ``loop`` prints ``settle_close_mv`` and ``settle_sample_mv``,
+       ``drift`` and ``tone`` print ``settle_mv``, and ``fbamp`` prints
+       ``op_settle_mv``.
    * - R15
      - low
      - The review cases waited for the corners.

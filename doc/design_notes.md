@@ -105,9 +105,10 @@ Figures are from schematic runs at the corner named.
 - **The loop bench found a false operating point in SAMPLE,** with the hold
   pair near 0.4 V where the wake-up transient holds it at 1.66 V. The hold
   pair rests on the transconductor's weak common-mode loop, whose range is
-  small. Nodesets alone made the operating point fail. The loop bench now
-  anchors each hold node to vcm through 1 GOhm, which gives the transient's
-  levels within 1 mV and leaves the loops untouched above 10 Hz.
+  small. Nodesets alone made the operating point fail. The first cut
+  anchored each hold node to vcm through 1 GOhm. The anchors are gone now:
+  the point was the transient fallback's unfinished ramp (see Operating
+  points below).
 - **The wake-up run stopped with a time step too small at 22.7 us** at
   reltol = 1e-4. At reltol = 1e-3 it completes, in 2 minutes instead of 8.
 - **The second run of a deck lost its sequencer.** After `alterparam` and
@@ -115,15 +116,15 @@ Figures are from schematic runs at the corner named.
   makes both of its wake-ups in one transient, with a power-down between
   them, and the precharge bench takes its start level from the row's `at`
   list instead of a second run.
-- **The loop bench finds no sampling-loop gain at ss_cold (open).** Even
+- **The loop bench found no sampling-loop gain at ss_cold.** Even
   with the anchors and with nodesets at vcm, the SAMPLE operating point puts
   the transconductor's outputs and the hold pair at 0.25 V, with the
   common-mode trims off, while the wake-up transient at ss_cold holds the
   hold pair at 1.51 V all through SAMPLE. A common-mode catch (an NMOS
   follower from vcm on each output) only moved the collapsed point to
-  0.59 V, so it was taken out again. The transconductor's common-mode loop
-  needs more range before sample_pm and its cmfb_pm can be shown at
-  ss_cold.
+  0.59 V, so it was taken out again. The collapsed point turned out to be
+  the fallback's unfinished ramp, not a second state (see Operating points
+  below), and the transconductor is unchanged.
 - **Some offset runs were voided by a time reversal in the co-simulation.**
   pd reached the logic while vdd was still ramping, and when ngspice
   rejected a step there it called Icarus with an earlier time. vdd_digital
@@ -132,8 +133,9 @@ Figures are from schematic runs at the corner named.
 - **The loop bench lost an operating point with the level shifters in.** The
   drift and tone benches drive the core's controls through the real level
   shifters from static logic levels. In the loop bench that made one of its
-  twelve ac operating points fail, so there the shifters' outputs are given
-  as rails, which is what they are in a static state.
+  twelve ac operating points fail, so the first cut gave the shifters'
+  outputs as rails. With the ramped transient points below, every point
+  converges with the shifters in, and the loop bench uses them.
 - **The first drift figure was exactly zero.** It took the slope of each hold
   node over 10 us of the whole wake-up, but at 0.1 pA the node moves by tens
   of nV, below what the solver resolves, so both windows read the same. A
@@ -162,7 +164,39 @@ Figures are from schematic runs at the corner named.
   add 1e-15 S from every node to ground (rshunt). With it the feedback
   amplifier's bench converges at tt through source stepping. The extra
   current on a hold node at 1.8 V is under 2 fA, against 0.1 to 0.9 pA of
-  junction leakage.
+  junction leakage. The loop, drift and tone benches still did not
+  converge by Newton.
+- **Nodesets did not bring Newton through.** With every node's settled
+  value from one corner, Newton converged in about a second at that corner
+  (CLOSE at tt, SAMPLE at ss_cold), and failed at the others. Partial or
+  vdd-scaled sets failed everywhere, because the bias start-up, the OTA,
+  the feedback network and the transconductor all have to be close at
+  once.
+- **The transient fallback's default point was unfinished.** It runs 10 us
+  from a supply step. The transconductor's common-mode loop recharges the
+  hold pair from 0 V at about 13 mV/us, so SAMPLE at ss_cold stopped with
+  the pair at 0.245 V, and at tt at 0.33 V. This was the collapsed point of
+  the first cut. A 300 us transient gives 1.460 and 1.562 V (common mode
+  1.511 V, as in the wake-up), and Newton started there stays within 1 uV,
+  so that is the true point. The block bench ost now shows both starts,
+  from 0 V and from vdd, ending within 0.04 mV of each other at every
+  corner. The loop bench takes each point from a transient with the
+  supplies ramped in 5 us (`optran`, 15 us in CLOSE and 250 us in SAMPLE)
+  and prints how far the main nodes still move in a short transient from
+  it (settle_close_mv, settle_sample_mv, at most 0.012 mV).
+- **The fallback without a ramp stopped on a time step too small,** in
+  SAMPLE with the transmission-gate switch and in CLOSE at step 1, at a
+  level-shifter node. The 5 us ramp cured both. The settling transient's
+  own point needed steps of 50 ns instead of 200 ns at ff_hot.
+- **The drift bench's point could not be taken with gmin at 1e-15 S,** and
+  `.ic` on the floating hold pair was ignored by the fallback. The drift
+  and tone benches now start from zero with ramped supplies, settle for
+  15 to 20 us, and print settle_mv. In tone and the loop bench's CLOSE the
+  precharge switch stays on to hold the pair at vcm, as after a
+  calibration with no offset.
+- **The first settling figure read exactly 0.** In ngspice's control
+  language `$node[0]` picks an element of a variable's list, not the
+  vector's first sample. The node is copied into a vector first.
 
 ## Hold switch as a transmission gate
 
