@@ -39,16 +39,16 @@ XL5 ib2_ost ib2_ost vdd2 vdd2 sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u 
 XL6 ib2_fbamp ib2_fbamp vdd2 vdd2 sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 C2 vcm2 0 40p
 
-* run 3: hold pair precharged to vdd, joined to vcm at release; ib_ota pin swept; 1 uA step on vcm
+* run 3: hold pair precharged to vdd, joined to vcm at release through the hold switch's
+* precharge devices; ib_ota pin swept; 1 uA step on vcm
 Vvdd3 vdd3 0 {vfinal}
 X3 vdd3 0 pd_h1 pd_hb1 vcm3 ib3_ota ib3_ost ib3_fbamp ok3 bias
 Vpin ib3_ota 0 pwl(0 1.5 20u 1.5 110u 2.6)
 XL7 ib3_ost ib3_ost vdd3 vdd3 sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XL8 ib3_fbamp ib3_fbamp vdd3 vdd3 sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-S1 vcm3 holdp pd_hb1 0 precharge
-S2 vcm3 holdn pd_hb1 0 precharge
+XS1 holdp pd_hb1 vcm3 0 sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XS2 holdn pd_hb1 vcm3 0 sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 Iout 0 vcm3 pwl(0 0 112u 0 112.01u 1u 114u 1u 114.01u 0)
-.model precharge sw vt=1 vh=0.1 ron=100 roff=1t
 C3 holdp 0 20p
 C4 holdn 0 20p
 .ic v(holdp)={vfinal} v(holdn)={vfinal}

@@ -256,3 +256,41 @@ Figures are from schematic runs at the corner named.
   simulator's start-up keeps the default, and the same run took 5.3
   minutes with wake_us, residual_uv and keyup_peak_mv equal to four
   digits (15.564 us, 33.4 uV, 4.29 mV).
+
+## Crossed corners
+
+The block benches ran once at six crossings of the specification's ranges
+(`make crossed`, schematic except the hold switch, which is extracted):
+slow and cold at 3.6 V with 1.08 V logic, fast and hot at 3.0 V, slow
+transistors with fast passives and the reverse, and both skewed corners. No
+block stopped working, and no block figure crossed what its budget needs
+at a crossing where it held at the locked corners.
+
+| bench | figure | worst at a crossing | locked corners |
+|---|---|---|---|
+| ea_ota_ac | A0, UGB with Cf out | 67.9 dB, 111 MHz (fast_hot_low) | 68.3 dB, 114 MHz |
+| ea_ota_ac | auxiliary ratio | 0.0294 (slow_cold_high) | 0.0301 to 0.0374 |
+| ea_loop | phase margin | 73.2 deg (slow_mos_fast_rc) | 72.6 deg |
+| ost | Gm | 3.61 uS (fast_mos_slow_rc) | 3.66 to 4.34 uS |
+| level_shift | worst delay | 1.45 ns (slow_mos_fast_rc) | 1.45 ns |
+| fbamp_ac | phase margin | 63.9 deg (fast_hot_low) | 64.3 deg |
+| fbamp_ac | step 3 error | 0.021 dB (slow_mos_fast_rc) | 0.003 dB |
+| bias | start-up | 0.130 us (fast_mos_slow_rc) | 0.124 us |
+| bias | vcm offset | -11.9 mV (slow_cold_high) | -4.5 to 1.9 mV |
+
+Three findings are kept here because they hold at the locked corners too:
+
+- **A hold node held 0.3 V above vcm leaks 22.6 pA at 85 C** (block bench
+  hold_switch, ff_hot and both hot crossings), against 0.13 to 0.18 pA on
+  the node 0.3 V below. The PMOS drain junction to its vcm well is then
+  0.3 V forward-biased. That is twice the edge of the correction range
+  (0.15 V a node, 0.3 V differential), where the drift row is judged and
+  met, but the leakage grows about tenfold for each 70 mV beyond it.
+- **The block bench's precharge from a rail takes 2.8 us at ss_cold,**
+  past the 2.5 us of BIAS, behind the bench's 10 kOhm reference. The
+  macro's reference buffer measures 2.8 to 3.5 kOhm, and the precharge row
+  of the whole macro is met at every corner from both rails.
+- **The sampling time constant reaches 1.8 us at ss_cold and
+  slow_cold_high** (Gm 3.66 to 3.70 uS, ratio 0.0294 to 0.0301), against
+  1.25 to 1.75 us planned. SAMPLE still holds about 6 time constants, and
+  the wakeup and offset rows are met at ss_cold.
