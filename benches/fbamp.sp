@@ -1,27 +1,31 @@
 emmloop feedback amplifier margins and gain steps under its load
 
 * The amplifier drives the error amplifier's Rfb into the summing nodes, with
-* the error amplifier in CLOSE. Its differential loop is broken at the input
-* pair and its common-mode loop at the CMFB pair, each by a large L and C: the
-* L closes the loop at DC and the C injects. The gain runs close both breaks.
-* The Cartesian loop stays open, so fbp and fbn carry the demodulator's level.
+* the error amplifier as in SAMPLE (Cf out and shorted), where the feedback
+* amplifier carries the demodulator's offset into the null. Its differential loop is broken at the input
+* pair and its common-mode loop at the CMFB pair, each by a zero-valued series
+* source and a shunt current source (voltage and current injection), so every
+* run shares one closed-loop operating point. The Cartesian loop stays open,
+* so fbp and fbn carry the demodulator's level.
 
 .include spice/fbamp.spice
 
 .param step = 0
-.param l_dm = 1n c_dm = 1a l_cm = 1n c_cm = 1a
+.param v_dm = 0 i_dm = 0 v_cm = 0 i_cm = 0
 
 * supplies
 vsupply vdd 0 {vdd}
 vdigital vdd_digital 0 {vdd_digital}
 
-* static logic in CLOSE at the gain step
+* static logic with Cf out, at the gain step
+* The hold pair is not in this bench, so the hold switch stays open and the
+* auxiliary inputs sit at vcm.
 vlogic_pd pd 0 0
 vlogic_pre pre 0 0
 vlogic_samp samp 0 0
 vlogic_osten osten 0 0
-vlogic_cfsh cfsh 0 0
-vlogic_cfon cfon 0 {vdd_digital}
+vlogic_cfsh cfsh 0 {vdd_digital}
+vlogic_cfon cfon 0 0
 vlogic_g0 g0 0 {(step - 2 * floor(step / 2)) * vdd_digital}
 vlogic_g1 g1 0 {floor(step / 2) * vdd_digital}
 xshift vdd vdd_digital 0 pd pre samp osten cfsh cfon g0 g1 bias_ok_h
@@ -39,18 +43,15 @@ rdemod_p demod_p fbp 1k
 rdemod_n demod_n fbn 1k
 .param gain_run = 0
 
-* feedback amplifier, both loops broken
+* feedback amplifier, both loops broken at a gate
 xcore vdd 0 gate_p gate_n gate_cm vcm fba_p fba_n ib_fbamp pd_h pd_hb fbamp_core
 xnetwork vdd 0 fbp fbn fba_p fba_n ret_p ret_n ret_cm g0_h g0_hb g1_h g1_hb fbamp_network
-lbreak_p ret_p gate_p {l_dm}
-lbreak_n ret_n gate_n {l_dm}
-cinject_p gate_p inject_p {c_dm}
-cinject_n gate_n inject_n {c_dm}
-vinject_p inject_p 0 dc 0 ac 0.5
-vinject_n inject_n 0 dc 0 ac 0.5 180
-lbreak_cm ret_cm gate_cm {l_cm}
-cinject_cm gate_cm inject_cm {c_cm}
-vinject_cm inject_cm 0 dc 0 ac 1
+vbreak_p gate_p ret_p dc 0 ac {v_dm / 2}
+vbreak_n gate_n ret_n dc 0 ac {-v_dm / 2}
+ibreak_p 0 ret_p dc 0 ac {i_dm}
+ibreak_n 0 ret_n dc 0 ac {-i_dm}
+vbreak_cm gate_cm ret_cm dc 0 ac {v_cm}
+ibreak_cm 0 ret_cm dc 0 ac {i_cm}
 
 * error amplifier in CLOSE, outputs crossed into its feedback inputs
 vzero_p base_p 0 {vdd / 2 + 1m}
@@ -62,10 +63,26 @@ xea vdd 0 inp inn fba_n fba_p outp outn outp outn vcm vcm vcm ib_ota pd_h pd_hb
 cmod_p outp 0 2p
 cmod_n outn 0 2p
 
-.nodeset v(xcore.o1a)={vdd - 0.96} v(xcore.o1b)={vdd - 0.96} 
+* starting point for Newton
+* Every device is off at the all-zero start, where the first Newton iterate
+* came out as NaN at -40 C. These hold the bias lines and both amplifiers near
+* their operating point for the first pass.
+.nodeset v(vcm)={vdd / 2} v(xbias.mid)={vdd / 2} v(xbias.pg)={vdd - 1.07} v(xbias.ng)=0.82
++ v(xbias.nb)=0.85 v(xbias.nc)=1.2 v(xbias.nm)=0.33 v(xbias.ns)=0.09 v(xbias.nx)=0.1
++ v(xbias.c)={vdd - 0.15} v(xbias.k)=0 v(xbias.gn)={vdd / 2 + 1.05} v(xbias.gp)={vdd / 2 - 0.75}
++ v(ib_ota)={vdd - 0.95} v(ib_ost)={vdd - 1.15} v(ib_fbamp)={vdd - 0.98}
++ v(xcore.o1a)={vdd - 0.96} v(xcore.o1b)={vdd - 0.96} v(xcore.cmc)={vdd - 1.2} v(xcore.cmr)={vdd - 1.2}
 + v(xcore.nbias)=0.95 v(xcore.tail)=0.5 v(xcore.ctail)=0.4 v(fba_p)={vdd / 2} v(fba_n)={vdd / 2}
++ v(outp)={vdd / 2} v(outn)={vdd / 2} v(ota_cm)=0.9
 
-.option method=gear
+* operating point fallback
+* gmin and source stepping restart from that same all-zero point and fail
+* with it, so they are skipped, and every point comes from a transient with
+* the supplies ramped in 5 us, then 15 us to settle, in steps of at most
+* 50 ns. With Cf in, Rf and Cf would need 300 us, about 12 minutes a point at
+* ss_cold. reset restores the defaults, so optran follows every reset. The
+* 5 us check below shows that the point it leaves does not move.
+.option method=gear gminsteps=0 srcsteps=0
 .control
 let pm_min = 360
 let gain_ref = 0
@@ -74,35 +91,26 @@ foreach k 0 1 2 3
   alterparam step = $k
 
   * operating point against the state that a transient from it settles to
-  * Newton can fail here at ss_cold, and ngspice then takes its point from a
-  * transient. The bench trusts it only if it does not move in 5 us.
   reset
-  op
-  let op_nodes = vector(7)
-  let op_nodes[0] = v(fba_p)
-  let op_nodes[1] = v(fba_n)
-  let op_nodes[2] = v(outp)
-  let op_nodes[3] = v(outn)
-  let op_nodes[4] = v(xcore.o1a)
-  let op_nodes[5] = v(xcore.o1b)
-  let op_nodes[6] = v(vcm)
+  optran 1 0 0 50n 20u 5u
   tran 10n 5u
   let last = length(time) - 1
-  let settled = vector(7)
-  let settled[0] = v(fba_p)[last]
-  let settled[1] = v(fba_n)[last]
-  let settled[2] = v(outp)[last]
-  let settled[3] = v(outn)[last]
-  let settled[4] = v(xcore.o1a)[last]
-  let settled[5] = v(xcore.o1b)[last]
-  let settled[6] = v(vcm)[last]
-  let settle_mv = vecmax(abs(settled - op_nodes)) * 1e3
+  let moved = unitvec(7) * 1e3
+  let moved[0] = v(fba_p)[last] - v(fba_p)[0]
+  let moved[1] = v(fba_n)[last] - v(fba_n)[0]
+  let moved[2] = v(outp)[last] - v(outp)[0]
+  let moved[3] = v(outn)[last] - v(outn)[0]
+  let moved[4] = v(xcore.o1a)[last] - v(xcore.o1a)[0]
+  let moved[5] = v(xcore.o1b)[last] - v(xcore.o1b)[0]
+  let moved[6] = v(vcm)[last] - v(vcm)[0]
+  let settle_mv = vecmax(abs(moved)) * 1e3
   echo "op_settle{$k}_mv = $&settle_mv"
   let settle_max = max(settle_max, settle_mv)
 
   * closed loop gain from the demodulator
   alterparam gain_run = 1
   reset
+  optran 1 0 0 50n 20u 5u
   ac dec 10 100 10k
   let g = db((v(fba_p) - v(fba_n)) / (v(demod_p) - v(demod_n)))
   meas ac gain_db find g at=1k
@@ -114,30 +122,49 @@ foreach k 0 1 2 3
   echo "step{$k}_db = $&step_db"
   alterparam gain_run = 0
 
-  * differential loop
-  alterparam l_dm = 1g
-  alterparam c_dm = 1
+  * both loops, voltage injection then current injection
+  * The differential and common-mode injections run together, because the
+  * circuit is symmetric and neither loop returns the other's signal.
+  alterparam v_dm = 1
+  alterparam v_cm = 1
   reset
+  optran 1 0 0 50n 20u 5u
   ac dec 20 1k 1g
-  let lg = -(v(ret_p) - v(ret_n)) / (v(gate_p) - v(gate_n))
+  let ratio_dm = -(v(ret_p) - v(ret_n)) / (v(gate_p) - v(gate_n))
+  let ratio_cm = -v(ret_cm) / v(gate_cm)
+  set voltage_plot = $curplot
+  alterparam v_dm = 0
+  alterparam v_cm = 0
+  alterparam i_dm = 1
+  alterparam i_cm = 1
+  reset
+  optran 1 0 0 50n 20u 5u
+  ac dec 20 1k 1g
+  alterparam i_dm = 0
+  alterparam i_cm = 0
+
+  * differential loop
+  let into_load = -(i(vbreak_p) - i(vbreak_n)) / 2
+  let current_ratio = (1 - into_load) / into_load
+  let av = {$voltage_plot}.ratio_dm
+  let lg = (av * current_ratio - 1) / (av + current_ratio + 2)
   let lg_db = db(lg)
   let lg_ph = 180 / pi * cph(lg)
   meas ac f_dm when lg_db=0 fall=1
   meas ac ph_dm find lg_ph at=f_dm
   let pm_dm = 180 + ph_dm
   let f_dm_mhz = f_dm / 1e6
+  let lg_dc = lg_db[0]
+  echo "loop_dc{$k}_db = $&lg_dc"
   echo "pm_dm{$k}_deg = $&pm_dm"
   echo "ugb_dm{$k}_mhz = $&f_dm_mhz"
   let pm_min = min(pm_min, pm_dm)
-  alterparam l_dm = 1n
-  alterparam c_dm = 1a
 
   * common-mode loop
-  alterparam l_cm = 1g
-  alterparam c_cm = 1
-  reset
-  ac dec 20 1k 1g
-  let lc = -v(ret_cm) / v(gate_cm)
+  let into_load = -i(vbreak_cm)
+  let current_ratio = (1 - into_load) / into_load
+  let av = {$voltage_plot}.ratio_cm
+  let lc = (av * current_ratio - 1) / (av + current_ratio + 2)
   let lc_db = db(lc)
   let lc_ph = 180 / pi * cph(lc)
   meas ac f_cm when lc_db=0 fall=1
@@ -147,8 +174,6 @@ foreach k 0 1 2 3
   echo "pm_cm{$k}_deg = $&pm_cm"
   echo "ugb_cm{$k}_mhz = $&f_cm_mhz"
   let pm_min = min(pm_min, pm_cm)
-  alterparam l_cm = 1n
-  alterparam c_cm = 1a
 end
 echo "pm_deg = $&pm_min"
 echo "op_settle_mv = $&settle_max"
