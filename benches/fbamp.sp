@@ -63,25 +63,15 @@ xea vdd 0 inp inn fba_n fba_p outp outn outp outn vcm vcm vcm ib_ota pd_h pd_hb
 cmod_p outp 0 2p
 cmod_n outn 0 2p
 
-* starting point for Newton
-* Every device is off at the all-zero start, where the first Newton iterate
-* came out as NaN at -40 C. These hold the bias lines and both amplifiers near
-* their operating point for the first pass.
-.nodeset v(vcm)={vdd / 2} v(xbias.mid)={vdd / 2} v(xbias.pg)={vdd - 1.07} v(xbias.ng)=0.82
-+ v(xbias.nb)=0.85 v(xbias.nc)=1.2 v(xbias.nm)=0.33 v(xbias.ns)=0.09 v(xbias.nx)=0.1
-+ v(xbias.c)={vdd - 0.15} v(xbias.k)=0 v(xbias.gn)={vdd / 2 + 1.05} v(xbias.gp)={vdd / 2 - 0.75}
-+ v(ib_ota)={vdd - 0.95} v(ib_ost)={vdd - 1.15} v(ib_fbamp)={vdd - 0.98}
-+ v(xcore.o1a)={vdd - 0.96} v(xcore.o1b)={vdd - 0.96} v(xcore.cmc)={vdd - 1.2} v(xcore.cmr)={vdd - 1.2}
-+ v(xcore.nbias)=0.95 v(xcore.tail)=0.5 v(xcore.ctail)=0.4 v(fba_p)={vdd / 2} v(fba_n)={vdd / 2}
-+ v(outp)={vdd / 2} v(outn)={vdd / 2} v(ota_cm)=0.9
-
-* operating point fallback
-* gmin and source stepping restart from that same all-zero point and fail
-* with it, so they are skipped, and every point comes from a transient with
-* the supplies ramped in 5 us, then 15 us to settle, in steps of at most
-* 50 ns. With Cf in, Rf and Cf would need 300 us, about 12 minutes a point at
-* ss_cold. reset restores the defaults, so optran follows every reset. The
-* 5 us check below shows that the point it leaves does not move.
+* operating point from a transient
+* Newton fails here from the all-off start (its first iterate is NaN at
+* -40 C), and gmin and source stepping restart from that same point, so all
+* three are skipped. Every point comes from a transient with the supplies
+* ramped in 5 us, then 15 us to settle, in steps of at most 20 ns. With Cf
+* in, Rf and Cf would need 300 us, about 12 minutes a point at ss_cold. reset
+* restores the defaults, so optran follows every reset. Steps of 50 ns stopped
+* at the first time point at some steps, on a level-shifter node. The 5 us
+* check below shows that the point it leaves does not move.
 .option method=gear gminsteps=0 srcsteps=0
 .control
 let pm_min = 360
@@ -92,7 +82,7 @@ foreach k 0 1 2 3
 
   * operating point against the state that a transient from it settles to
   reset
-  optran 1 0 0 50n 20u 5u
+  optran 1 0 0 20n 20u 5u
   tran 10n 5u
   let last = length(time) - 1
   let moved = unitvec(7) * 1e3
@@ -110,7 +100,7 @@ foreach k 0 1 2 3
   * closed loop gain from the demodulator
   alterparam gain_run = 1
   reset
-  optran 1 0 0 50n 20u 5u
+  optran 1 0 0 20n 20u 5u
   ac dec 10 100 10k
   let g = db((v(fba_p) - v(fba_n)) / (v(demod_p) - v(demod_n)))
   meas ac gain_db find g at=1k
@@ -128,7 +118,7 @@ foreach k 0 1 2 3
   alterparam v_dm = 1
   alterparam v_cm = 1
   reset
-  optran 1 0 0 50n 20u 5u
+  optran 1 0 0 20n 20u 5u
   ac dec 20 1k 1g
   let ratio_dm = -(v(ret_p) - v(ret_n)) / (v(gate_p) - v(gate_n))
   let ratio_cm = -v(ret_cm) / v(gate_cm)
@@ -138,7 +128,7 @@ foreach k 0 1 2 3
   alterparam i_dm = 1
   alterparam i_cm = 1
   reset
-  optran 1 0 0 50n 20u 5u
+  optran 1 0 0 20n 20u 5u
   ac dec 20 1k 1g
   alterparam i_dm = 0
   alterparam i_cm = 0

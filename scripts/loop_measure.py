@@ -17,8 +17,8 @@ class TableError(MeasureError):
     """A table that is missing, garbled or short of a vector."""
 
 
-def read_ac(path):
-    """Read an ngspice wrdata table of complex vectors (re, im column pairs)."""
+def read_rows(path, first):
+    """Read an ngspice wrdata table: its header names and its rows of finite numbers."""
     path = Path(path)
     if not path.exists():
         raise TableError(f"{path}: missing")
@@ -26,14 +26,9 @@ def read_ac(path):
     if not lines:
         raise TableError(f"{path}: empty file")
     names = lines[0].split()
-    if len(names) < 3 or names[0] != "frequency" or (len(names) - 1) % 2:
-        raise TableError(f"{path}: header is not frequency and column pairs")
-    vectors = names[1::2]
-    if names[2::2] != vectors:
-        raise TableError(f"{path}: columns do not come in re, im pairs")
-    table = {"frequency": []}
-    for name in vectors:
-        table[name.lower()] = []
+    if len(names) < 2 or names[0] != first:
+        raise TableError(f"{path}: header does not start with {first} and vectors")
+    rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
         if not fields:
@@ -46,43 +41,30 @@ def read_ac(path):
             raise TableError(f"{path}:{number}: {error}") from None
         if not all(math.isfinite(value) for value in values):
             raise TableError(f"{path}:{number}: value not finite")
-        table["frequency"].append(values[0])
-        for index, name in enumerate(vectors):
-            table[name.lower()].append(complex(values[1 + 2 * index], values[2 + 2 * index]))
-    if len(table["frequency"]) < 2:
-        raise TableError(f"{path}: fewer than two frequencies")
+        rows.append(values)
+    if len(rows) < 2:
+        raise TableError(f"{path}: fewer than two rows")
+    return names, rows
+
+
+def read_ac(path):
+    """Read an ngspice wrdata table of complex vectors (re, im column pairs)."""
+    names, rows = read_rows(path, "frequency")
+    if len(names) < 3 or (len(names) - 1) % 2:
+        raise TableError(f"{path}: header is not frequency and column pairs")
+    vectors = names[1::2]
+    if names[2::2] != vectors:
+        raise TableError(f"{path}: columns do not come in re, im pairs")
+    table = {"frequency": [row[0] for row in rows]}
+    for index, name in enumerate(vectors):
+        table[name.lower()] = [complex(row[1 + 2 * index], row[2 + 2 * index]) for row in rows]
     return table
 
 
 def read_tran(path):
     """Read an ngspice wrdata table of real vectors against time."""
-    path = Path(path)
-    if not path.exists():
-        raise TableError(f"{path}: missing")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise TableError(f"{path}: empty file")
-    names = lines[0].split()
-    if len(names) < 2 or names[0] != "time":
-        raise TableError(f"{path}: header is not time and vectors")
-    table = {name.lower(): [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise TableError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise TableError(f"{path}:{number}: {error}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise TableError(f"{path}:{number}: value not finite")
-        for name, value in zip(names, values):
-            table[name.lower()].append(value)
-    if len(table["time"]) < 2:
-        raise TableError(f"{path}: fewer than two time points")
-    return table
+    names, rows = read_rows(path, "time")
+    return {name.lower(): [row[index] for row in rows] for index, name in enumerate(names)}
 
 
 def vector(table, name):

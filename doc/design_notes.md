@@ -198,6 +198,26 @@ Figures are from schematic runs at the corner named.
   language `$node[0]` picks an element of a variable's list, not the
   vector's first sample. The node is copied into a vector first.
 
+- **The feedback amplifier's sign-off bench read a loop gain of -56 dB at
+  ss_cold.** Newton failed there (its first iterate from the all-off start
+  is NaN at -40 C, and gmin and source stepping restart from the same
+  point), and the transient fallback could not settle the 1 GH and 1 F pair
+  that broke each loop, so the input pair's gate sat at 1.6 mV. The loops
+  are now broken by voltage and current injection, which leave the
+  operating point alone, and the differential and common-mode injections
+  run together (within 0.01 degrees of separate runs).
+- **With Cf in, each point of that bench took about 12 minutes at
+  ss_cold,** because the fallback must run 300 us past Rf and Cf (40 us)
+  for the error amplifier's output to settle. The bench now holds the
+  error amplifier with Cf out and shorted, as in SAMPLE, where the
+  amplifier carries the demodulator's offset into the null, and each point
+  comes from a 20 us transient with the supplies ramped in 5 us. Its load,
+  Rfb into the summing node, is the same in both states.
+- **That transient stopped at its first time point at some gain steps**
+  (tt step 1, ff_hot step 3) on the pd level shifter's thin-oxide node,
+  with steps of 50 ns, a longer ramp, or trapezoidal integration. Steps of
+  20 ns pass. Nodesets, which the fallback cannot use, were removed.
+
 ## Hold switch as a transmission gate
 
 - **Hold-node leakage rose to 0.67 pA per node at ff_hot (schematic).** The
