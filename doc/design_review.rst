@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any design work by reading it against the
 specification and the locked limits, with each failing case worked by hand
 from the plan's own numbers. A second reading of the plan added the cases S1
-to S3. The table gives each case, the fix taken and the test or run that
-covers it now. Runs at typical are named by their bench; the slow and fast
-corners of the review cases come with the corner work.
+to S3, and a review of the first cut added R11 to R18. The table gives each
+case, the fix taken and the test or run that covers it now, by bench name.
+The review cases at the slow and fast corners are listed under R15.
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +31,11 @@ corners of the review cases come with the corner work.
        loop's demand, and past its peak the loop turns positive and latches.
      - The bench amplifier has its 1 dB point at full scale and is flat past
        the cubic's peak (1.17 of full scale).
-     - ``tone`` at tt runs a full-scale 1 kHz tone through the closed loop
+     - ``tone`` at tt and ss_cold runs a full-scale 1 kHz tone through the closed loop
        at steps 0 and 3 and prints the amplifier output's deviation from
        -2/G times the input (row ``tone_tracking``, 1% of full scale) and
        the OTA's peak output (row ``tone_swing``, 0.7 V). The bench loop
-       (``benches/bench_loop.spice``) clamps the cubic at its peak. The
-       ss_cold run comes with the corner work.
+       (``benches/bench_loop.spice``) clamps the cubic at its peak.
    * - R3
      - high
      - gain[1:0] acting at once moves the demodulator offset's share of the
@@ -74,7 +73,7 @@ corners of the review cases come with the corner work.
        divider leaves it 0.7 V low at SAMPLE entry.
      - A reference buffer of 10 kOhm or less precharges the hold pair in
        BIAS.
-     - ``precharge`` at tt starts the hold pair at 0 V and at vdd
+     - ``precharge`` at every corner starts the hold pair at 0 V and at vdd
        (``hold_level`` 0 and 1) and prints the residual of each (row
        ``precharge``).
    * - R8
@@ -90,8 +89,8 @@ corners of the review cases come with the corner work.
      - The switch opens in the first HOLD cycle and the ost is parked from
        the second.
      - ``offset`` prints ``hold_step_uv``, the hold-pair differential across
-       HOLD entry. The run with 15 mV of added source offset at ss_cold comes
-       with the corner work.
+       HOLD entry, and row ``hold_entry`` runs it with 15 mV of added source
+       offset at ss_cold.
    * - R10
      - low
      - An error at the OTA input reaches the baseband input multiplied by
@@ -121,8 +120,9 @@ corners of the review cases come with the corner work.
        schematics, and the 2 MOhm network is never drawn.
      - ea is drawn whole, with ea_network, and the wake-up and loop benches
        run on the extracted netlists of every drawn cell.
-     - Pending (``extracted_core``): until then wake, ea_pm and ea_ugb are
-       schematic figures only.
+     - ``wakeup``, ``offset`` and ``loop`` simulate the extracted ea, ost,
+       hold_switch and hold_cap at every corner, and each drawn cell passes
+       DRC, LVS and its own row in its configuration of kind analog.
    * - R11
      - high
      - The hold switch was an NMOS with an NMOS dummy, not the

@@ -34,7 +34,7 @@ def main(source, target):
     axes[2].plot(time_us, hold_mv)
     axes[2].set_ylabel("hold pair (mV)")
     axes[2].set_xlabel("time (us)")
-    figure.suptitle("emmloop wake-up, tt, schematic")
+    figure.suptitle("emmloop wake-up, tt, extracted core")
     figure.tight_layout()
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target)
