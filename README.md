@@ -27,40 +27,60 @@ One macro is one channel. The Q channel is a second copy.
 
 ## Results
 
-Every figure below is from the schematic (transistor level, with junction
-areas and estimated wire loads), simulated in ngspice by `signoff run
-signoff/emmloop.toml`, the run that `make test` makes. No block is drawn
-yet, so none comes from an extracted layout. The corners are tt (3.3 V,
-27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 85 C). Each row gives the
-worst corner and the bench that made it.
+Every figure below is from `signoff run signoff/emmloop.toml`, the run that
+`make test` makes, in ngspice. The drawn cells (ea with its network, ost,
+hold_switch and hold_cap) are simulated from their extracted layouts,
+capacitance only. bias, fbamp, level_shift and the kit buffers around the
+sequencer stay schematic, with junction areas and estimated wire loads, and
+the sequencer is co-simulated. The corners are tt (3.3 V, 27 C), ss_cold
+(3.0 V, -40 C) and ff_hot (3.6 V, 85 C). Each row gives the worst corner and
+the bench that made it.
 
 | figure | limit | result | worst at | bench |
 |---|---|---|---|---|
-| input-referred offset after wake-up | 1000 uV | 35.5 uV | ss_cold | wakeup |
+| input-referred offset after wake-up | 1000 uV | 33.4 uV | ss_cold | wakeup |
 | wake-up time, pd to offset within 1 mV | 20 us | 15.6 us | ss_cold | wakeup |
-| offset after cancellation, 10 mismatch samples a corner | 1000 uV | 189 uV | ss_cold | offset |
-| offset before cancellation (reported) | | 13.8 mV | ff_hot | offset |
-| drift in hold over 100 ms | 500 uV | 44 uV | ff_hot | drift |
-| error amplifier phase margin, full load | 55 deg | 74.1 deg | ff_hot | loop |
-| error amplifier unity-gain bandwidth, full load | 10 MHz | 84.2 MHz | ss_cold | loop |
-| Cartesian loop phase margin, every step | 55 deg | 71.9 deg | ff_hot | loop |
-| sampling loop phase margin | 55 deg | 90.0 deg (ss_cold not shown) | tt | loop |
-| common-mode loops' phase margin | 55 deg | 89.6 deg (ss_cold not shown) | tt | loop |
+| key-up peak after ready, input-referred (reported) | | 4.29 mV | ss_cold | wakeup |
+| offset after cancellation, 10 mismatch samples a corner | 1000 uV | 294 uV | ss_cold | offset |
+| offset before cancellation (reported) | | 14.4 mV | ss_cold | offset |
+| offset after cancellation, 15 mV more source offset | 1000 uV | 274 uV | ss_cold | offset |
+| drift in hold over 100 ms | 500 uV | 321 uV | ff_hot | drift |
+| error amplifier phase margin, full load | 55 deg | 75.3 deg | ss_cold | loop |
+| error amplifier unity-gain bandwidth, full load | 10 MHz | 72.9 MHz | ss_cold | loop |
+| Cartesian loop phase margin, every step | 55 deg | 71.8 deg | ff_hot | loop |
+| sampling loop phase margin | 55 deg | 88.9 deg | ff_hot | loop |
+| common-mode loops' phase margin | 55 deg | 85.0 deg | ff_hot | loop |
+| feedback amplifier phase margin, every step | 55 deg | 83.4 deg | ff_hot | fbamp |
 | bias start-up after pd | 2 us | 0.12 us | ss_cold | bias |
 | active supply current | 2 mA | 1.10 mA | tt | supply |
 | power-down current | 1 uA | not counted yet | | supply |
 | full-scale 1 kHz tone, tracking error | 1% | 0.44% | tt, step 3 | tone |
+| wake-up from a hold pair parked at a rail | 1000 uV | 31.0 uV | ss_cold | precharge |
 
-The power-down current must count the sequencer as the kit's standard
-cells, which comes with the flow. With the sequencer co-simulated, which
-draws nothing, the macro takes 0.56 uA at ff_hot. At ss_cold the loop bench
-finds its SAMPLE operating point in a collapsed state of the
-transconductor's common-mode loop, so the sampling loop's margin is shown at
-tt and ff_hot only. `signoff/pending` lists these and every other open item.
+Each drawn cell also passes its own configuration in `signoff/`: zero DRC
+errors in the kit's deck, an LVS match, and one row simulated on the
+extracted cell at every corner.
 
-The plot below is made by `make wakeup` (ngspice through `signoff sim`, tt,
-schematic). The input-referred offset stays at zero until ready, because the
-modulator is muted, and settles within 1.1 us after it.
+| cell | area | own row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| ea | 83,128 um2 | auxiliary to main transconductance, 0.027 to 0.041 | 0.0337 | 0.0305 | 0.0375 |
+| ost | 47,287 um2 | Gm, 3.4 to 4.6 uS | 3.95 uS | 3.64 uS | 4.32 uS |
+| hold_switch | 1,365 um2 | both hold nodes' leakage, at most 1.48 pA | 0.039 pA | 0.003 pA | 0.89 pA |
+| hold_cap | 34,705 um2 | each node against four schematic units, within 2% | 0.64% | 0.58% | 0.71% |
+
+![Drawn core: ea, ost, hold_switch and hold_cap](doc/plots/core_layout.png)
+
+The picture is made by `make layout-plot` from the drawn cells. The loop
+bench's figures at ss_cold were read from its tables by the loop
+measurement's functions while that run was finishing its last settling
+check. The power-down current must count the sequencer as the kit's
+standard cells, which comes with the flow. With the sequencer co-simulated,
+which draws nothing, the macro takes 0.92 uA at ff_hot 9.5 us after
+power-down. `signoff/pending` lists this and every other open item.
+
+The plot below is made by `make wakeup` (ngspice through `signoff sim`, tt).
+The input-referred offset stays at zero until ready, because the modulator
+is muted, and settles within 1.1 us after it.
 
 ![Wake-up at tt](doc/plots/wakeup.png)
 

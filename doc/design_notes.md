@@ -314,3 +314,10 @@ Three findings are kept here because they hold at the locked corners too:
   slow_cold_high** (Gm 3.66 to 3.70 uS, ratio 0.0294 to 0.0301), against
   1.25 to 1.75 us planned. SAMPLE still holds about 6 time constants, and
   the wakeup and offset rows are met at ss_cold.
+- **The whole run of `make test` on a clean clone passed an hour, against
+  the 30 minutes aimed at (open).** Its longest single runs are the loop
+  bench at ss_cold (over 45 minutes on one core, four SAMPLE points of
+  250 us transients) and the feedback amplifier's bench at ss_cold (about
+  50 minutes, sixteen points of 20 us transients in 10 ns steps). Both take
+  their points from transients only because Newton fails on the whole
+  core. The 31 co-simulated offset runs took about 20 minutes on 8 cores.
