@@ -70,10 +70,10 @@ extracted cell at every corner.
 
 ![Drawn core: ea, ost, hold_switch and hold_cap](doc/plots/core_layout.png)
 
-The picture is made by `make layout-plot` from the drawn cells. The loop
-bench's figures at ss_cold were read from its tables by the loop
-measurement's functions while that run was finishing its last settling
-check. The power-down current must count the sequencer as the kit's
+The picture is made by `make layout-plot` from the drawn cells. The loop,
+drift, tone and fbamp benches take their operating points from settled
+transients, because Newton fails on the whole core, and each prints how far
+its main nodes still move from that point (at most 0.011 mV). The power-down current must count the sequencer as the kit's
 standard cells, which comes with the flow. With the sequencer co-simulated,
 which draws nothing, the macro takes 0.92 uA at ff_hot 9.5 us after
 power-down. `signoff/pending` lists this and every other open item.
