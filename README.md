@@ -73,7 +73,7 @@ extracted cell at every corner.
 The picture is made by `make layout-plot` from the drawn cells. The loop,
 drift, tone and fbamp benches take their operating points from settled
 transients, because Newton fails on the whole core, and each prints how far
-its main nodes still move from that point (at most 0.011 mV). The power-down current must count the sequencer as the kit's
+its main nodes still move from that point (at most 0.035 mV). The power-down current must count the sequencer as the kit's
 standard cells, which comes with the flow. With the sequencer co-simulated,
 which draws nothing, the macro takes 0.92 uA at ff_hot 9.5 us after
 power-down. `signoff/pending` lists this and every other open item.
