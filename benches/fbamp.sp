@@ -67,11 +67,14 @@ cmod_n outn 0 2p
 * Newton fails here from the all-off start (its first iterate is NaN at
 * -40 C), and gmin and source stepping restart from that same point, so all
 * three are skipped. Every point comes from a transient with the supplies
-* ramped in 5 us, then 15 us to settle, in steps of at most 10 ns. With Cf
-* in, Rf and Cf would need 300 us, about 12 minutes a point at ss_cold. reset
-* restores the defaults, so optran follows every reset. Steps of 20 to 50 ns stopped
-* at the first time point at some steps, on a level-shifter node. The 5 us
-* check below shows that the point it leaves does not move.
+* ramped in 3 us, then 3 us to settle, in steps of at most 10 ns. At ss_cold
+* that point equals the one after a 5 us ramp and 15 us to settle within
+* 1 nV, in 45 s instead of 126 s; a 2 us ramp and 2 us to settle left
+* 0.7 mV. With Cf in, Rf and Cf would need 300 us, about 12 minutes a point
+* at ss_cold. reset restores the defaults, so optran follows every reset.
+* Steps of 20 to 50 ns stopped at the first time point at some steps, on a
+* level-shifter node. The 5 us check below shows that the point it leaves
+* does not move.
 .option method=gear gminsteps=0 srcsteps=0
 .control
 let pm_min = 360
@@ -82,7 +85,7 @@ foreach k 0 1 2 3
 
   * operating point against the state that a transient from it settles to
   reset
-  optran 1 0 0 10n 20u 5u
+  optran 1 0 0 10n 6u 3u
   tran 10n 5u
   let last = length(time) - 1
   let moved = unitvec(7) * 1e3
@@ -100,7 +103,7 @@ foreach k 0 1 2 3
   * closed loop gain from the demodulator
   alterparam gain_run = 1
   reset
-  optran 1 0 0 10n 20u 5u
+  optran 1 0 0 10n 6u 3u
   ac dec 10 100 10k
   let g = db((v(fba_p) - v(fba_n)) / (v(demod_p) - v(demod_n)))
   meas ac gain_db find g at=1k
@@ -118,7 +121,7 @@ foreach k 0 1 2 3
   alterparam v_dm = 1
   alterparam v_cm = 1
   reset
-  optran 1 0 0 10n 20u 5u
+  optran 1 0 0 10n 6u 3u
   ac dec 20 1k 1g
   let ratio_dm = -(v(ret_p) - v(ret_n)) / (v(gate_p) - v(gate_n))
   let ratio_cm = -v(ret_cm) / v(gate_cm)
@@ -128,7 +131,7 @@ foreach k 0 1 2 3
   alterparam i_dm = 1
   alterparam i_cm = 1
   reset
-  optran 1 0 0 10n 20u 5u
+  optran 1 0 0 10n 6u 3u
   ac dec 20 1k 1g
   alterparam i_dm = 0
   alterparam i_cm = 0

@@ -22,7 +22,9 @@ xsource inp inn vin 0 baseband_source vcm={vdd/2}
 
 * analog core in CLOSE with every loop closed, and the bench loop
 * The precharge switch holds the hold pair at vcm, as after a calibration with
-* no offset. A floating pair would stay at 0 V from the start.
+* no offset. A floating pair would stay at 0 V from the start. No state of
+* the sequence pairs the precharge with Cf in, but the hold capacitors make the
+* pair an AC ground either way (the loop bench prints hold_coupling).
 xclosed vdd vdd_digital 0 inp inn fbp fbn outp outn closed_core step={step} precharge=1
 xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
 

@@ -58,8 +58,12 @@ The review cases at the slow and fast corners are listed under R15.
        vdd at 0.41 V.
      - BIAS ends only when bias_ok is high. pd must be high while
        vdd_digital ramps. See S2 for the stronger rule.
-     - ``bias`` prints ``ramp_us``. The Icarus case that powers up with pd
-       low is pending (``sequencer_bench``).
+     - ``bias`` prints ``ramp_us``. The Icarus testbench ``sequencer``
+       powers a second sequencer up with pd low and holds bias_ok low for
+       200 cycles (row ``sequencer_bench``). Icarus starts the flops
+       unknown, and they fall to OFF, so the case shows the logic after
+       power-up, not the flops' real start state, which only the rule on pd
+       covers.
    * - R6
      - high
      - The clock runs in power-down and 13 flops draw 2.6 uA from
@@ -164,12 +168,18 @@ The review cases at the slow and fast corners are listed under R15.
        (``rshunt``), which removes the singular nodes. Newton still fails on
        the whole core, so the loop bench takes each point from a transient
        with ramped supplies, long enough for the hold pair to settle (15 us
-       in CLOSE, 250 us in SAMPLE), and a short transient from that point
-       prints how far the main nodes still move. The drift and tone benches
-       start from zero and settle before they measure.
+       in CLOSE, 250 us in SAMPLE), and prints how far the main nodes move
+       between two points of the same state 10 us apart. The drift and tone
+       benches start from zero and settle before they measure. In CLOSE the
+       loop and tone benches hold the precharge switch on, which no state
+       of the sequence does, because a floating hold pair has no operating
+       point; its capacitors make it an AC ground either way.
      - ``loop`` prints ``settle_close_mv`` and ``settle_sample_mv``,
        ``drift`` and ``tone`` print ``settle_mv``, and ``fbamp`` prints
-       ``op_settle_mv``.
+       ``op_settle_mv``. ``loop`` prints ``hold_coupling``, the largest
+       ratio of the hold pair's differential voltage to the OTA's over the
+       error amplifier's sweep; at its top the capacitors, not the switch,
+       set the pair's impedance.
    * - R15
      - low
      - The review cases waited for the corners.
@@ -191,7 +201,11 @@ The review cases at the slow and fast corners are listed under R15.
        and CI would pass 40 minutes.
      - The offset bench takes its raw figure from the open loop before
        SAMPLE in the same wake-up, the supply bench ends 9.5 us after the
-       power-down, and the configurations run side by side.
+       power-down, and the configurations run side by side. The loop bench
+       injects the sampling loop and the transconductor's common mode in
+       the same runs and checks its points without runs of their own; the
+       feedback amplifier's bench takes each point from a 6 us transient
+       instead of 20 us.
      - The whole CI run is timed at each landing.
    * - R18
      - medium

@@ -61,10 +61,28 @@ def read_ac(path):
     return table
 
 
-def read_tran(path):
-    """Read an ngspice wrdata table of real vectors against time."""
-    names, rows = read_rows(path, "time")
-    return {name.lower(): [row[index] for row in rows] for index, name in enumerate(names)}
+def read_point(path):
+    """Read an operating point that ngspice's print wrote: one 'name = value' line a node."""
+    path = Path(path)
+    if not path.exists():
+        raise TableError(f"{path}: missing")
+    point = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        if not equals or not name.strip():
+            raise TableError(f"{path}:{number}: not a 'name = value' line")
+        try:
+            number_value = float(value)
+        except ValueError as error:
+            raise TableError(f"{path}:{number}: {error}") from None
+        if not math.isfinite(number_value):
+            raise TableError(f"{path}:{number}: value not finite")
+        point[name.strip().lower()] = number_value
+    if not point:
+        raise TableError(f"{path}: empty file")
+    return point
 
 
 def vector(table, name):
@@ -161,12 +179,20 @@ def error_amplifier(folder, figures):
     gain = [r * x / s for r, x, s in zip(ratio, load_side, summing)]
     figures["ugb_mhz"] = crossover(voltage["frequency"], gain)[0] / 1e6
 
+    # how far the OTA's output swing reaches the hold pair, which the
+    # auxiliary pair returns to the summing node
+    hold = differential(voltage, "v(xcore.hold_p)", "v(xcore.hold_n)")
+    figures["hold_coupling"] = max(abs(h / s) for h, s in zip(hold, source_side) if s != 0)
+
 
 def common_mode(folder, figures):
     margins = []
-    for name, nodes, probe in (("ota_cm", "ota_cmfb", "i(vota_cm)"), ("ost_cm", "ost_cmfb", "i(vost_cm)")):
-        voltage = read_ac(folder / f"{name}_voltage.txt")
-        current = read_ac(folder / f"{name}_current.txt")
+    # the transconductor's common-mode loop was injected in the same runs as
+    # the sampling loop
+    for name, nodes, probe, runs in (("ota_cm", "ota_cmfb", "i(vota_cm)", "ota_cm"),
+                                     ("ost_cm", "ost_cmfb", "i(vost_cm)", "sample")):
+        voltage = read_ac(folder / f"{runs}_voltage.txt")
+        current = read_ac(folder / f"{runs}_current.txt")
         ratio = tian((vector(voltage, f"v({nodes}_in)"), vector(voltage, f"v({nodes}_out)")),
                      vector(current, probe))
         try:
@@ -203,20 +229,29 @@ def cartesian(folder, figures):
     figures["loop_pm_deg"] = min(margins)
 
 
+SETTLE_POINTS = (("close", "point_close_15us.txt", "point_close_25us.txt"),
+                 ("sample", "point_sample_250us.txt", "point_sample_260us.txt"))
+
+
 def settling(folder, figures):
-    """How far each state's key nodes move in a transient from its operating point.
+    """How far each state's key nodes move between two of its points, 10 us apart.
 
     A point that is a true equilibrium does not move. One that a transient
     operating point left short of it (a hold pair still charging) keeps moving.
     """
-    for state in ("close", "sample"):
-        table = read_tran(folder / f"settle_{state}.txt")
-        moved = max(abs(value - values[0]) for name, values in table.items() if name != "time" for value in values)
+    for state, early_name, late_name in SETTLE_POINTS:
+        early = read_point(folder / early_name)
+        late = read_point(folder / late_name)
+        if set(early) != set(late):
+            raise TableError(f"{early_name} and {late_name} name different nodes")
+        moved = max(abs(late[name] - early[name]) for name in early)
         figures[f"settle_{state}_mv"] = moved * 1e3
-    table = read_tran(folder / "settle_sample.txt")
-    hold = [(p + n) / 2 - reference for p, n, reference in zip(
-        vector(table, "v(xcore.hold_p)"), vector(table, "v(xcore.hold_n)"), vector(table, "v(xcore.vcm)"))]
-    figures["sample_hold_cm_mv"] = hold[0] * 1e3
+    point = read_point(folder / SETTLE_POINTS[1][2])
+    try:
+        hold = (point["v(xcore.hold_p)"] + point["v(xcore.hold_n)"]) / 2 - point["v(xcore.vcm)"]
+    except KeyError as error:
+        raise TableError(f"{SETTLE_POINTS[1][2]}: no vector {error}") from None
+    figures["sample_hold_cm_mv"] = hold * 1e3
 
 
 LOOPS = (("error amplifier", error_amplifier), ("common mode", common_mode),

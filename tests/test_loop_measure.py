@@ -84,54 +84,75 @@ def write_table(path, columns):
     path.write_text("\n".join(rows) + "\n")
 
 
-def write_ideal_break(folder, stem, load_p, load_n, source_p, source_n, probe_p, probe_n, ratio):
-    """Tables of a break whose source side is ideal, so that the return ratio is exact."""
+def ideal_break(load_p, load_n, source_p, source_n, probe_p, probe_n, ratio):
+    """Voltage and current columns of a break whose source side is ideal, so that the return ratio is exact."""
+    count = len(ratio)
     if probe_n is None:
-        write_table(folder / f"{stem}_voltage.txt", {load_p: [1.0] * len(ratio), source_p: [-r for r in ratio]})
-        write_table(folder / f"{stem}_current.txt", {probe_p: [-1e-12] * len(ratio)})
-        return
-    write_table(folder / f"{stem}_voltage.txt", {
-        source_p: [-r / 2 for r in ratio], source_n: [r / 2 for r in ratio],
-        load_p: [0.5] * len(ratio), load_n: [-0.5] * len(ratio)})
-    write_table(folder / f"{stem}_current.txt", {probe_p: [-1e-12] * len(ratio), probe_n: [1e-12] * len(ratio)})
+        return {load_p: [1.0] * count, source_p: [-r for r in ratio]}, {probe_p: [-1e-12] * count}
+    voltage = {source_p: [-r / 2 for r in ratio], source_n: [r / 2 for r in ratio],
+               load_p: [0.5] * count, load_n: [-0.5] * count}
+    return voltage, {probe_p: [-1e-12] * count, probe_n: [1e-12] * count}
+
+
+def write_state(folder, runs, *breaks):
+    """One voltage and one current table for the breaks injected in the same runs."""
+    voltage, current = {}, {}
+    for voltage_columns, current_columns in breaks:
+        voltage.update(voltage_columns)
+        current.update(current_columns)
+    write_table(folder / f"{runs}_voltage.txt", voltage)
+    write_table(folder / f"{runs}_current.txt", current)
+
+
+def common_mode_break(name, pole):
+    ratio, _, _ = integrator_with_pole(5e6, pole)
+    return ideal_break(f"v({name[:3]}_cmfb_in)", None, f"v({name[:3]}_cmfb_out)", None, f"i(v{name})", None, ratio)
+
+
+def sample_break():
+    sample, _, _ = integrator_with_pole(100e3, 1e6)
+    return ideal_break("v(sense_p)", "v(sense_n)", "v(outp)", "v(outn)", "i(vsample_p)", "i(vsample_n)", sample)
 
 
 SETTLE_NODES = ["v(xcore.hold_p)", "v(xcore.hold_n)", "v(xcore.vcm)", "v(outp)"]
+POINTS = {"close": ("point_close_15us.txt", "point_close_25us.txt"),
+          "sample": ("point_sample_250us.txt", "point_sample_260us.txt")}
 
 
-def write_settle(path, moves, start=(1.64, 1.66, 1.65, 1.65)):
-    """A transient of 11 points in which each key node moves linearly by its entry of moves."""
-    rows = ["time " + " ".join(SETTLE_NODES)]
-    for index in range(11):
-        fraction = index / 10
-        values = [level + move * fraction for level, move in zip(start, moves)]
-        rows.append(f"{index * 1e-6:.6e} " + " ".join(f"{value:.12e}" for value in values))
-    path.write_text("\n".join(rows) + "\n")
+def write_point(path, values):
+    """An operating point as ngspice's print writes it."""
+    path.write_text("".join(f"{name} = {value:.10e}\n" for name, value in zip(SETTLE_NODES, values)))
+
+
+def write_settle(folder, state, moves, start=(1.64, 1.66, 1.65, 1.65)):
+    """Two points of a state, in which each key node has moved by its entry of moves."""
+    early, late = POINTS[state]
+    write_point(folder / early, start)
+    write_point(folder / late, [level + move for level, move in zip(start, moves)])
 
 
 def synthetic_run(folder, cartesian_poles, cm_poles):
     ea, _, _ = integrator_with_pole(20e6, 60e6)
-    write_ideal_break(folder, "ea", "v(outp)", "v(outn)", "v(ota_outp)", "v(ota_outn)", "i(vea_p)", "i(vea_n)", ea)
+    ea_voltage, ea_current = ideal_break("v(outp)", "v(outn)", "v(ota_outp)", "v(ota_outn)", "i(vea_p)", "i(vea_n)", ea)
     # feedback factor of 0.1 from the loaded output to the summing node, so
     # that the OTA gain is ten times the return ratio
-    voltage = loop_measure.read_ac(folder / "ea_voltage.txt")
-    columns = {name: values for name, values in voltage.items() if name != "frequency"}
-    columns["v(xcore.xea.sump)"] = [0.05] * len(ea)
-    columns["v(xcore.xea.sumn)"] = [-0.05] * len(ea)
-    write_table(folder / "ea_voltage.txt", columns)
-    for name, pole in zip(("ota_cm", "ost_cm"), cm_poles):
-        ratio, _, _ = integrator_with_pole(5e6, pole)
-        write_ideal_break(folder, name, f"v({name[:3]}_cmfb_in)", None, f"v({name[:3]}_cmfb_out)", None,
-                          f"i(v{name})", None, ratio)
-    sample, _, _ = integrator_with_pole(100e3, 1e6)
-    write_ideal_break(folder, "sample", "v(sense_p)", "v(sense_n)", "v(outp)", "v(outn)",
-                      "i(vsample_p)", "i(vsample_n)", sample)
+    ea_voltage["v(xcore.xea.sump)"] = [0.05] * len(ea)
+    ea_voltage["v(xcore.xea.sumn)"] = [-0.05] * len(ea)
+    # the hold pair follows the OTA's output at 1e-4, and at 3e-4 at the top
+    # of the sweep
+    source = [p - n for p, n in zip(ea_voltage["v(ota_outp)"], ea_voltage["v(ota_outn)"])]
+    scale = [3e-4 if index == len(ea) - 1 else 1e-4 for index in range(len(ea))]
+    ea_voltage["v(xcore.hold_p)"] = [k * v / 2 for k, v in zip(scale, source)]
+    ea_voltage["v(xcore.hold_n)"] = [-k * v / 2 for k, v in zip(scale, source)]
+    write_state(folder, "ea", (ea_voltage, ea_current))
+    write_state(folder, "ota_cm", common_mode_break("ota_cm", cm_poles[0]))
+    write_state(folder, "sample", sample_break(), common_mode_break("ost_cm", cm_poles[1]))
     for step, pole in enumerate(cartesian_poles):
         ratio = lossy_integrator(pole)
         write_table(folder / f"cartesian_{step}.txt",
                     {"v(pa)": [-r for r in ratio], "v(fb_in)": [1.0] * len(ratio)})
-    write_settle(folder / "settle_close.txt", [0.0] * 4)
-    write_settle(folder / "settle_sample.txt", [0.0] * 4)
+    write_settle(folder, "close", [0.0] * 4)
+    write_settle(folder, "sample", [0.0] * 4)
 
 
 def test_whole_run_picks_the_worst_step_in_either_order(tmp_path):
@@ -156,12 +177,14 @@ def test_whole_run_picks_the_worst_step_in_either_order(tmp_path):
             loop_measure.crossover(FREQUENCY, [10 * value for value in integrator_with_pole(20e6, 60e6)[0]])[0] / 1e6,
             rel=0.01)
         assert figures["loop_gain_100hz"] == pytest.approx(-100, rel=0.01)
+        assert figures["hold_coupling"] == pytest.approx(3e-4, rel=1e-6)
 
 
 def test_loop_below_unity_is_left_out(tmp_path):
     synthetic_run(tmp_path, [4e6] * 4, [20e6, 20e6])
     weak = [0.5 / (1 + 1j * f / 1e3) for f in FREQUENCY]
-    write_ideal_break(tmp_path, "ost_cm", "v(ost_cmfb_in)", None, "v(ost_cmfb_out)", None, "i(vost_cm)", None, weak)
+    weak_break = ideal_break("v(ost_cmfb_in)", None, "v(ost_cmfb_out)", None, "i(vost_cm)", None, weak)
+    write_state(tmp_path, "sample", sample_break(), weak_break)
     figures, problems = loop_measure.measure(tmp_path)
     assert "cmfb_pm_deg" not in figures and "ost_cm_pm_deg" not in figures
     assert "ea_pm_deg" in figures and "loop_pm_deg" in figures and "sample_pm_deg" in figures
@@ -186,44 +209,52 @@ def test_garbled_table_fails(tmp_path):
 def test_settling_takes_the_largest_move_in_either_order(tmp_path):
     for moves in ([-3e-3, 1e-3, 0.0, 0.5e-3], [0.5e-3, 1e-3, 0.0, -3e-3]):
         synthetic_run(tmp_path, [4e6] * 4, [20e6, 20e6])
-        write_settle(tmp_path / "settle_close.txt", moves)
-        write_settle(tmp_path / "settle_sample.txt", [2e-3, 0.0, 0.0, 0.0])
+        write_settle(tmp_path, "close", moves)
+        write_settle(tmp_path, "sample", [2e-3, 0.0, 0.0, 0.0])
         figures, problems = loop_measure.measure(tmp_path)
         assert problems == []
         assert figures["settle_close_mv"] == pytest.approx(3.0, rel=1e-6)
         assert figures["settle_sample_mv"] == pytest.approx(2.0, rel=1e-6)
 
 
-def test_settling_counts_a_node_that_moves_and_returns(tmp_path):
-    synthetic_run(tmp_path, [4e6] * 4, [20e6, 20e6])
-    rows = ["time " + " ".join(SETTLE_NODES)]
-    for index, excursion in enumerate([0.0, 4e-3, 0.0]):
-        rows.append(f"{index * 1e-6:.6e} {1.64 + excursion:.12e} 1.66 1.65 1.65")
-    (tmp_path / "settle_close.txt").write_text("\n".join(rows) + "\n")
-    assert loop_measure.measure(tmp_path)[0]["settle_close_mv"] == pytest.approx(4.0, rel=1e-6)
-
-
 def test_hold_common_mode_keeps_its_sign(tmp_path):
     synthetic_run(tmp_path, [4e6] * 4, [20e6, 20e6])
-    write_settle(tmp_path / "settle_sample.txt", [0.0] * 4, start=(1.60, 1.66, 1.65, 1.65))
+    write_settle(tmp_path, "sample", [0.0] * 4, start=(1.60, 1.66, 1.65, 1.65))
     assert loop_measure.measure(tmp_path)[0]["sample_hold_cm_mv"] == pytest.approx(-20.0, rel=1e-6)
-    write_settle(tmp_path / "settle_sample.txt", [0.0] * 4, start=(1.64, 1.70, 1.65, 1.65))
+    write_settle(tmp_path, "sample", [0.0] * 4, start=(1.64, 1.70, 1.65, 1.65))
     assert loop_measure.measure(tmp_path)[0]["sample_hold_cm_mv"] == pytest.approx(20.0, rel=1e-6)
 
 
-def test_missing_settle_table_fails(tmp_path):
+def test_hold_common_mode_comes_from_the_later_point(tmp_path):
     synthetic_run(tmp_path, [4e6] * 4, [20e6, 20e6])
-    (tmp_path / "settle_sample.txt").unlink()
+    write_settle(tmp_path, "sample", [-40e-3, 0.0, 0.0, 0.0], start=(1.64, 1.66, 1.65, 1.65))
+    assert loop_measure.measure(tmp_path)[0]["sample_hold_cm_mv"] == pytest.approx(-20.0, rel=1e-6)
+
+
+def test_missing_point_fails(tmp_path):
+    synthetic_run(tmp_path, [4e6] * 4, [20e6, 20e6])
+    (tmp_path / "point_sample_260us.txt").unlink()
     with pytest.raises(loop_measure.TableError):
         loop_measure.measure(tmp_path)
     assert loop_measure.main([str(tmp_path)]) == 1
 
 
-def test_garbled_settle_table_fails(tmp_path):
-    path = tmp_path / "settle.txt"
-    path.write_text("time v(a)\n0 1.65\n1e-6 nan\n")
+def test_points_of_unlike_nodes_fail(tmp_path):
+    synthetic_run(tmp_path, [4e6] * 4, [20e6, 20e6])
+    (tmp_path / "point_close_25us.txt").write_text("v(outp) = 1.65\n")
     with pytest.raises(loop_measure.TableError):
-        loop_measure.read_tran(path)
-    path.write_text("frequency v(a)\n0 1.65\n1e-6 1.66\n")
-    with pytest.raises(loop_measure.TableError):
-        loop_measure.read_tran(path)
+        loop_measure.measure(tmp_path)
+
+
+def test_garbled_point_fails(tmp_path):
+    path = tmp_path / "point.txt"
+    for text in ("v(a) = 1.65\nv(b) = nan\n", "v(a) = 1.65\nv(b) 1.66\n", "v(a) = high\n", "\n"):
+        path.write_text(text)
+        with pytest.raises(loop_measure.TableError):
+            loop_measure.read_point(path)
+
+
+def test_point_is_read_by_name(tmp_path):
+    path = tmp_path / "point.txt"
+    path.write_text("v(xcore.hold_p) = 1.6478692748e+00\nV(OUTP) = -2.5e-03\n")
+    assert loop_measure.read_point(path) == {"v(xcore.hold_p)": 1.6478692748, "v(outp)": -2.5e-3}

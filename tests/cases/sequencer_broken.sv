@@ -1,0 +1,5 @@
+// Sequencer that does not compile
+module sequencer (
+    input logic clk
+  logic state;
+endmodule

@@ -107,6 +107,18 @@ redraw the picture of the core in `doc/plots/core_layout.png`:
     make layout
     make layout-plot
 
+Place and route the sequencer through the stock OpenROAD flow on ihp-sg13g2
+on two cores. The run takes about 2 minutes in a temporary folder and prints
+the count of routing, antenna and DRC violations and the worst setup slack at
+the slow corner and hold slack at the fast corner, both with a 5% derate:
+
+    python3 scripts/flow_run.py
+
+Note that the count leaves out the DRC deck's density and coverage rules,
+because they are checked on the whole chip after fill. The block alone misses
+all 15 of them. LVS is not run, because the platform gives the flow no LVS
+deck.
+
 Run the block benches at the crossed corners (slow and cold at 3.6 V, fast
 and hot at 3.0 V, slow transistors with fast passives and the reverse, and
 the two skewed corners). This is a longer sweep outside CI, and its last
@@ -115,7 +127,8 @@ results are given in the design notes:
     make crossed
 
 The project needs `signoff`, the sign-off tool installed on the machine, with
-ngspice, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. The last
+ngspice, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and
+OpenROAD-flow-scripts under `$FLOW_HOME`. The last
 line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every miss is listed in `signoff/pending`, which `make
 test` prints first.
@@ -164,8 +177,9 @@ at the reference.
 | spice/ | one subcircuit per block, and the top level |
 | layout/ | the klayout.db script that draws ea, ost, hold_switch and hold_cap on the kit's PCells |
 | rtl/ | the wake-up sequencer in SystemVerilog |
-| benches/ | ngspice decks of the sign-off benches, the bench loop, and block benches in blocks/ |
-| scripts/ | measurements that read the benches' waveforms, and the wake-up plot |
+| flow/ | the sequencer's OpenROAD configuration, constraints and track and report scripts |
+| benches/ | ngspice decks of the sign-off benches, the bench loop, block benches in blocks/, and the sequencer's Icarus testbenches in sequencer/ |
+| scripts/ | measurements that read the benches' waveforms, the sequencer's bench runner, the flow run, and the wake-up plot |
 | signoff/ | the macro's configuration, one configuration for each drawn cell, the locked limits and the pending list |
 | tests/ | unit tests of the measurement scripts, with their inputs in cases/, and the planted faults in faults/ |
 | doc/ | design review, design notes, plots |

@@ -47,6 +47,31 @@ Figures are from schematic runs at the corner named.
   0 to x and x to 1 as two rising edges. The input bridge now has one
   threshold at half of vdd_digital.
 
+## Sequencer testbench and flow
+
+- **The Icarus testbench found no fault in the sequencer, and three limits
+  of what it can show.** cal_en and gain are taken at the third clock edge
+  after pd falls, when the reset synchroniser releases, so a change within
+  the first two edges still counts. The port table says so, and the
+  testbench changes them only from the fifth edge. The flops are reset by
+  the pd edge, so a pd high from time zero with no edge leaves every output
+  unknown in Icarus until pd falls; both tests raise pd from unknown at
+  10 ns. Icarus starts the flops unknown and they fall to OFF, so the
+  power-up with pd low shows the logic after power-up, not the real flops'
+  start state, which only the rule that pd is high while vdd_digital ramps
+  covers.
+- **The reference model cannot read the RTL's counts.** Icarus refuses a
+  hierarchical parameter in a constant expression, so the model holds 25,
+  110 and 5 cycles and the testbench fails at time zero if the RTL's
+  parameters differ.
+- **The flow's DRC deck reports 15 density and coverage violations on the
+  placed sequencer,** one for each layer over the whole block. Those rules
+  are judged on the whole chip after fill, so the flow script prints them
+  but leaves them out of flow.violations. The platform names no LVS deck,
+  so `make lvs` only writes a placeholder, and the script does not run it.
+- **Hold slack is 0.11 ns at the fast corner** (bench flow), just above the
+  flow's repair margin of 0.1 ns. Setup slack at 10 MHz is 79 ns.
+
 ## Bias, level shifters and feedback amplifier
 
 - **The vcm buffer had no headroom for its sink.** With its bulk at vdd, the
@@ -182,8 +207,10 @@ Figures are from schematic runs at the corner named.
   from 0 V and from vdd, ending within 0.04 mV of each other at every
   corner. The loop bench takes each point from a transient with the
   supplies ramped in 5 us (`optran`, 15 us in CLOSE and 250 us in SAMPLE)
-  and prints how far the main nodes still move in a short transient from
-  it (settle_close_mv, settle_sample_mv, at most 0.012 mV).
+  and prints how far the main nodes still move (settle_close_mv,
+  settle_sample_mv, at most 0.012 mV): first in a short transient from the
+  point, now between two points of the same state 10 us apart (see Run
+  time).
 - **The fallback without a ramp stopped on a time step too small,** in
   SAMPLE with the transmission-gate switch and in CLOSE at step 1, at a
   level-shifter node. The 5 us ramp cured both. The settling transient's
@@ -211,7 +238,7 @@ Figures are from schematic runs at the corner named.
   for the error amplifier's output to settle. The bench now holds the
   error amplifier with Cf out and shorted, as in SAMPLE, where the
   amplifier carries the demodulator's offset into the null, and each point
-  comes from a 20 us transient with the supplies ramped in 5 us. Its load,
+  comes from a short transient with ramped supplies (see Run time). Its load,
   Rfb into the summing node, is the same in both states.
 - **That transient stopped at its first time point at some gain steps**
   (tt step 1, ff_hot step 3) on the pd level shifter's thin-oxide node,
@@ -277,6 +304,39 @@ Figures are from schematic runs at the corner named.
   minutes with wake_us, residual_uv and keyup_peak_mv equal to four
   digits (15.564 us, 33.4 uV, 4.29 mV).
 
+- **The whole run of `make test` on a clean clone passed an hour, against
+  the 30 minutes aimed at (open).** Its longest single runs are the loop
+  bench at ss_cold (over 45 minutes on one core, four SAMPLE points of
+  250 us transients) and the feedback amplifier's bench at ss_cold (about
+  50 minutes, sixteen points of 20 us transients in 10 ns steps). Both take
+  their points from transients only because Newton fails on the whole
+  core. The 31 co-simulated offset runs took about 20 minutes on 8 cores.
+
+- **The run on the clean clone failed after 7122 s, and the part of its
+  log that was kept does not name the failing check.** Rerun alone, the
+  planted fault's loop bench at tt (the Cartesian loop made positive) was
+  still on its first CLOSE point after 17 minutes. With the trapezoidal
+  rule the core rang at the rails. With Gear integration the same point
+  took 17 s, and the whole faulted bench 4 minutes. The loop bench now
+  uses Gear. The points of the correct loop moved by less than 10 uV.
+- **The loop bench took 29 minutes at ss_cold beside three other runs,**
+  of which the SAMPLE state took 22 (four 250 us points at 3.4 minutes
+  each, and a settling check of 8.5 minutes that ran its own point in
+  50 ns steps and a transient after it). The sampling loop and the
+  transconductor's common mode are now injected in the same two runs, and
+  the settling check compares two points of each state that are already
+  taken, one 10 us longer than the other. The bench now takes 13.5 minutes
+  at ss_cold and 4.5 minutes at ff_hot beside other runs, with ea_pm_deg, ugb_mhz, the
+  Cartesian margins and sample_pm_deg within 0.05 degree or 0.1% of the
+  earlier run. The joint injection moves ost_cm_pm_deg by 1.0 to 1.9
+  degrees (87.7 against 89.6 degrees at ss_cold), and the check gives the
+  same 0.011 mV at ss_cold as the transient did.
+- **Each point of the feedback amplifier's bench took 126 s at ss_cold.** A
+  ramp of 3 us and 3 us to settle gives the same point within 1 nV in
+  45 s, where 2 us and 2 us left 0.7 mV. The whole bench took 14 minutes
+  at ss_cold beside other runs, with the same smallest margin as before
+  (88.9 degrees), and passed every step at tt and ff_hot.
+
 ## Crossed corners
 
 The block benches ran once at six crossings of the specification's ranges
@@ -314,10 +374,3 @@ Three findings are kept here because they hold at the locked corners too:
   slow_cold_high** (Gm 3.66 to 3.70 uS, ratio 0.0294 to 0.0301), against
   1.25 to 1.75 us planned. SAMPLE still holds about 6 time constants, and
   the wakeup and offset rows are met at ss_cold.
-- **The whole run of `make test` on a clean clone passed an hour, against
-  the 30 minutes aimed at (open).** Its longest single runs are the loop
-  bench at ss_cold (over 45 minutes on one core, four SAMPLE points of
-  250 us transients) and the feedback amplifier's bench at ss_cold (about
-  50 minutes, sixteen points of 20 us transients in 10 ns steps). Both take
-  their points from transients only because Newton fails on the whole
-  core. The 31 co-simulated offset runs took about 20 minutes on 8 cores.
