@@ -7,6 +7,8 @@ CONFIG ?= signoff/emmloop.toml
 BENCH ?= wakeup
 CORNER ?= tt
 CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+YOSYS ?= yosys
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELL_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 JOBS ?= 8
@@ -15,7 +17,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := ea ost hold_switch hold_cap
 
-.PHONY: all rtl layout layout-plot crossed wakeup bench block unit signoff test clean
+.PHONY: all rtl cells layout layout-plot crossed wakeup bench block unit signoff test clean
 
 all: rtl layout
 
@@ -28,6 +30,18 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -o $@ -s sequencer $< -l $(CELLS)/sg13g2_udp.v -l $(CELLS)/sg13g2_stdcell.v 2>&1 \
 	  | { grep -v "sorry: ifnone with an edge-sensitive path" || true; }
 	@test -s $@
+
+# sequencer as kit cells, for the power-down current (not yet in a bench)
+cells: build/sequencer/sequencer_cells.spice
+
+build/sequencer/sequencer.json: rtl/sequencer.sv scripts/sequencer_synth.tcl
+	@mkdir -p $(dir $@)
+	LIBERTY=$(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib OUT=$@ \
+	  $(YOSYS) -q -l build/sequencer/synth.log -c scripts/sequencer_synth.tcl
+
+build/sequencer/sequencer_cells.spice: build/sequencer/sequencer.json scripts/cell_netlist.py
+	$(PYTHON) scripts/cell_netlist.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
+	  --top sequencer --subckt sequencer_cells
 
 # drawn core cells, one GDS each
 layout: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)

@@ -119,6 +119,12 @@ because they are checked on the whole chip after fill. The block alone misses
 all 15 of them. LVS is not run, because the platform gives the flow no LVS
 deck.
 
+Synthesize the sequencer to the kit's standard cells and write it as a SPICE
+subcircuit in `build/sequencer/`, for the power-down current, which no bench
+uses yet:
+
+    make cells
+
 Run the block benches at the crossed corners (slow and cold at 3.6 V, fast
 and hot at 3.0 V, slow transistors with fast passives and the reverse, and
 the two skewed corners). This is a longer sweep outside CI, and its last

@@ -69,6 +69,15 @@ Figures are from schematic runs at the corner named.
   are judged on the whole chip after fill, so the flow script prints them
   but leaves them out of flow.violations. The platform names no LVS deck,
   so `make lvs` only writes a placeholder, and the script does not run it.
+- **The supply bench stopped on a time step too small with the sequencer's
+  kit cells in it.** `make cells` synthesizes the sequencer to 100 kit
+  cells (24 flops, the clock gate, a tie cell and a buffer) and writes them
+  as a SPICE subcircuit with pins joined by name. Run beside the
+  co-simulated sequencer on the same buffered pins, the copy stopped the
+  supply bench at a clock edge 3.1 us (tt) and 3.45 us (ff_hot) into the
+  run under Gear, and with its supply ramped it stopped during the ramp.
+  One clock gate or three flops alone clock cleanly. pd_current stays open
+  until the power-down figure counts the cells.
 - **Hold slack is 0.11 ns at the fast corner** (bench flow), just above the
   flow's repair margin of 0.1 ns. Setup slack at 10 MHz is 79 ns.
 
