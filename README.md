@@ -48,7 +48,7 @@ the bench that made it.
 | error amplifier phase margin, full load | 55 deg | 75.3 deg | ss_cold | loop |
 | error amplifier unity-gain bandwidth, full load | 10 MHz | 72.9 MHz | ss_cold | loop |
 | Cartesian loop phase margin, every step | 55 deg | 71.8 deg | ff_hot | loop |
-| sampling loop phase margin | 55 deg | 88.9 deg | ff_hot | loop |
+| sampling loop phase margin | 55 deg | 88.8 deg | tt | loop |
 | common-mode loops' phase margin | 55 deg | 85.0 deg | ff_hot | loop |
 | feedback amplifier phase margin, every step | 55 deg | 83.4 deg | ff_hot | fbamp |
 | bias start-up after pd | 2 us | 0.12 us | ss_cold | bias |
@@ -56,6 +56,11 @@ the bench that made it.
 | power-down current | 1 uA | not counted yet | | supply |
 | full-scale 1 kHz tone, tracking error | 1% | 0.44% | tt, step 3 | tone |
 | wake-up from a hold pair parked at a rail | 1000 uV | 31.0 uV | ss_cold | precharge |
+| sequencer testbench failures | 0 | 0 | | sequencer |
+| sequencer outputs unknown after reset | 0 | 0 | | sequencer |
+| routing, antenna and DRC violations after the flow | 0 | 0 | | flow |
+| setup slack, slow corner, 5% derate | 0 ns | 78.8 ns | | flow |
+| hold slack, fast corner, 5% derate | 0 ns | 0.115 ns | | flow |
 
 Each drawn cell also passes its own configuration in `signoff/`: zero DRC
 errors in the kit's deck, an LVS match, and one row simulated on the
@@ -73,10 +78,13 @@ extracted cell at every corner.
 The picture is made by `make layout-plot` from the drawn cells. The loop,
 drift, tone and fbamp benches take their operating points from settled
 transients, because Newton fails on the whole core, and each prints how far
-its main nodes still move from that point (at most 0.035 mV). The power-down current must count the sequencer as the kit's
-standard cells, which comes with the flow. With the sequencer co-simulated,
-which draws nothing, the macro takes 0.92 uA at ff_hot 9.5 us after
-power-down. `signoff/pending` lists this and every other open item.
+its main nodes still move (at most 0.035 mV, in drift at ff_hot). The loop bench compares two
+points of each state taken 10 us apart, and the others run on from the point.
+The power-down current must count the sequencer as the kit's standard cells,
+and the supply bench does not run them yet (see the design notes). With the
+sequencer co-simulated, which draws nothing, the macro takes 0.91 uA at
+ff_hot 9.5 us after power-down. `signoff/pending` lists this and every other
+open item.
 
 The plot below is made by `make wakeup` (ngspice through `signoff sim`, tt).
 The input-referred offset stays at zero until ready, because the modulator

@@ -314,7 +314,7 @@ Figures are from schematic runs at the corner named.
   digits (15.564 us, 33.4 uV, 4.29 mV).
 
 - **The whole run of `make test` on a clean clone passed an hour, against
-  the 30 minutes aimed at (open).** Its longest single runs are the loop
+  the 30 minutes aimed at.** Its longest single runs are the loop
   bench at ss_cold (over 45 minutes on one core, four SAMPLE points of
   250 us transients) and the feedback amplifier's bench at ss_cold (about
   50 minutes, sixteen points of 20 us transients in 10 ns steps). Both take
@@ -345,6 +345,12 @@ Figures are from schematic runs at the corner named.
   45 s, where 2 us and 2 us left 0.7 mV. The whole bench took 14 minutes
   at ss_cold beside other runs, with the same smallest margin as before
   (88.9 degrees), and passed every step at tt and ff_hot.
+
+- **After these cuts, `.ci/run` on a clean clone took 28.2 minutes on 8
+  cores,** with the macro's spec group at 1454 s and its planted faults at
+  220 s, beside the four cell configurations. The loop and feedback
+  amplifier benches at ss_cold still start only after the first offset
+  runs, so they end the spec group.
 
 ## Crossed corners
 
