@@ -88,6 +88,9 @@ vcartesian fb_in pa dc 0 ac {v_cartesian}
 set wr_singlescale
 set wr_vecnames
 
+* key nodes of each point, for the settling check
+set keynodes = "v(xcore.hold_p) v(xcore.hold_n) v(xcore.ost_p) v(xcore.ost_n) v(outp) v(outn) v(xcore.vcm) v(ota_cmfb_in) v(ost_cmfb_in) v(xcore.fba_p) v(xcore.fba_n) v(pa)"
+
 * Each operating point comes from a transient from zero with the supplies
 * ramped in 5 us, and Newton, gmin and source stepping are skipped. Those fail
 * in CLOSE at every corner and in SAMPLE at ss_cold, and without the ramp the
@@ -109,7 +112,7 @@ optran 0 0 0 200n 15u 5u
 ac dec 20 10 1g
 wrdata ea_voltage.txt v(ota_outp) v(ota_outn) v(outp) v(outn) v(xcore.xea.sump) v(xcore.xea.sumn) v(xcore.hold_p) v(xcore.hold_n)
 setplot previous
-print v(xcore.hold_p) v(xcore.hold_n) v(xcore.ost_p) v(xcore.ost_n) v(outp) v(outn) v(xcore.vcm) v(ota_cmfb_in) v(ost_cmfb_in) v(xcore.fba_p) v(xcore.fba_n) v(pa) > point_close_15us.txt
+print $keynodes > point_close_15us.txt
 alterparam v_ea = 0
 alterparam i_ea = 1
 reset
@@ -130,7 +133,7 @@ optran 0 0 0 200n 25u 5u
 ac dec 20 10 1g
 wrdata ota_cm_current.txt i(vota_cm)
 setplot previous
-print v(xcore.hold_p) v(xcore.hold_n) v(xcore.ost_p) v(xcore.ost_n) v(outp) v(outn) v(xcore.vcm) v(ota_cmfb_in) v(ost_cmfb_in) v(xcore.fba_p) v(xcore.fba_n) v(pa) > point_close_25us.txt
+print $keynodes > point_close_25us.txt
 alterparam i_ota_cm = 0
 
 alterparam v_cartesian = 1
@@ -172,7 +175,7 @@ optran 0 0 0 200n 250u 5u
 ac dec 20 10 1g
 wrdata sample_voltage.txt v(sense_p) v(sense_n) v(outp) v(outn) v(ost_cmfb_out) v(ost_cmfb_in)
 setplot previous
-print v(xcore.hold_p) v(xcore.hold_n) v(xcore.ost_p) v(xcore.ost_n) v(outp) v(outn) v(xcore.vcm) v(ota_cmfb_in) v(ost_cmfb_in) v(xcore.fba_p) v(xcore.fba_n) v(pa) > point_sample_250us.txt
+print $keynodes > point_sample_250us.txt
 alterparam v_sample = 0
 alterparam v_ost_cm = 0
 alterparam i_sample = 1
@@ -182,7 +185,7 @@ optran 0 0 0 200n 260u 5u
 ac dec 20 10 1g
 wrdata sample_current.txt i(vsample_p) i(vsample_n) i(vost_cm)
 setplot previous
-print v(xcore.hold_p) v(xcore.hold_n) v(xcore.ost_p) v(xcore.ost_n) v(outp) v(outn) v(xcore.vcm) v(ota_cmfb_in) v(ost_cmfb_in) v(xcore.fba_p) v(xcore.fba_n) v(pa) > point_sample_260us.txt
+print $keynodes > point_sample_260us.txt
 alterparam i_sample = 0
 alterparam i_ost_cm = 0
 

@@ -215,3 +215,15 @@ The review cases at the slow and fast corners are listed under R15.
        as ports, and the top level joins them.
      - ``wakeup`` and ``loop``, whose notes no longer list ea as schematic
        once its layout is in.
+   * - R19
+     - high
+     - A slip in a block that the model takes its parameters from (for
+       example the auxiliary degeneration at the wrong length) moves the
+       model's figures, but the model reads the same faulty block, so
+       model_wake still passes and the stretch rows fail nothing.
+     - Such a fault must be caught by a gating row on a short bench, such as
+       the auxiliary ratio of the extracted ea or the feedback amplifier's
+       step gains.
+     - Pending with the model (``fault_model`` in the pending list). The ea
+       configuration's row on the auxiliary ratio (0.027 to 0.041) already
+       runs on a short ac bench.

@@ -182,7 +182,10 @@ def error_amplifier(folder, figures):
     # how far the OTA's output swing reaches the hold pair, which the
     # auxiliary pair returns to the summing node
     hold = differential(voltage, "v(xcore.hold_p)", "v(xcore.hold_n)")
-    figures["hold_coupling"] = max(abs(h / s) for h, s in zip(hold, source_side) if s != 0)
+    ratios = [abs(h / s) for h, s in zip(hold, source_side) if s != 0]
+    if not ratios:
+        raise MeasureError("the OTA's output reads zero at every frequency")
+    figures["hold_coupling"] = max(ratios)
 
 
 def common_mode(folder, figures):

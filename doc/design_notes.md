@@ -328,7 +328,8 @@ Figures are from schematic runs at the corner named.
   rule the core rang at the rails. With Gear integration the same point
   took 17 s, and the whole faulted bench 4 minutes. The loop bench now
   uses Gear. The points of the correct loop moved by less than 10 uV.
-- **The loop bench took 29 minutes at ss_cold beside three other runs,**
+- **The loop bench took 29 minutes at ss_cold beside three other runs**
+  (signoff sim, extracted core),
   of which the SAMPLE state took 22 (four 250 us points at 3.4 minutes
   each, and a settling check of 8.5 minutes that ran its own point in
   50 ns steps and a transient after it). The sampling loop and the
@@ -340,7 +341,8 @@ Figures are from schematic runs at the corner named.
   earlier run. The joint injection moves ost_cm_pm_deg by 1.0 to 1.9
   degrees (87.7 against 89.6 degrees at ss_cold), and the check gives the
   same 0.011 mV at ss_cold as the transient did.
-- **Each point of the feedback amplifier's bench took 126 s at ss_cold.** A
+- **Each point of the feedback amplifier's bench took 126 s at ss_cold**
+  (extracted ea, one point run alone). A
   ramp of 3 us and 3 us to settle gives the same point within 1 nV in
   45 s, where 2 us and 2 us left 0.7 mV. The whole bench took 14 minutes
   at ss_cold beside other runs, with the same smallest margin as before
