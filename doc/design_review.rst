@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reading it against the
 specification and the locked limits, with each failing case worked by hand
 from the plan's own numbers. A second reading of the plan added the cases S1
-to S3, and a review of the first cut added R11 to R18. The table gives each
-case, the fix taken and the test or run that covers it now, by bench name.
+to S3, a review of the first cut added R11 to R16, and a review of the
+revised plan added R17 to R19. The table gives each case, the fix taken and
+the test or run that covers it now, by bench name.
 The review cases at the slow and fast corners are listed under R15.
 
 .. list-table::
@@ -217,13 +218,16 @@ The review cases at the slow and fast corners are listed under R15.
        once its layout is in.
    * - R19
      - high
-     - A slip in a block that the model takes its parameters from (for
-       example the auxiliary degeneration at the wrong length) moves the
+     - A slip in a block that the model takes its parameters from, such as
+       the auxiliary degeneration drawn at the wrong length, moves the
        model's figures, but the model reads the same faulty block, so
        model_wake still passes and the stretch rows fail nothing.
-     - Such a fault must be caught by a gating row on a short bench, such as
-       the auxiliary ratio of the extracted ea or the feedback amplifier's
-       step gains.
-     - Pending with the model (``fault_model`` in the pending list). The ea
-       configuration's row on the auxiliary ratio (0.027 to 0.041) already
-       runs on a short ac bench.
+     - The ea configuration's row ``aux_ratio`` (0.027 to 0.041), a gating
+       row on the extracted ea from the short ac bench
+       ``benches/cells/ea.sp``, catches such a slip.
+     - The ea configuration's fault ``aux_degeneration_length`` draws
+       XRdeg_p and XRdeg_n at 76 um instead of 38 um, rebuilds the drawn ea
+       (which still passes DRC, LVS and extraction) and is caught by row
+       ``aux_ratio``. In ``signoff run signoff/ea.toml --only faults`` the
+       extracted ea gave k = 0.0198 at tt, 0.0177 at ss_cold and 0.0223 at
+       ff_hot, against 0.0337, 0.0305 and 0.0375 without the fault.

@@ -1,0 +1,259 @@
+# emmloop datasheet
+
+emmloop is one channel of the baseband error amplifier of a Cartesian
+feedback transmitter, a hard analog macro on IHP SG13G2 built from sg13_hv
+devices for 3.0 to 3.6 V and -40 to 85 C. It is meant for a push-to-talk
+radio that sleeps between transmissions. After you release pd, the macro
+starts its bias, nulls the DC offset at its summing node on an on-chip hold
+capacitor and closes the loop, all within 20 us and without an external
+capacitor. For the Q channel you place a second copy.
+
+The offset is sampled by a small transconductor (ost) onto 20 pF per side.
+The held voltage drives an auxiliary input pair of the error amplifier at
+k = 1/30 of the main pair's transconductance, so every error on the hold
+node (charge injection, droop, kT/C) reaches the amplifier's input divided
+by 30.
+
+Unless a figure says otherwise, it comes from `signoff run
+signoff/emmloop.toml`, the sign-off run that `make test` makes, in ngspice.
+In that run the drawn cells (ea with its network, ost, hold_switch and
+hold_cap) are simulated from their extracted layouts, capacitance only, and
+bias, fbamp, level_shift and the kit buffers stay schematic with estimated
+wire loads. The sequencer is co-simulated from its RTL. This guide calls
+such a figure "extracted core". Where a row is judged at several corners,
+the worst corner is given.
+
+## Block diagram
+
+```
+                      +------------------------ emmloop ------------------------+
+ baseband  inp/inn ---|--Rin---+                                                |
+                      |       sum -->[ ea_ota ]--+------------------------------|--> outp/outn --> modulator
+ demod     fbp/fbn ---|-->[ fbamp ]x--Rfb--+     |   ^ aux                      |
+                      |                    sum <--Rf, Cf at CLOSE               |
+                      |                          +-->[ ost ]-->[ hold_switch ]-->[ hold_cap ]
+   pd clk cal_en -----|-->[ sequencer ]-->[ level_shift ]--> phase controls    |
+   gain[1:0] ---------|-->      ^ bias_ok            ready ---------------------|--> modulator enable
+                      |    [ bias ]--> currents, reference vcm                  |
+                      +---------------------------------------------------------+
+```
+
+The error amplifier (ea_ota, a folded-cascode OTA with continuous-time
+common-mode feedback) sums the baseband input through Rin and the
+demodulated feedback through the feedback amplifier (fbamp) and Rfb at a
+virtual ground. Rin and Rfb are 40 kOhm per side, Rf is 2 MOhm and Cf is
+20 pF, all kit rppd and cap_cmim devices. The feedback amplifier's outputs
+cross into the summing nodes, so the loop is negative. Its DC gain is +1
+through fbamp at step 0, -50 from there to outp/outn (Rf/Rfb), and +2
+through the bench loop outside the macro, which gives a DC loop gain of
+-100. Once the loop is closed, Cf is connected across the OTA and the error
+amplifier becomes the lossy integrator that sets the loop's dominant pole.
+
+While the loop is open, the ost senses the OTA output and integrates onto
+the hold pair, which drives the auxiliary pair. Only Cf is out during
+sampling, so nulling the OTA output sets the same current balance at the
+summing node that the closed loop needs. The null therefore covers the
+offsets of the OTA, the feedback amplifier, the demodulator and the input
+source together. The bias block gives the currents, the reference vcm at
+vdd/2 and the bias_ok flag, and the sequencer steps the wake-up at 10 MHz.
+
+## Ports
+
+| port | direction | domain | function |
+|---|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
+| vdd_digital | supply | 1.08 to 1.32 V | sequencer, input and output buffers, low side of the level shifters |
+| inp, inn | in | analog | baseband input, 40 kOhm per side to the summing node, common mode vdd/2 +- 0.2 V, 2 Vpp differential full scale |
+| fbp, fbn | in | analog | demodulator output |
+| outp, outn | out | analog | to the modulator, which may load 2 pF per side, pulled low in power-down |
+| pd | in | vdd_digital | power-down, active high, asynchronous |
+| clk | in | vdd_digital | 10 MHz reference clock |
+| cal_en | in | vdd_digital | offset calibration during wake-up |
+| gain1, gain0 | in | vdd_digital | gain[1:0], feedback amplifier step of 0.5 dB each |
+| ready | out | vdd_digital | loop closed, enables the modulator |
+
+Every logic input enters through an sg13g2_buf_1 and ready leaves through an
+sg13g2_buf_2, both on vdd_digital. The subcircuit is `emmloop` in
+`spice/emmloop.spice`, with the pins in this order:
+
+    vdd vss vdd_digital inp inn fbp fbn outp outn pd clk cal_en gain1 gain0 ready
+
+## Supplies and power-down
+
+pd must be high while vdd and vdd_digital ramp, and must stay high until both
+are within their ranges. bias_ok only tells that the bias current has
+started, which happens near 2 V, so a wake-up during a supply ramp would take
+its null with the amplifier out of its range.
+
+In power-down every current source has a series switch, every bias gate is
+pulled to its rail, the reference divider is cut, and pd gates the clock
+ahead of every flop in a kit clock-gate cell (sg13g2_lgcp_1). pd high returns
+every state to OFF at once and ready falls without a clock edge.
+
+| figure | limit | result | corner | source |
+|---|---|---|---|---|
+| active supply current | 2 mA | 1.10 mA | tt | sign-off run, supply bench, extracted core |
+| power-down current, both supplies | 1 uA | not counted yet | ff_hot | sign-off run, supply bench |
+| power-down current with the sequencer co-simulated (reported) | | 0.91 uA, of which 0.82 uA from vdd_digital | ff_hot, 9.5 us after pd | sign-off run, supply bench (pd_cosim_ua), extracted core |
+
+Note that the power-down current is not yet met as specified. The row must
+count vdd_digital with the sequencer simulated as the kit's standard cells,
+and the co-simulated sequencer draws no current at all. The supply bench
+does not run with the synthesized cells yet, so the 0.91 uA above leaves out
+the sequencer's own leakage.
+
+## Wake-up sequence
+
+The sequencer resets on pd and releases through a two-flop synchroniser.
+The times in the table follow from its counts at 10 MHz, counted from pd
+falling, where the first clock edge comes within 100 ns of it.
+
+| state | cycles | controls change at clock edge | time after pd falls | ost | hold switch | Cf | ready |
+|---|---|---|---|---|---|---|---|
+| OFF (pd high) | | | | off | open, hold nodes shorted together | out, shorted | 0 |
+| BIAS | 25, and until bias_ok | 4 | 0.3 to 0.4 us | parked at vcm | open, hold nodes precharged to vcm | out, shorted | 0 |
+| SAMPLE | 110 | 29 | 2.8 to 2.9 us | on | closed | out, shorted | 0 |
+| HOLD | 5 | 139 | 13.8 to 13.9 us | on in the first cycle, then parked | open | out | 0 |
+| CLOSE | until pd | 144 | 14.3 to 14.4 us | parked | open | in | 1 |
+
+cal_en and gain[1:0] are captured at the third clock edge, 0.2 to 0.3 us
+after pd falls, and must be steady from pd falling until then. BIAS ends only
+when bias_ok has passed its two synchroniser flops, so a failed start-up
+keeps ready low. A stopped clock freezes the state, and ready stays low until
+the clock returns.
+
+The wake time is measured from pd falling to the later of ready rising and
+the last instant at which the input-referred output offset exceeds 1 mV. The
+modulator must stay muted until ready, and the baseband input must sit at
+its zero code until then.
+
+| figure | limit | result | corner | source |
+|---|---|---|---|---|
+| wake-up time, pd to offset within 1 mV | 20 us | 15.6 us | ss_cold | sign-off run, wakeup bench, extracted core |
+| input-referred offset after wake-up | 1000 uV | 33.4 uV | ss_cold | sign-off run, wakeup bench, extracted core |
+| bias start-up after pd | 2 us | 0.12 us | ss_cold | sign-off run, bias bench, schematic bias block |
+
+![Wake-up at three corners](plots/wakeup_corners.png)
+
+The plot is generated by `make plots` from the sign-off run's output
+(wakeup bench, extracted core, at tt, ss_cold and ff_hot).
+
+## Offset calibration (cal_en)
+
+Hold cal_en high for a normal wake-up. The macro then runs BIAS, SAMPLE and
+HOLD, and closes the loop with the offset nulled. With cal_en low the
+sequencer goes from BIAS straight to CLOSE at the 29th clock edge (2.8 to
+2.9 us after pd falls), and the hold nodes stay at the reference. The loop
+then runs with its whole uncorrected offset. The offset bench wakes the
+macro this way to report the offset before cancellation.
+
+| figure | limit | result | corner | source |
+|---|---|---|---|---|
+| offset after cancellation, 10 mismatch samples a corner | 1000 uV | 294 uV | ss_cold | sign-off run, offset bench, extracted core |
+| offset before cancellation (reported) | | 14.4 mV | ss_cold | sign-off run, offset bench, extracted core |
+| offset after cancellation, 15 mV more source offset | 1000 uV | 274 uV | ss_cold | sign-off run, offset bench, extracted core |
+| drift in hold over 100 ms | 500 uV | 321 uV | ff_hot | sign-off run, drift bench, extracted core |
+
+![Offset before and after cancellation](plots/offset_samples.png)
+
+The plot is generated by `make plots` from the sign-off run's output
+(offset bench, extracted core, every mismatch sample at each corner).
+
+## Offset correction range
+
+The design range is +-20 mV of offset referred to the baseband input, which
+is +-10 mV at the OTA input and 0.3 V differential on the hold pair. The
+drift row is judged with the hold pair held at this edge. `make
+offset-range` sweeps the source offset and writes the measured edge of the
+range to `doc/offset_range.md`.
+
+The range scales with the auxiliary ratio k, which the ea configuration
+holds to 0.027 to 0.041 on the extracted cell (see Layout for its figures).
+
+Beyond the range the offset is only partly cancelled, and at 85 C the
+hold-node leakage rises steeply, because the drain junction of the hold
+switch's PMOS becomes forward-biased to its vcm well (design notes,
+Crossed corners).
+
+## Gain steps (gain[1:0])
+
+gain[1:0] selects a tap of the feedback amplifier's rppd string. The loop
+makes the fed-back signal, times the step's gain, cancel the input, so each
+step raises the feedback gain by 0.5 dB and lowers the transmitter's
+closed-loop gain by the same amount.
+
+| gain[1:0] | feedback amplifier gain (design) | closed-loop gain change |
+|---|---|---|
+| 00 | 1 | 0 dB |
+| 01 | 1.0593 | -0.5 dB |
+| 10 | 1.1220 | -1.0 dB |
+| 11 | 1.1885 | -1.5 dB |
+
+The step is latched with cal_en at the third clock edge after pd falls and
+stays fixed until the next power-down, because the null includes the
+demodulator's offset at the step in force. To change the step, you assert
+pd, set gain[1:0] and release pd, and the macro takes a new null at the new
+step. The wakeup bench sets the pins to step 3 after ready, and its residual
+offset above is taken after that change.
+
+![Cartesian loop gain at each step](plots/cartesian_loop_gain.png)
+
+The plot is generated by `make plots` from the sign-off run's output (loop
+bench, extracted core, every gain step).
+
+## Key-up transient
+
+At ready, Cf is connected while it holds the output's level and not the
+summing node's, so the output steps by about the held correction and the
+loop carries a short transient. It lies within the wake time and meets every
+limit, but the modulator, enabled by ready, radiates it. The transient grows
+with the held correction, so it is largest near the edge of the correction
+range.
+
+| figure | limit | result | corner | source |
+|---|---|---|---|---|
+| key-up peak after ready, input-referred (reported) | | 4.29 mV | ss_cold | sign-off run, wakeup bench (keyup_peak_mv), extracted core |
+
+The bench loop's modulator follows ready with a 0.5 us ramp, and the figure
+above is taken with it.
+
+## Electrical characteristics
+
+<!-- electrical table: generated by scripts/datasheet_table.py, begin -->
+<!-- electrical table: end -->
+
+## Layout
+
+The core is drawn on the kit's PCells by a klayout.db script (`make
+layout`). The main and auxiliary input pairs are placed in common centroid,
+the mirrors and tails are interdigitated with dummies at the ends, the Rin
+and Rfb segments are interleaved, and Cf and the hold capacitors are unit
+cells in common centroid. Guard rings surround the input pairs, the hold
+switch and the hold capacitors. The PMOS of the hold switch sits in an
+n-well tied to vcm, not to vdd.
+
+Each drawn cell has its own configuration in `signoff/`, which requires
+zero DRC errors in the kit's deck, an LVS match, and one row simulated on
+the extracted cell at every corner. The table gives each cell's area and
+row from its own run (`signoff run signoff/ea.toml` and so on, extracted
+cell).
+
+| cell | area | own row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| ea | 83,128 um2 | auxiliary to main transconductance, 0.027 to 0.041 | 0.0337 | 0.0305 | 0.0375 |
+| ost | 47,287 um2 | Gm, 3.4 to 4.6 uS | 3.95 uS | 3.64 uS | 4.32 uS |
+| hold_switch | 1,365 um2 | both hold nodes' leakage, at most 1.48 pA | 0.039 pA | 0.003 pA | 0.89 pA |
+| hold_cap | 34,705 um2 | each node against four schematic units, within 2% | 0.64% | 0.58% | 0.71% |
+
+The bias, fbamp and level_shift blocks are not drawn yet, and the sequencer
+is placed and routed on its own through the OpenROAD flow, so no outline of
+the whole macro is given here.
+
+![Drawn core: ea, ost, hold_switch and hold_cap](plots/core_layout.png)
+
+The picture is generated by `make layout-plot` from the drawn cells.
+
+## Behavioural model
+
+The behavioural model is `model/emmloop.va`, compiled with OpenVAF by the
+Makefile.
