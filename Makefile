@@ -9,6 +9,7 @@ CORNER ?= tt
 CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 YOSYS ?= yosys
+OPENVAF ?= openvaf
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELL_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 JOBS ?= 8
@@ -17,9 +18,9 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := ea ost hold_switch hold_cap
 
-.PHONY: all rtl cells layout layout-plot crossed wakeup bench block unit signoff test clean
+.PHONY: all rtl model cells layout layout-plot crossed wakeup bench block unit signoff test clean
 
-all: rtl layout
+all: rtl model layout
 
 # sequencer for co-simulation
 rtl: build/rtl/sequencer.vvp
@@ -29,6 +30,14 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	rm -f $@
 	iverilog -g2012 -o $@ -s sequencer $< -l $(CELLS)/sg13g2_udp.v -l $(CELLS)/sg13g2_stdcell.v 2>&1 \
 	  | { grep -v "sorry: ifnone with an edge-sensitive path" || true; }
+	@test -s $@
+
+# behavioural model for ngspice
+model: build/model/emmloop.osdi
+
+build/model/emmloop.osdi: model/emmloop.va
+	@mkdir -p $(dir $@)
+	$(OPENVAF) $< -o $@
 	@test -s $@
 
 # sequencer as kit cells, for the power-down current (not yet in a bench)
@@ -77,7 +86,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The drawn cells' configurations run one core each beside the macro's.
-signoff: rtl layout
+signoff: rtl model layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@mkdir -p build/logs

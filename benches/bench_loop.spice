@@ -20,9 +20,11 @@ ren enable vss 1g
 bmod mod vss v = 4 * v(enable) * (v(outp) - v(outn))
 
 * power amplifier: cubic with its 1 dB point at full scale, flat past the peak
+* The cube is written as x times x**2, because ngspice's ** takes the magnitude of
+* a negative base and x**3 would expand the negative half-waves.
 .param compress = {(1 - 10**(-1/20)) / full_scale**2}
 .param peak_in = {1 / sqrt(3 * compress)}
-bpa pa_raw vss v = min(max(v(mod), -peak_in), peak_in) - compress * min(max(v(mod), -peak_in), peak_in)**3
+bpa pa_raw vss v = min(max(v(mod), -peak_in), peak_in) * (1 - compress * min(max(v(mod), -peak_in), peak_in)**2)
 
 * lag: 50 ns delay, then a 5 MHz pole
 * The delay is a four-section LC line of 50 Ohm, which passes DC in an

@@ -231,3 +231,5 @@ The review cases at the slow and fast corners are listed under R15.
        ``aux_ratio``. In ``signoff run signoff/ea.toml --only faults`` the
        extracted ea gave k = 0.0198 at tt, 0.0177 at ss_cold and 0.0223 at
        ff_hot, against 0.0337, 0.0305 and 0.0375 without the fault.
+       The model bench prints the ratio that it takes as
+       ``param_aux_ratio``.

@@ -1,0 +1,41 @@
+ost tail current and output range for the behavioural model
+
+.subckt ibsink ib vss vdd
+Iref vdd nref 10u
+XMR nref nref vss vss sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMS ib nref vss vss sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+.ends ibsink
+
+Vdd vdd 0 {vdd}
+R1 vdd vcm 20k
+R2 vcm 0 20k
+C1 vcm 0 2p
+Xb ib 0 vdd ibsink
+Ven_h en_h 0 {vdd}
+Ven_hb en_hb 0 0
+
+* input overdriven, outputs swept apart around the reference
+* The source vsplit sets the differential output, each side half of it.
+Vip inp vcm 0.25
+Vin inn vcm -0.25
+Vsplit split 0 0
+Eout_p out_p_ref 0 vol = {vdd/2} + v(split)/2
+Eout_n out_n_ref 0 vol = {vdd/2} - v(split)/2
+Vout_p out_p out_p_ref 0
+Vout_n out_n out_n_ref 0
+X1 vdd 0 inp inn out_p out_n vcm ib en_h en_hb ncm ncm ost
+
+.control
+* tail current with the outputs together
+op
+let isat_ost = abs(i(vout_p) - i(vout_n))
+let half = isat_ost/2
+echo "isat_ost = $&isat_ost"
+set half_value = "$&half"
+
+* range: the differential output at which the current falls to half
+dc vsplit 0 2.5 0.02
+let current = abs(i(vout_p) - i(vout_n))
+meas dc vlim_ost when current=$half_value fall=1
+.endc
+.end

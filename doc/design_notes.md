@@ -296,6 +296,33 @@ Figures are from schematic runs at the corner named.
 - **One 20 pF Cf plate exceeds the kit's largest MIM (MIM.g).** Each Cf is
   four 5 pF units, in common centroid with the other side's.
 
+## Behavioural model
+
+- **The bench loop's power amplifier expanded its negative half-waves.** Its
+  cubic was written as `x**3`, and ngspice's `**` (like its `pow`) takes the
+  magnitude of a negative base, so the compression term had the sign of an
+  even function. The model's two-tone test showed it: second-order products
+  at f2 - f1 and f1 + f2 at -26 dBc and third-order products near -73 dBc,
+  with the loop open. The cube is now `x` times `x**2`, and the open-loop
+  IMD3 is -31 dBc at tt, as a cubic with its 1 dB point at full scale
+  gives. Every bench with the bench loop changed with it. The operating
+  points and the small-signal figures did not, since the slope at zero is
+  the same, but the tone bench's full-scale figures were taken again in the
+  sign-off run.
+- **The error amplifier's characterisation deck took 3 minutes 45 seconds
+  at tt.** Six copies of the extracted ea in one deck needed dynamic gmin
+  stepping for their operating point (54 s), and each of three ac sweeps
+  repeated it. The overdriven copies (tail current, output range) now run
+  in their own deck with one operating point (11 s), and the balanced
+  copies in one sweep of one point a decade plus one sweep around the
+  crossing (26 s).
+- **The transistor wake-up in the model bench found no kit buffers.** The
+  netlist that signoff hands a command holds only the listed cells, while a
+  deck bench also gets the kit cells that it uses. The model bench includes
+  the kit's standard-cell netlist ahead of the top level.
+- **A one-point ac sweep gave scalars.** Indexing them failed in ngspice, so
+  the step deck reads each gain without an index.
+
 ## Run time
 
 - **Precharge and offset runs at ss_cold stopped on a time reversal in the
@@ -357,7 +384,8 @@ Figures are from schematic runs at the corner named.
 ## Crossed corners
 
 The block benches ran once at six crossings of the specification's ranges
-(`make crossed`, schematic except the hold switch, which is extracted):
+(`make crossed`, every block from its schematic, because the crossed
+configuration names no layout):
 slow and cold at 3.6 V with 1.08 V logic, fast and hot at 3.0 V, slow
 transistors with fast passives and the reverse, and both skewed corners. No
 block stopped working, and no block figure crossed what its budget needs
