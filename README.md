@@ -56,6 +56,9 @@ the bench that made it.
 | power-down current | 1 uA | not counted yet | | supply |
 | full-scale 1 kHz tone, tracking error | 1% | 0.44% | tt, step 3 | tone |
 | wake-up from a hold pair parked at a rail | 1000 uV | 31.0 uV | ss_cold | precharge |
+| model wake time against the transistors, same corner | 10% | 0.31% | tt | model |
+| two-tone IMD3 improvement, model alone (stretch) | 30 dB | 35.7 dB | ss_cold | model |
+| gain step error, model alone (stretch) | 0.1 dB | 0.042 dB | ss_cold | model |
 | sequencer testbench failures | 0 | 0 | | sequencer |
 | sequencer outputs unknown after reset | 0 | 0 | | sequencer |
 | routing, antenna and DRC violations after the flow | 0 | 0 | | flow |
@@ -127,6 +130,13 @@ because they are checked on the whole chip after fill. The block alone misses
 all 15 of them. LVS is not run, because the platform gives the flow no LVS
 deck.
 
+Compile the behavioural model of one channel (`model/emmloop.va`) with
+OpenVAF into `build/model/emmloop.osdi`, which `make test` also does. The
+model bench takes its parameters from block runs at each corner and compares
+the model's wake-up with the transistors'. The datasheet describes the model:
+
+    make model
+
 Synthesize the sequencer to the kit's standard cells and write it as a SPICE
 subcircuit in `build/sequencer/`, for the power-down current, which no bench
 uses yet:
@@ -141,7 +151,7 @@ results are given in the design notes:
     make crossed
 
 The project needs `signoff`, the sign-off tool installed on the machine, with
-ngspice, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and
+ngspice, OpenVAF, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and
 OpenROAD-flow-scripts under `$FLOW_HOME`. The last
 line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every miss is listed in `signoff/pending`, which `make
@@ -191,9 +201,10 @@ at the reference.
 | spice/ | one subcircuit per block, and the top level |
 | layout/ | the klayout.db script that draws ea, ost, hold_switch and hold_cap on the kit's PCells |
 | rtl/ | the wake-up sequencer in SystemVerilog |
+| model/ | the behavioural model of one channel in Verilog-A |
 | flow/ | the sequencer's OpenROAD configuration, constraints and track and report scripts |
-| benches/ | ngspice decks of the sign-off benches, the bench loop, block benches in blocks/, and the sequencer's Icarus testbenches in sequencer/ |
-| scripts/ | measurements that read the benches' waveforms, the sequencer's bench runner, the flow run, and the wake-up plot |
+| benches/ | ngspice decks of the sign-off benches, the bench loop, block benches in blocks/, the model bench's decks in model/, and the sequencer's Icarus testbenches in sequencer/ |
+| scripts/ | measurements that read the benches' waveforms, the model bench, the sequencer's bench runner, the flow run, and the wake-up plot |
 | signoff/ | the macro's configuration, one configuration for each drawn cell, the locked limits and the pending list |
 | tests/ | unit tests of the measurement scripts, with their inputs in cases/, and the planted faults in faults/ |
-| doc/ | design review, design notes, plots |
+| doc/ | datasheet, design review, design notes, plots |
