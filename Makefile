@@ -13,11 +13,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELL_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 JOBS ?= 8
 WAKE_RUN := build/signoff/emmloop.sim.wakeup/spec/wakeup/tt
+RUN ?= build/signoff/emmloop
 KLAYOUT ?= klayout
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := ea ost hold_switch hold_cap
 
-.PHONY: all rtl cells layout layout-plot crossed wakeup bench block unit signoff test clean
+.PHONY: all rtl cells layout layout-plot crossed wakeup bench block plots datasheet-table offset-range unit signoff test clean
 
 all: rtl layout
 
@@ -72,6 +73,20 @@ bench: rtl
 # one block bench at one corner: make block BENCH=ea_ota_ac CORNER=tt
 block:
 	$(SIGNOFF) sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
+
+# datasheet plots from a finished signoff run: make plots RUN=path/to/run
+plots:
+	$(PYTHON) scripts/plot_wakeup_corners.py $(RUN) doc/plots/wakeup_corners.png
+	$(PYTHON) scripts/plot_offset_samples.py $(RUN) doc/plots/offset_samples.png
+	$(PYTHON) scripts/plot_loop_gain.py $(RUN) doc/plots/cartesian_loop_gain.png
+
+# electrical table of the datasheet from the same run
+datasheet-table:
+	$(PYTHON) scripts/datasheet_table.py $(RUN) --config $(CONFIG) --datasheet doc/datasheet.md
+
+# source-offset sweep at tt for the correction range, two cores
+offset-range: rtl layout
+	$(PYTHON) scripts/offset_range.py --config $(CONFIG) --signoff $(SIGNOFF) --corner tt --jobs 2 --output doc/offset_range.md
 
 unit:
 	$(PYTHON) -m pytest -q tests

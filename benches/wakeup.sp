@@ -5,6 +5,9 @@ emmloop wake-up into a closed, offset-corrected loop
 
 .param t_pd = 2u
 .param t_gain = 19u
+* added to the source's own 2 mV, for the correction-range sweep
+.param added_offset = 0
+.param source_offset = {added_offset}
 
 * supplies from zero: vdd_digital in 50 ns, then vdd in 1 us from 200 ns
 * The run starts from zero (uic), because the powered-down operating point,
@@ -30,7 +33,7 @@ cready ready 0 50f
 
 * baseband input at its zero code
 vzero vin 0 0
-xsource inp inn vin 0 baseband_source vcm={vdd/2}
+xsource inp inn vin 0 baseband_source vcm={vdd/2} offset_in={2m + source_offset}
 
 * macro and bench loop
 xdut vdd 0 vdd_digital inp inn fbp fbn outp outn pd clk cal_en gain1 gain0 ready emmloop

@@ -1,0 +1,1 @@
+* schematic sg13g2_buf_1

@@ -1,0 +1,4 @@
+* The cells of bench start
+* bias
+.subckt bias a b
+.ends bias

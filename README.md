@@ -140,6 +140,31 @@ results are given in the design notes:
 
     make crossed
 
+The datasheet's plots and electrical table are made from a finished
+`signoff run` of `signoff/emmloop.toml`, by default the one that `make test`
+leaves in `build/signoff/emmloop`. Give another run's folder with `RUN`. The
+plots are the wake-up at tt, ss_cold and ff_hot, the offset of every mismatch
+sample before and after cancellation, and the Cartesian loop gain at each
+gain step at tt, written to `doc/plots/`. The table goes between the two
+marker lines of `doc/datasheet.md`, with each row's limit, its value at each
+corner, and its source, and the command fails if either marker is missing:
+
+    make plots RUN=/path/to/build/signoff/emmloop
+    make datasheet-table RUN=/path/to/build/signoff/emmloop
+
+Neither target runs a simulation, and CI runs neither.
+
+Find the offset correction range at tt. The sweep adds an offset to the
+baseband source of the whole macro's wake-up, in both signs and outward from
+10 mV, until the input-referred residual leaves its 1 mV limit. Each step
+is one `signoff sim` of the wakeup bench with one point of each sign on two
+cores, about 3.5 minutes, and the last sweep took 43 minutes. Every point,
+failures included, goes to `doc/offset_range.md`, and
+`python3 scripts/offset_range.py --report-only` writes that page again from
+the kept runs in `build/runs/offset_range/`:
+
+    make offset-range
+
 The project needs `signoff`, the sign-off tool installed on the machine, with
 ngspice, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and
 OpenROAD-flow-scripts under `$FLOW_HOME`. The last
@@ -193,7 +218,7 @@ at the reference.
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | flow/ | the sequencer's OpenROAD configuration, constraints and track and report scripts |
 | benches/ | ngspice decks of the sign-off benches, the bench loop, block benches in blocks/, and the sequencer's Icarus testbenches in sequencer/ |
-| scripts/ | measurements that read the benches' waveforms, the sequencer's bench runner, the flow run, and the wake-up plot |
+| scripts/ | measurements that read the benches' waveforms, the sequencer's bench runner, the flow run, the offset-range sweep, and the plots and electrical table of the datasheet |
 | signoff/ | the macro's configuration, one configuration for each drawn cell, the locked limits and the pending list |
 | tests/ | unit tests of the measurement scripts, with their inputs in cases/, and the planted faults in faults/ |
-| doc/ | design review, design notes, plots |
+| doc/ | design review, design notes, the offset correction range, plots |

@@ -354,6 +354,31 @@ Figures are from schematic runs at the corner named.
   amplifier benches at ss_cold still start only after the first offset
   runs, so they end the spec group.
 
+## Offset correction range
+
+`make offset-range` swept the baseband source's offset on the whole macro's
+wake-up at tt, with the drawn core extracted as in CI. It made 24 runs in
+13 rounds and took 43 minutes on 2 cores. No run failed to simulate. The
+page that it writes gives every point. The wakeup bench takes the offset as
+its parameter added_offset, which is zero in CI, and its run at tt with the
+parameter in place gave the CI figures again (15.364 uV and 15.42 us).
+
+- **The residual leaves its 1 mV limit at +41 mV and -51 mV of source
+  offset,** against the +-20 mV planned, so the plan's range is covered
+  twice over and nothing was changed. At both edges the hold pair sits
+  about 0.76 V apart, with its upper node near 2.13 V, and it was still
+  moving by 7 to 12 mV in the last microsecond of SAMPLE. The hold voltage
+  needed for each millivolt of offset rose from 15 mV near the null to
+  37 mV at the edges, so the auxiliary pair's correction per volt had
+  fallen to about 40% of its small-signal value, and the sampling loop
+  slowed with it. The hold pair is at zero near -5 mV of source offset,
+  because the null also carries the demodulator's 5 mV, which puts the
+  range off centre.
+- **The key-up peak grows with the offset,** from 2.4 mV at -8 mV of
+  source offset to 28 mV at the edges (input-referred, after ready).
+  It has no limit, and every point within the range woke in 15.93 us or
+  less.
+
 ## Crossed corners
 
 The block benches ran once at six crossings of the specification's ranges
