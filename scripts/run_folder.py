@@ -16,13 +16,26 @@ class RunError(Exception):
     pass
 
 
+def file_date(path):
+    stamp = datetime.datetime.fromtimestamp(Path(path).stat().st_mtime, datetime.timezone.utc)
+    return stamp.strftime("%Y-%m-%d")
+
+
 def report_date(run):
     """Date (UTC) at which the run wrote its report.json."""
     report = Path(run) / "report.json"
     if not report.is_file():
         raise RunError(f"{report}: missing")
-    stamp = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc)
-    return stamp.strftime("%Y-%m-%d")
+    return file_date(report)
+
+
+def run_date(run):
+    """Date of a signoff run's report, or of the values that signoff sim leaves without one."""
+    for name in ("report.json", "spec/values.csv"):
+        path = Path(run) / name
+        if path.is_file():
+            return file_date(path)
+    raise RunError(f"{run}: neither report.json nor spec/values.csv")
 
 
 def netlists(run):
@@ -87,7 +100,7 @@ def describe(run):
 
 def caption(run):
     """Two lines naming the netlists, the run and its date."""
-    return f"{describe(run)}\nrun {run}, report of {report_date(run)}"
+    return f"{describe(run)}\nrun {run}, {run_date(run)}"
 
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")

@@ -2,6 +2,7 @@
 
 import cmath
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -101,3 +102,16 @@ def test_netlists_split_extracted_from_schematic(tmp_path):
 def test_missing_netlists_fail(tmp_path):
     with pytest.raises(run_folder.RunError, match="netlists"):
         run_folder.netlists(tmp_path)
+
+
+def test_caption_dates_a_sim_run_by_its_values(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "ea.spice").write_text("*\n")
+    with pytest.raises(run_folder.RunError, match="values.csv"):
+        run_folder.caption(tmp_path)
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    os.utime(tmp_path / "spec" / "values.csv", (1797768000, 1797768000))
+    assert run_folder.caption(tmp_path) == f"extracted ea\nrun {tmp_path}, 2026-12-20"
+    with pytest.raises(run_folder.RunError, match="report.json"):
+        run_folder.report_date(tmp_path)
