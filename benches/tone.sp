@@ -49,7 +49,7 @@ let offset_mv = error_mean * 1e3
 
 * OTA output swing and amplifier output peaks
 let ota = abs(v(outp) - v(outn))
-meas tran ota_peak_v max ota from=20u to=1.02m
+meas tran ota_peak max ota from=20u to=1.02m
 meas tran pa_max_v max v(pa) from=20u to=1.02m
 meas tran pa_min_v min v(pa) from=20u to=1.02m
 
@@ -68,7 +68,7 @@ let settle_mv = settle * 1e3
 
 echo "tracking_error_pct = $&tracking_error_pct"
 echo "offset_mv = $&offset_mv"
-echo "ota_peak_v = $&ota_peak_v"
+echo "ota_peak_v = $&ota_peak"
 echo "pa_max_v = $&pa_max_v"
 echo "pa_min_v = $&pa_min_v"
 echo "settle_mv = $&settle_mv"

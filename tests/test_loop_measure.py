@@ -1,6 +1,5 @@
 """Loop measurement against loops with known answers."""
 
-import cmath
 import math
 import sys
 from pathlib import Path

@@ -180,7 +180,7 @@ holds to 0.027 to 0.041 on the extracted cell (see Layout for its figures).
 Beyond the design range the drift grows, because at 85 C the hold-node
 leakage rises steeply once the drain junction of the hold switch's PMOS
 becomes forward-biased to its vcm well (design notes, Crossed corners). The
-drift row is met only up to the design range.
+drift row is judged at the edge of the design range, not beyond it.
 
 ## Gain steps (gain[1:0])
 
