@@ -21,7 +21,7 @@ DRAWN := ea ost hold_switch hold_cap
 
 .PHONY: all rtl model cells layout layout-plot crossed wakeup bench block plots datasheet-table offset-range unit signoff test clean
 
-all: rtl model layout
+all: rtl model cells layout
 
 # sequencer for co-simulation
 rtl: build/rtl/sequencer.vvp
@@ -41,7 +41,11 @@ build/model/emmloop.osdi: model/emmloop.va
 	$(OPENVAF) $< -o $@
 	@test -s $@
 
-# sequencer as kit cells, for the power-down current (not yet in a bench)
+# sequencer as kit cells, for the supply bench
+# The ports follow sequencer_cosim in spice/emmloop.spice, and every net gets
+# a wire estimate.
+SEQUENCER_PORTS := clk pd cal_en gain_0 gain_1 bias_ok precharge sample ost_enable cf_short cf_connect \
+  ready gain_step_0 gain_step_1
 cells: build/sequencer/sequencer_cells.spice
 
 build/sequencer/sequencer.json: rtl/sequencer.sv scripts/sequencer_synth.tcl
@@ -51,7 +55,7 @@ build/sequencer/sequencer.json: rtl/sequencer.sv scripts/sequencer_synth.tcl
 
 build/sequencer/sequencer_cells.spice: build/sequencer/sequencer.json scripts/cell_netlist.py
 	$(PYTHON) scripts/cell_netlist.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
-	  --top sequencer --subckt sequencer_cells
+	  --top sequencer --subckt sequencer_cells --ports "$(SEQUENCER_PORTS)" --wire 2f
 
 # drawn core cells, one GDS each
 layout: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
@@ -76,7 +80,7 @@ wakeup: rtl
 	$(PYTHON) scripts/plot_wakeup.py $(WAKE_RUN)/wakeup.txt doc/plots/wakeup.png
 
 # one bench at one corner: make bench BENCH=loop CORNER=ss_cold
-bench: rtl
+bench: rtl model cells
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # one block bench at one corner: make block BENCH=ea_ota_ac CORNER=tt
@@ -101,7 +105,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The drawn cells' configurations run one core each beside the macro's.
-signoff: rtl model layout
+signoff: rtl model cells layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@mkdir -p build/logs

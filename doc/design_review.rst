@@ -69,9 +69,17 @@ The review cases at the slow and fast corners are listed under R15.
      - high
      - The clock runs in power-down and 13 flops draw 2.6 uA from
        vdd_digital, which d_cosim does not show.
-     - pd gates the clock ahead of every flop in sg13g2_lgcp_1.
-     - Pending: ``supply`` at ff_hot with the sequencer as synthesized
-       standard cells comes with the flow (``pd_current`` row).
+     - pd gates the clock ahead of every flop in sg13g2_lgcp_1, and ahead
+       of the clock pin's first gate in sg13g2_or2_1. The synthesized cells
+       still leak about 0.8 uA at ff_hot, so a thick-oxide switch cuts
+       their supply in power-down, always-on gates hold their outputs, and
+       their reset lasts until the supply is back.
+     - ``supply`` at tt and ff_hot runs a second macro with the sequencer
+       as its synthesized sg13g2 cells, powered down from its power-up with
+       the clock running, and prints ``pd_ua`` with both supplies counted
+       (row ``pd_current``). The block bench ``sequencer_supply`` prints
+       the switched supply's rise, droop and power-down current and the
+       rail at the end of the reset.
    * - R7
      - medium
      - After a long power-down the hold pair may sit at a rail, and a weak

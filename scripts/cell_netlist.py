@@ -31,7 +31,7 @@ def node_name(name):
     return re.sub(r"\W", "_", name).strip("_")
 
 
-def convert(netlist, library, top, subckt):
+def convert(netlist, library, top, subckt, order=None, wire=None):
     """Lines of the subcircuit, with every cell pin connected by name."""
     modules = netlist.get("modules", {})
     if top not in modules:
@@ -54,6 +54,12 @@ def convert(netlist, library, top, subckt):
             raise NetlistError(f"port name {node} is taken")
         names[bit] = node
         ports.append(node)
+
+    # put the ports in the order that the instances expect
+    if order is not None:
+        if sorted(order) != sorted(ports):
+            raise NetlistError(f"ports {ports} do not match the order given, {order}")
+        ports = list(order)
 
     def node(bit, where):
         if isinstance(bit, str):
@@ -86,6 +92,14 @@ def convert(netlist, library, top, subckt):
                 raise NetlistError(f"{kind} ({instance}) pin {pin} has {len(bits)} bits")
             nodes.append(pin if pin in POWER else node(bits[0], f"{kind} ({instance}) pin {pin}"))
         lines.append(f"x{number} {' '.join(nodes)} {kind}")
+
+    # estimate the wire load of every net between cells
+    if wire is not None:
+        if not re.fullmatch(r"\d+(\.\d*)?(e-?\d+)?[fpn]?", wire):
+            raise NetlistError(f"wire load {wire!r} is not a capacitance")
+        inner = sorted(set(names.values()) - set(ports), key=lambda name: (len(name), name))
+        lines += [f"cw_{net} {net} VSS {wire}" for net in ports + inner]
+
     lines.append(f".ends {subckt}")
     return lines
 
@@ -97,19 +111,23 @@ def main(argv=None):
     parser.add_argument("out")
     parser.add_argument("--top", required=True)
     parser.add_argument("--subckt", required=True)
+    parser.add_argument("--ports", help="port order of the subcircuit, blank-separated")
+    parser.add_argument("--wire", help="capacitance to VSS on every net, such as 2f")
     arguments = parser.parse_args(argv)
+    order = arguments.ports.split() if arguments.ports else None
 
     try:
         netlist = json.loads(Path(arguments.netlist).read_text())
         library = kit_ports(Path(arguments.library).read_text(errors="replace"))
-        lines = convert(netlist, library, arguments.top, arguments.subckt)
+        lines = convert(netlist, library, arguments.top, arguments.subckt, order, arguments.wire)
     except (NetlistError, OSError, json.JSONDecodeError, KeyError) as error:
         print(f"cell_netlist: {error}", file=sys.stderr)
         return 1
 
     Path(arguments.out).write_text(f"* {arguments.subckt}, synthesized from {arguments.top}\n\n"
                                    + "\n".join(lines) + "\n")
-    print(f"cell_netlist: {arguments.subckt} with {len(lines) - 2} instances written to {arguments.out}",
+    instances = sum(line.startswith("x") for line in lines)
+    print(f"cell_netlist: {arguments.subckt} with {instances} instances written to {arguments.out}",
           file=sys.stderr)
     return 0
 

@@ -85,12 +85,51 @@ def test_undefined_bit_fails(netlist, library):
         convert(netlist, library)
 
 
+def test_ports_in_the_order_given(netlist, library):
+    order = ["q_1", "q_0", "enable", "reset_n", "clk"]
+    lines = cell_netlist.convert(netlist, library, "small", "small_cells", order)
+    assert lines[0] == ".subckt small_cells q_1 q_0 enable reset_n clk VDD VSS"
+    assert lines[1:] == EXPECTED[1:]
+
+
+@pytest.mark.parametrize("order", [
+    ["clk", "reset_n", "enable", "q_0"],
+    ["clk", "reset_n", "enable", "q_0", "q_2"],
+    ["clk", "reset_n", "enable", "q_0", "q_0"],
+])
+def test_port_order_mismatch_fails(netlist, library, order):
+    with pytest.raises(cell_netlist.NetlistError, match="do not match"):
+        cell_netlist.convert(netlist, library, "small", "small_cells", order)
+
+
+def test_wire_load_on_every_net(netlist, library):
+    lines = cell_netlist.convert(netlist, library, "small", "small_cells", wire="2f")
+    wires = [line for line in lines if line.startswith("cw_")]
+    assert wires == [f"cw_{net} {net} VSS 2f" for net in ["clk", "reset_n", "enable", "q_0", "q_1", "n7", "n8"]]
+    assert lines[:len(EXPECTED) - 1] == EXPECTED[:-1]
+    assert lines[-1] == EXPECTED[-1]
+
+
+@pytest.mark.parametrize("wire", ["2x", "", "-2f", "2 f"])
+def test_garbled_wire_load_fails(netlist, library, wire):
+    with pytest.raises(cell_netlist.NetlistError, match="not a capacitance"):
+        cell_netlist.convert(netlist, library, "small", "small_cells", wire=wire)
+
+
 def test_command_line(tmp_path, netlist):
     out = tmp_path / "small_cells.spice"
     arguments = [str(CASES / "netlist_small.json"), str(CASES / "cells_small.spice"), str(out),
                  "--top", "small", "--subckt", "small_cells"]
     assert cell_netlist.main(arguments) == 0
     assert out.read_text().splitlines()[2:] == EXPECTED
+
+    ordered = tmp_path / "ordered.spice"
+    assert cell_netlist.main(arguments[:2] + [str(ordered)] + arguments[3:]
+                             + ["--ports", "q_1 q_0 enable reset_n clk", "--wire", "1.5f"]) == 0
+    lines = ordered.read_text().splitlines()[2:]
+    assert lines[0] == ".subckt small_cells q_1 q_0 enable reset_n clk VDD VSS"
+    assert "cw_n8 n8 VSS 1.5f" in lines
+    assert cell_netlist.main(arguments + ["--ports", "clk reset_n enable"]) == 1
 
     broken = copy.deepcopy(netlist)
     cells(broken)["tie"]["type"] = "sg13g2_tielo"

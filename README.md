@@ -53,7 +53,7 @@ the bench that made it.
 | feedback amplifier phase margin, every step | 55 deg | 83.4 deg | ff_hot | fbamp |
 | bias start-up after pd | 2 us | 0.12 us | ss_cold | bias |
 | active supply current | 2 mA | 1.10 mA | tt | supply |
-| power-down current | 1 uA | not counted yet | | supply |
+| power-down current, sequencer as kit cells | 1 uA | 0.087 uA | ff_hot | supply |
 | full-scale 1 kHz tone, tracking error | 1% | 0.44% | tt, step 3 | tone |
 | wake-up from a hold pair parked at a rail | 1000 uV | 31.0 uV | ss_cold | precharge |
 | model wake time against the transistors, same corner | 10% | 0.31% | tt | model |
@@ -83,11 +83,15 @@ drift, tone and fbamp benches take their operating points from settled
 transients, because Newton fails on the whole core, and each prints how far
 its main nodes still move (at most 0.035 mV, in drift at ff_hot). The loop bench compares two
 points of each state taken 10 us apart, and the others run on from the point.
-The power-down current must count the sequencer as the kit's standard cells,
-and the supply bench does not run them yet (see the design notes). With the
-sequencer co-simulated, which draws nothing, the macro takes 0.91 uA at
-ff_hot 9.5 us after power-down. `signoff/pending` lists this and every other
-open item.
+The power-down current is not yet from the CI run. It comes from `signoff
+sim signoff/emmloop.toml supply --corner ff_hot` run alone, on transistors:
+the core extracted as above, the rest schematic, and the sequencer as its
+synthesized kit cells (`make cells`) instead of co-simulated. That macro
+stays powered down from its power-up with the clock running, and both
+supplies are counted. The same run at tt gives 0.0031 uA, and the active
+current 1.10 mA as in the table. The supply bench takes 12 to 13 minutes a
+corner, because the kit cells add 1,192 transistors to every step.
+`signoff/pending` lists every open item.
 
 The plot below is made by `make wakeup` (ngspice through `signoff sim`, tt).
 The input-referred offset stays at zero until ready, because the modulator
@@ -138,8 +142,8 @@ the model's wake-up with the transistors'. The datasheet describes the model:
     make model
 
 Synthesize the sequencer to the kit's standard cells and write it as a SPICE
-subcircuit in `build/sequencer/`, for the power-down current, which no bench
-uses yet:
+subcircuit in `build/sequencer/`, which the supply bench simulates for the
+power-down current. `make test` builds it too:
 
     make cells
 
@@ -219,11 +223,20 @@ demodulator's offset at the step in force.
 With cal_en low the sequencer goes from BIAS to CLOSE and the hold nodes stay
 at the reference.
 
+In OFF the sequencer's supply is switched off as well, because its kit
+cells would leak most of the power-down budget at ff_hot. A thick-oxide
+switch takes that supply from vdd_digital while pd is low, and a clamp holds
+it at vss while pd is high. Always-on gates hold the sequencer's outputs at
+their OFF levels, and the clock pin enters an OR gate with pd, so the clock
+can keep running into a powered-down macro. When pd falls, the sequencer's
+reset lasts until its supply is up, which takes 2.7 ns at ss_cold (block
+bench sequencer_supply, schematic).
+
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| spice/ | one subcircuit per block, and the top level |
+| spice/ | one subcircuit per block, and the top level, with the sequencer co-simulated and as kit cells |
 | layout/ | the klayout.db script that draws ea, ost, hold_switch and hold_cap on the kit's PCells |
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | model/ | the behavioural model of one channel in Verilog-A |

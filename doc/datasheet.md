@@ -72,8 +72,10 @@ vdd/2 and the bias_ok flag, and the sequencer steps the wake-up at 10 MHz.
 | gain1, gain0 | in | vdd_digital | gain[1:0], feedback amplifier step of 0.5 dB each |
 | ready | out | vdd_digital | loop closed, enables the modulator |
 
-Every logic input enters through an sg13g2_buf_1 and ready leaves through an
-sg13g2_buf_2, both on vdd_digital. The subcircuit is `emmloop` in
+pd enters through an sg13g2_buf_1 and clk through an sg13g2_or2_1 with pd,
+both on vdd_digital. cal_en and the gain pins go to the sequencer's own kit
+cells, and ready leaves through an sg13g2_nor2b_2 on vdd_digital, which
+holds it low in power-down. The subcircuit is `emmloop` in
 `spice/emmloop.spice`, with the pins in this order:
 
     vdd vss vdd_digital inp inn fbp fbn outp outn pd clk cal_en gain1 gain0 ready
@@ -86,21 +88,24 @@ started, which happens near 2 V, so a wake-up during a supply ramp would take
 its null with the amplifier out of its range.
 
 In power-down every current source has a series switch, every bias gate is
-pulled to its rail, the reference divider is cut, and pd gates the clock
-ahead of every flop in a kit clock-gate cell (sg13g2_lgcp_1). pd high returns
-every state to OFF at once and ready falls without a clock edge.
+pulled to its rail and the reference divider is cut. The clock may keep
+running, because pd holds the sequencer's clock high at the pin's OR gate.
+The sequencer's supply is switched off and clamped to vss, and always-on
+gates hold its outputs at their OFF levels. pd high returns every state to
+OFF at once and ready falls without a clock edge. When pd falls, the
+sequencer's supply is up within 2.7 ns at ss_cold, and its reset lasts until
+then.
 
 | figure | limit | result | corner | source |
 |---|---|---|---|---|
 | active supply current | 2 mA | 1.10 mA | tt | sign-off run, supply bench, extracted core |
-| power-down current, both supplies | 1 uA | not counted yet | ff_hot | sign-off run, supply bench |
-| power-down current with the sequencer co-simulated (reported) | | 0.91 uA, of which 0.82 uA from vdd_digital | ff_hot, 9.5 us after pd | sign-off run, supply bench (pd_cosim_ua), extracted core |
+| power-down current, both supplies | 1 uA | 0.087 uA | ff_hot | supply bench alone (`signoff sim`), extracted core, sequencer as kit cells |
 
-Note that the power-down current is not yet met as specified. The row must
-count vdd_digital with the sequencer simulated as the kit's standard cells,
-and the co-simulated sequencer draws no current at all. The supply bench
-does not run with the synthesized cells yet, so the 0.91 uA above leaves out
-the sequencer's own leakage.
+The power-down figure is taken from a macro that stays powered down from
+its power-up, with the clock running. After a wake-up the current from vdd
+starts higher and falls towards it over tens of microseconds (88 nA 6.5 us
+after pd rises, 9.9 nA after 60 us, against 6.6 nA at ff_hot), as the
+design notes give.
 
 ## Wake-up sequence
 

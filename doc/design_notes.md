@@ -69,17 +69,66 @@ Figures are from schematic runs at the corner named.
   are judged on the whole chip after fill, so the flow script prints them
   but leaves them out of flow.violations. The platform names no LVS deck,
   so `make lvs` only writes a placeholder, and the script does not run it.
-- **The supply bench stopped on a time step too small with the sequencer's
-  kit cells in it.** `make cells` synthesizes the sequencer to 100 kit
-  cells (24 flops, the clock gate, a tie cell and a buffer) and writes them
-  as a SPICE subcircuit with pins joined by name. Run beside the
-  co-simulated sequencer on the same buffered pins, the copy stopped the
-  supply bench at a clock edge 3.1 us (tt) and 3.45 us (ff_hot) into the
-  run under Gear, and with its supply ramped it stopped during the ramp.
-  One clock gate or three flops alone clock cleanly. pd_current stays open
-  until the power-down figure counts the cells.
 - **Hold slack is 0.11 ns at the fast corner** (bench flow), just above the
   flow's repair margin of 0.1 ns. Setup slack at 10 MHz is 79 ns.
+
+## Power-down current
+
+Figures in this section are from ff_hot unless another corner is named.
+Where a run holds the core, it is extracted as in CI and the rest is
+schematic.
+
+- **The clock pin's buffer drew 0.73 uA of the 0.82 uA taken from
+  vdd_digital in power-down.** The clock runs on at 10 MHz, and its 2 ns edges
+  took the buffer's input through the middle of its range twice a cycle. A
+  copy of the supply bench with each group of vdd_digital cells on a source
+  of its own gave the split: the clock buffer 0.73 uA, the other four pin
+  buffers 22 nA, the eight output buffers 52 nA and the level shifters
+  19 nA. The clock pin now enters an OR gate with pd (sg13g2_or2_1), whose
+  pull-up and pull-down stacks pd cuts, so the toggling pin meets only
+  gates, and the sequencer's clock stays high in power-down.
+- **The synthesized sequencer leaked 0.78 uA with pd high and its clock
+  stopped,** from the operating point of its 100 kit cells alone on 1.32 V.
+  The 24 flops took 0.45 uA of it (18.6 nA each), and the clock gate with
+  its clock running added 0.5 uA. With the rest of the macro that left only
+  a few percent of the 1 uA. The sequencer now has a supply of its own
+  (vdd_seq), which a 100 um thick-oxide switch takes from vdd_digital and
+  a clamp holds at vss while pd is high. Always-on gates hold its outputs
+  at their OFF levels in power-down (cf_short high, the others low), and
+  32 kit decoupling cells sit on vdd_seq. The flops take their reset from
+  pd alone, so a buffer and a delay cell on vdd_seq keep the reset on
+  until the supply is up again. The block bench sequencer_supply (`make
+  block BENCH=sequencer_supply`) gives the rise to 90% in 2.7 ns at
+  ss_cold and 1.1 ns at ff_hot, the end of the reset with vdd_seq at 85%
+  and 87% of vdd_digital, a dip of 121 mV (ss_cold) and 80 mV (ff_hot)
+  under a 1 mA, 0.25 pC load at every clock edge, and 30 nA from
+  vdd_digital in power-down at ff_hot for the switch, the reset cells and
+  the pd buffer. That edge load is the largest that a clocked run of the
+  kit cells alone drew from a fixed 1.08 V at ss_cold (0.24 pC at the
+  clock's falling edge, 4.6 uA on average).
+- **ngspice stops on the kit cells whenever they switch,** with a time step
+  too small, and `set ngdebug` shows every node turning NaN at that step,
+  so the kit's transistor model returns NaN there. It happened at clock
+  edges, at the release of the reset and during supply ramps, at tt, ss_cold
+  and ff_hot. gmin, abstol, itl4 and rshunt leave the stop where it is.
+  Tighter reltol, a larger trtol or chgtol, the trapezoidal rule, backward
+  Euler and wire loads only move it to another edge. The kit cells are
+  therefore simulated only where they stay still. The supply bench runs a
+  second macro, with the synthesized cells as its sequencer, that stays
+  powered down from its power-up, beside the co-simulated macro that wakes
+  up for the active current. The wake-up of the switched sequencer runs
+  with the co-simulated logic only, so the reset of the real flops at a
+  wake-up is shown by the block bench's supply and reset timing, not on
+  the flops themselves.
+- **The power-down current after a wake-up falls for tens of
+  microseconds.** The co-simulated macro of the supply bench, run on into
+  power-down in a longer copy of the deck, drew from vdd 88 nA 6.5 to
+  9.5 us after pd rose, 22 nA at 21.5 to 24.5 us and 9.9 nA at 58.5 to
+  61.5 us, against 6.6 nA in the macro that stays powered down from its
+  power-up, while vdd_digital stayed at 73 nA throughout. The supply bench
+  takes pd_ua from the macro powered down from its power-up, the state
+  to which the current after a wake-up falls, and prints pd_early_ua from
+  the 3 us before its window to show that it has settled.
 
 ## Bias, level shifters and feedback amplifier
 
@@ -380,6 +429,17 @@ Figures are from schematic runs at the corner named.
   220 s, beside the four cell configurations. The loop and feedback
   amplifier benches at ss_cold still start only after the first offset
   runs, so they end the spec group.
+
+- **The supply bench takes 12 to 13 minutes a corner, against about 4
+  before.** The second macro brings 1,192 kit-cell transistors and a second
+  analog core, about four times the devices of the co-simulated macro, and
+  ngspice evaluates every one of them at every step of the 18.5 us run,
+  although the kit cells sit unpowered. `signoff sim` of the bench alone
+  took 12.3 minutes at tt, and 13.4 minutes at ff_hot beside one other run.
+  The bench now comes right after the model bench in the configuration, so
+  that both of its runs start early in CI. The kit cells cannot share a
+  shorter transient of their own, because the co-simulated sequencer allows
+  one transient in the deck.
 
 ## Offset correction range
 
