@@ -27,12 +27,13 @@ One macro is one channel. The Q channel is a second copy.
 
 ## Results
 
-Every figure below is from `signoff run signoff/emmloop.toml`, the run that
-`make test` makes, in ngspice. The drawn cells (ea with its network, ost,
-hold_switch and hold_cap) are simulated from their extracted layouts,
-capacitance only. bias, fbamp, level_shift and the kit buffers around the
-sequencer stay schematic, with junction areas and estimated wire loads, and
-the sequencer is co-simulated. The corners are tt (3.3 V, 27 C), ss_cold
+Every figure below but the power-down current is from `signoff run
+signoff/emmloop.toml`, the run that `make test` makes, in ngspice. The drawn
+cells (ea with its network, ost, hold_switch and hold_cap) are simulated
+from their extracted layouts, capacitance only. bias, fbamp, level_shift and
+the kit cells around the sequencer stay schematic, with junction areas and
+estimated wire loads, and the sequencer is co-simulated. The power-down row
+is described below the table. The corners are tt (3.3 V, 27 C), ss_cold
 (3.0 V, -40 C) and ff_hot (3.6 V, 85 C). Each row gives the worst corner and
 the bench that made it.
 
@@ -89,7 +90,7 @@ the core extracted as above, the rest schematic, and the sequencer as its
 synthesized kit cells (`make cells`) instead of co-simulated. That macro
 stays powered down from its power-up with the clock running, and both
 supplies are counted. The same run at tt gives 0.0031 uA, and the active
-current 1.10 mA as in the table. The supply bench takes 12 to 13 minutes a
+current 1.10 mA as in the table. The supply bench takes 12 to 14 minutes a
 corner, because the kit cells add 1,192 transistors to every step.
 `signoff/pending` lists every open item.
 

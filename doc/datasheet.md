@@ -104,7 +104,7 @@ then.
 The power-down figure is taken from a macro that stays powered down from
 its power-up, with the clock running. After a wake-up the current from vdd
 starts higher and falls towards it over tens of microseconds (88 nA 6.5 us
-after pd rises, 9.9 nA after 60 us, against 6.6 nA at ff_hot), as the
+after pd rises and 9.9 nA about 60 us after, against 6.6 nA at ff_hot), as the
 design notes give.
 
 ## Wake-up sequence

@@ -430,14 +430,15 @@ schematic.
   amplifier benches at ss_cold still start only after the first offset
   runs, so they end the spec group.
 
-- **The supply bench takes 12 to 13 minutes a corner, against about 4
+- **The supply bench takes 12 to 14 minutes a corner, against about 4
   before.** The second macro brings 1,192 kit-cell transistors and a second
-  analog core, about four times the devices of the co-simulated macro, and
-  ngspice evaluates every one of them at every step of the 18.5 us run,
-  although the kit cells sit unpowered. `signoff sim` of the bench alone
-  took 12.3 minutes at tt, and 13.4 minutes at ff_hot beside one other run.
-  The bench now comes right after the model bench in the configuration, so
-  that both of its runs start early in CI. The kit cells cannot share a
+  analog core, so the deck holds about four times the transistors of the
+  co-simulated macro alone, and ngspice evaluates every one of them at
+  every step of the 18.5 us run, although the kit cells sit unpowered.
+  `signoff sim` of the bench alone took 12.3 minutes at tt, and 13.9
+  minutes at ff_hot in a clean clone. The bench now comes right after the
+  model bench in the configuration, so that both of its runs start early in
+  CI. The kit cells cannot share a
   shorter transient of their own, because the co-simulated sequencer allows
   one transient in the deck.
 
