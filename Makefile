@@ -75,7 +75,7 @@ crossed:
 	$(SIGNOFF) sim benches/blocks/crossed.toml ea_ota_ac ea_loop ost hold_switch level_shift fbamp_ac bias --corner $(CROSSED)
 
 # wake-up at the typical corner, with its plot
-wakeup: rtl
+wakeup: rtl model
 	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt
 	$(PYTHON) scripts/plot_wakeup.py $(WAKE_RUN)/wakeup.txt doc/plots/wakeup.png
 
@@ -98,7 +98,7 @@ datasheet-table:
 	$(PYTHON) scripts/datasheet_table.py $(RUN) --config $(CONFIG) --datasheet doc/datasheet.md
 
 # source-offset sweep at tt for the correction range, two cores
-offset-range: rtl layout
+offset-range: rtl model layout
 	$(PYTHON) scripts/offset_range.py --config $(CONFIG) --signoff $(SIGNOFF) --corner tt --jobs 2 --output doc/offset_range.md
 
 unit:
