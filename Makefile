@@ -75,12 +75,12 @@ crossed:
 	$(SIGNOFF) sim benches/blocks/crossed.toml ea_ota_ac ea_loop ost hold_switch level_shift fbamp_ac bias --corner $(CROSSED)
 
 # wake-up at the typical corner, with its plot
-wakeup: rtl model
+wakeup: rtl model layout
 	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt
 	$(PYTHON) scripts/plot_wakeup.py $(WAKE_RUN)/wakeup.txt doc/plots/wakeup.png
 
 # one bench at one corner: make bench BENCH=loop CORNER=ss_cold
-bench: rtl model cells
+bench: rtl model cells layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # one block bench at one corner: make block BENCH=ea_ota_ac CORNER=tt
