@@ -24,8 +24,10 @@ The review cases at the slow and fast corners are listed under R15.
        (loop gain +100), and a 0.1 mV residual runs away within 4 us of ready.
      - The feedback amplifier's outputs cross into the summing nodes. The
        stages are +1, -50 and +2, so the loop gain is -100.
-     - ``loop`` prints ``loop_gain_100hz`` (row ``loop_sign``, -150 to -50 at
-       tt). ``wakeup`` at tt measures the last instant above 1 mV after ready.
+     - ``loop_sign`` prints ``loop_gain_100hz`` (row ``loop_sign``, -150 to
+       -50 at tt), and the planted fault ``feedback_not_crossed`` is caught
+       by it. ``wakeup`` at tt measures the last instant above 1 mV after
+       ready.
    * - R2
      - high
      - A power amplifier compressed at 0.7 of full scale peaks below the

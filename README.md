@@ -42,8 +42,8 @@ the bench that made it.
 | input-referred offset after wake-up | 1000 uV | 33.4 uV | ss_cold | wakeup |
 | wake-up time, pd to offset within 1 mV | 20 us | 15.6 us | ss_cold | wakeup |
 | key-up peak after ready, input-referred (reported) | | 4.29 mV | ss_cold | wakeup |
-| offset after cancellation, 10 mismatch samples a corner | 1000 uV | 294 uV | ss_cold | offset |
-| offset before cancellation (reported) | | 14.4 mV | ss_cold | offset |
+| offset after cancellation, 10 mismatch samples a corner | 1000 uV | 304 uV | ss_cold | offset |
+| offset before cancellation (reported) | | 15.3 mV | ss_cold | offset |
 | offset after cancellation, 15 mV more source offset | 1000 uV | 274 uV | ss_cold | offset |
 | drift in hold over 100 ms | 500 uV | 321 uV | ff_hot | drift |
 | error amplifier phase margin, full load | 55 deg | 75.3 deg | ss_cold | loop |
@@ -55,7 +55,7 @@ the bench that made it.
 | bias start-up after pd | 2 us | 0.12 us | ss_cold | bias |
 | active supply current | 2 mA | 1.10 mA | tt | supply |
 | power-down current, sequencer as kit cells | 1 uA | 0.087 uA | ff_hot | supply |
-| full-scale 1 kHz tone, tracking error | 1% | 0.44% | tt, step 3 | tone |
+| full-scale 1 kHz tone, tracking error | 1% | 0.50% | ss_cold, step 0 | tone |
 | wake-up from a hold pair parked at a rail | 1000 uV | 31.0 uV | ss_cold | precharge |
 | model wake time against the transistors, same corner | 10% | 0.31% | tt | model |
 | two-tone IMD3 improvement, model alone (stretch) | 30 dB | 35.7 dB | ss_cold | model |
@@ -82,15 +82,13 @@ extracted cell at every corner.
 The picture is made by `make layout-plot` from the drawn cells. The loop,
 drift, tone and fbamp benches take their operating points from settled
 transients, because Newton fails on the whole core, and each prints how far
-its main nodes still move (at most 0.035 mV, in drift at ff_hot). The loop bench compares two
+its main nodes still move (at most 0.038 mV, in drift at ff_hot). The loop bench compares two
 points of each state taken 10 us apart, and the others run on from the point.
-The power-down current is not yet from the CI run. It comes from `signoff
-sim signoff/emmloop.toml supply --corner ff_hot` run alone, on transistors:
-the core extracted as above, the rest schematic, and the sequencer as its
-synthesized kit cells (`make cells`) instead of co-simulated. That macro
-stays powered down from its power-up with the clock running, and both
-supplies are counted. The same run at tt gives 0.0031 uA, and the active
-current 1.10 mA as in the table. The supply bench takes 12 to 14 minutes a
+The power-down current comes from a second macro in the supply bench, with
+the core extracted as above and the sequencer as its synthesized kit cells
+(`make cells`) instead of co-simulated. That macro stays powered down from
+its power-up with the clock running, and both supplies are counted. The
+same bench gives 0.0031 uA at tt. The supply bench takes 12 to 14 minutes a
 corner, because the kit cells add 1,192 transistors to every step.
 `signoff/pending` lists every open item.
 

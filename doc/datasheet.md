@@ -99,7 +99,7 @@ then.
 | figure | limit | result | corner | source |
 |---|---|---|---|---|
 | active supply current | 2 mA | 1.10 mA | tt | sign-off run, supply bench, extracted core |
-| power-down current, both supplies | 1 uA | 0.087 uA | ff_hot | supply bench alone (`signoff sim`), extracted core, sequencer as kit cells |
+| power-down current, both supplies | 1 uA | 0.087 uA | ff_hot | sign-off run, supply bench, extracted core, sequencer as kit cells |
 
 The power-down figure is taken from a macro that stays powered down from
 its power-up, with the clock running. After a wake-up the current from vdd
@@ -154,8 +154,8 @@ macro this way to report the offset before cancellation.
 
 | figure | limit | result | corner | source |
 |---|---|---|---|---|
-| offset after cancellation, 10 mismatch samples a corner | 1000 uV | 294 uV | ss_cold | sign-off run, offset bench, extracted core |
-| offset before cancellation (reported) | | 14.4 mV | ss_cold | sign-off run, offset bench, extracted core |
+| offset after cancellation, 10 mismatch samples a corner | 1000 uV | 304 uV | ss_cold | sign-off run, offset bench, extracted core |
+| offset before cancellation (reported) | | 15.3 mV | ss_cold | sign-off run, offset bench, extracted core |
 | offset after cancellation, 15 mV more source offset | 1000 uV | 274 uV | ss_cold | sign-off run, offset bench, extracted core |
 | drift in hold over 100 ms | 500 uV | 321 uV | ff_hot | sign-off run, drift bench, extracted core |
 

@@ -358,6 +358,13 @@ schematic.
   points and the small-signal figures did not, since the slope at zero is
   the same, but the tone bench's full-scale figures were taken again in the
   sign-off run.
+- **The planted positive-loop fault was no longer caught.** With the power
+  amplifier's cubic fixed, the faulted loop bench stopped on a time step too
+  small in the operating points of Cartesian steps 1 and 3, so it printed
+  nothing and row loop_sign had no value, although its own step-0 point had
+  run. The row now takes its figure from a bench of its own, loop_sign,
+  which runs only that point (the same 15 us ramped transient and ac sweep),
+  and the fault reruns only that bench.
 - **The error amplifier's characterisation deck took 3 minutes 45 seconds
   at tt.** Six copies of the extracted ea in one deck needed dynamic gmin
   stepping for their operating point (54 s), and each of three ac sweeps
