@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reading it against the
 specification and the locked limits, with each failing case worked by hand
 from the plan's own numbers. A second reading of the plan added the cases S1
 to S3, a review of the first cut added R11 to R16, and a review of the
-revised plan added R17 to R19. The table gives each case, the fix taken and
+revised plan added R17 to R19. A review of the sequencer's switched supply
+added R20 to R23, which are open. The table gives each case, the fix taken and
 the test or run that covers it now, by bench name.
 The review cases at the slow and fast corners are listed under R15.
 
@@ -243,3 +244,50 @@ The review cases at the slow and fast corners are listed under R15.
        ff_hot, against 0.0337, 0.0305 and 0.0375 without the fault.
        The model bench prints the ratio that it takes as
        ``param_aux_ratio``.
+   * - R20
+     - medium
+     - The always-on gates on the sequencer's outputs release with pd, when
+       the switched supply starts from 0 V, so they pass what the unpowered
+       cells show. cf_short, high in OFF, drops to 0 V for 3.2 to 3.5 ns at
+       ss_cold, 1.7 ns at tt and 1.0 ns at ff_hot at every wake-up, and
+       cfsh_h and cfsh_hb swing with it. The Cf short switch opens briefly
+       while Cf is disconnected, so the analog harm is small.
+     - Open. Release the gates only after the sequencer has settled into
+       reset, for example from a flop on vdd_digital released by the first
+       clock edge after the reset ends.
+     - A review run of the digital part with the synthesized cells at
+       ss_cold, tt and ff_hot, which is not a project bench yet. Listed in
+       signoff/pending.
+   * - R21
+     - low
+     - With the cells' own load on the switched supply, it takes 3.7 to
+       4.8 ns to reach 90% at ss_cold, and the reset ends with the supply at
+       77 to 78% (ss_cold), 76% (tt) and 66% (ff_hot) of vdd_digital. In one
+       ss_cold run two flops were still part-way up when the reset ended and
+       settled 1.9 ns later to the right values. The block bench
+       ``sequencer_supply`` leaves out that load.
+     - Open. Release the reset later (two delay cells, or the first clock
+       edge once the supply is up), and put the cells' load into the block
+       bench.
+     - The same review run. Listed in signoff/pending.
+   * - R22
+     - low
+     - The two top levels differ inside the sequencer's subcircuits: the
+       co-simulated one has always-on input buffers on cal_en and gain and
+       no reset qualifier, so its logic leaves reset 1.3 to 2.9 ns earlier,
+       and its output buffers differ. No whole-macro bench runs the reset
+       qualifier, and ``tests/test_top_level.py`` skips the sequencer
+       bodies.
+     - Open. Move the reset qualifier and the input buffering up to the
+       emmloop level in both top levels, and drive the co-simulated logic's
+       reset from the qualified reset.
+     - Listed in signoff/pending.
+   * - R23
+     - low
+     - The supply bench measures the sleeping macro's ready, cf_short, clock
+       and switched supply, but neither prints nor checks them, so a missing
+       clamp would leave pd_ua judged as valid.
+     - Open. Print those levels and fail the bench unless the sleeping
+       macro is in OFF (ready low, cf_short high, clock held high, supply
+       near 0 V).
+     - Listed in signoff/pending.

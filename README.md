@@ -228,8 +228,11 @@ switch takes that supply from vdd_digital while pd is low, and a clamp holds
 it at vss while pd is high. Always-on gates hold the sequencer's outputs at
 their OFF levels, and the clock pin enters an OR gate with pd, so the clock
 can keep running into a powered-down macro. When pd falls, the sequencer's
-reset lasts until its supply is up, which takes 2.7 ns at ss_cold (block
-bench sequencer_supply, schematic).
+reset is held while its supply comes up. The design review's cases R20 to
+R23 on this part are open: at every wake-up the always-on gates let go
+before the sequencer has power, so cf_short drops low for 1 to 3.5 ns, and
+with the cells' own load on the supply the reset ends at 66 to 78% of
+vdd_digital. `signoff/pending` lists them.
 
 ## Layout of the project
 

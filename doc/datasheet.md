@@ -93,8 +93,16 @@ running, because pd holds the sequencer's clock high at the pin's OR gate.
 The sequencer's supply is switched off and clamped to vss, and always-on
 gates hold its outputs at their OFF levels. pd high returns every state to
 OFF at once and ready falls without a clock edge. When pd falls, the
-sequencer's supply is up within 2.7 ns at ss_cold, and its reset lasts until
-then.
+sequencer's reset is held while its supply comes up.
+
+Note that the wake-up of the switched sequencer has two known faults, which
+are open (design review R20 and R21). The always-on gates let go when pd
+falls, before the sequencer has power, so cf_short drops low for 1 ns
+(ff_hot) to 3.5 ns (ss_cold) at every wake-up. This opens the Cf short
+switch briefly while Cf is disconnected. With the cells' own load on the
+switched supply, the reset ends with the supply at 66 to 78% of
+vdd_digital. These figures come from a review run of the digital part with
+the synthesized cells, which is not a bench of the project.
 
 | figure | limit | result | corner | source |
 |---|---|---|---|---|

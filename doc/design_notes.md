@@ -98,7 +98,8 @@ schematic.
   32 kit decoupling cells sit on vdd_seq. The flops take their reset from
   pd alone, so a buffer and a delay cell on vdd_seq keep the reset on
   until the supply is up again. The block bench sequencer_supply (`make
-  block BENCH=sequencer_supply`) gives the rise to 90% in 2.7 ns at
+  block BENCH=sequencer_supply`), which leaves out the cells' own load on
+  the rail, gives the rise to 90% in 2.7 ns at
   ss_cold and 1.1 ns at ff_hot, the end of the reset with vdd_seq at 85%
   and 87% of vdd_digital, a dip of 121 mV (ss_cold) and 80 mV (ff_hot)
   under a 1 mA, 0.25 pC load at every clock edge, and 30 nA from
@@ -119,7 +120,12 @@ schematic.
   up for the active current. The wake-up of the switched sequencer runs
   with the co-simulated logic only, so the reset of the real flops at a
   wake-up is shown by the block bench's supply and reset timing, not on
-  the flops themselves.
+  the flops themselves. A later review deck of the digital part alone (pd
+  buffer, clock gate, switch, the synthesized cells with their reset,
+  isolation gates and level shifters) ran through the supply ramp, the
+  reset release and a rising clock edge at ss_cold without stopping, in
+  8.8 minutes for 395 ns, so a block-level wake-up on the kit cells is
+  possible. That deck found the faults R20 to R23 of the design review.
 - **The power-down current after a wake-up falls for tens of
   microseconds.** The co-simulated macro of the supply bench, run on into
   power-down in a longer copy of the deck, drew from vdd 88 nA 6.5 to
