@@ -277,7 +277,9 @@ def build(run, config, root="."):
     if schematic:
         blocks = "blocks are" if len(schematic) > 1 else "block is"
         caption += f"The {run_folder.join(schematic)} {blocks} simulated from the schematic in every row. "
-    caption += ("Wherever the whole macro runs, the sequencer is co-simulated in Icarus. Each corner gives "
+    caption += ("Wherever the whole macro runs, the sequencer is co-simulated in Icarus, except in the "
+                "power-down current's macro, which has the sequencer as its synthesized kit cells. Each "
+                "corner gives "
                 "the value nearest its limit over the samples or conditions of that row, which are named "
                 "beside it. The sequencer and flow rows have one value, given under tt, because no analog "
                 "corner bears on them.")

@@ -457,6 +457,16 @@ schematic.
 
 ## Offset correction range
 
+- **The clean-clone CI run grew to 51.6 minutes** (at d14a6cc, with two
+  other jobs on the machine). The new supply bench takes 12 to 14 minutes a
+  corner, the model bench about 4 minutes a corner (three of them in its
+  transistor wake-up), and the planted positive-loop fault reran the whole
+  loop bench for 17 minutes before it failed. With loop_sign on a bench of
+  its own the fault check takes 26 s, and the loop, fbamp, model and supply
+  benches are listed first so that their slow corners start at once. The
+  next clean-clone run (02705f5) took 32.7 minutes on 8 cores, 1918 s of
+  it in the macro's spec check.
+
 `make offset-range` swept the baseband source's offset on the whole macro's
 wake-up at tt, with the drawn core extracted as in CI. It made 24 runs in
 13 rounds and took 43 minutes on 2 cores. No run failed to simulate. The
