@@ -69,13 +69,7 @@ def plot(run, target, corner="tt"):
     phase_axes.set_xlim(10, 1e8)
     for axes in (magnitude_axes, phase_axes):
         axes.grid(True, which="both", linewidth=0.3)
-    figure.text(0.01, 0.01, caption, fontsize=7, color="dimgrey", va="bottom")
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-
-    Path(target).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target)
-    plt.close(figure)
-    print(f"wrote {target}")
+    run_folder.save_plot(figure, target, caption, bottom=0.05)
 
 
 def main(argv=None):

@@ -76,13 +76,7 @@ def plot(run, target, corners=CORNERS):
             Line2D([], [], marker="o", linestyle="", color="black")]
     axes.legend(keys, ["before cancellation", "after cancellation"], loc="upper right", fontsize=8, ncol=2)
     axes.grid(True, axis="y", linewidth=0.3)
-    figure.text(0.01, 0.01, caption, fontsize=7, color="dimgrey", va="bottom")
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
-
-    Path(target).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target)
-    plt.close(figure)
-    print(f"wrote {target}")
+    run_folder.save_plot(figure, target, caption, bottom=0.06)
 
 
 def main(argv=None):

@@ -64,13 +64,7 @@ def plot(run, target, corners=CORNERS):
     whole.legend(loc="lower left", fontsize=8)
     zoom.set_xlim(min(readies) - 0.5, max(readies) + 3.5)
     zoom.set_xlabel("time from pd falling (us); dashed: ready rises, dot: wake")
-    figure.text(0.01, 0.01, caption, fontsize=7, color="dimgrey", va="bottom")
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-
-    Path(target).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target)
-    plt.close(figure)
-    print(f"wrote {target}")
+    run_folder.save_plot(figure, target, caption, bottom=0.05)
 
 
 def main(argv=None):

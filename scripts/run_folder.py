@@ -134,3 +134,15 @@ def figure(path, name):
     if name not in figures:
         raise RunError(f"{path}: no line '{name} = number'")
     return figures[name]
+
+
+def save_plot(figure, target, caption, bottom=0.05):
+    """Write the run's caption under a figure and save it."""
+    import matplotlib.pyplot as plt
+
+    figure.text(0.01, 0.01, caption, fontsize=7, color="dimgrey", va="bottom")
+    figure.tight_layout(rect=(0, bottom, 1, 1))
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target)
+    plt.close(figure)
+    print(f"wrote {target}")

@@ -1,34 +1,6 @@
 ea output range and tail current for the behavioural model
 
-* bias and reference
-* The ib sinks and the 10 kOhm reference stand for the bias block's outputs,
-* as in the error amplifier's own bench.
-.param vcm_level = {vdd/2}
-
-* one error amplifier with its harness
-* Inputs, feedback and auxiliary inputs come through 1 kOhm from the reference. Cf is out and shorted (cf=0) or connected (cf=1).
-.subckt channel vdd outp outn in_ac=0 fb_ac=0 aux_ac=0 in_dc=0 cf=0
-Rib ib 0 {(vdd-0.85)/10u}
-Rvcm_top vdd vcm 20k
-Rvcm_bot vcm 0 20k
-Cvcm vcm 0 10p
-Vin_p in_src_p vcm dc {in_dc/2} ac {in_ac/2}
-Vin_n in_src_n vcm dc {-in_dc/2} ac {in_ac/2} 180
-Rin_src_p in_src_p in_p 1k
-Rin_src_n in_src_n in_n 1k
-Vfb_p fb_src_p vcm dc 0 ac {fb_ac/2}
-Vfb_n fb_src_n vcm dc 0 ac {fb_ac/2} 180
-Rfb_src_p fb_src_p fb_p 1k
-Rfb_src_n fb_src_n fb_n 1k
-Vaux_p aux_src_p vcm dc 0 ac {aux_ac/2}
-Vaux_n aux_src_n vcm dc 0 ac {aux_ac/2} 180
-Raux_p aux_src_p aux_p 1k
-Raux_n aux_src_n aux_n 1k
-Vcfon cfon 0 {cf*vdd}
-Vcfonb cfonb 0 {(1-cf)*vdd}
-Xea vdd 0 in_p in_n fb_p fb_n outp outn outp outn aux_p aux_n vcm ib 0 vdd
-+ cfon cfonb cfonb cfon cmfb cmfb ea
-.ends channel
+.include benches/model/ea_harness.spice
 
 Vdd vdd 0 {vdd}
 

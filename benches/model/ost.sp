@@ -1,13 +1,6 @@
 ost characterisation for the behavioural model
 
-* bias and reference
-* The ib sink and the vcm divider stand for the bias block, as in the
-* transconductor's own bench.
-.subckt ibsink ib vss vdd
-Iref vdd nref 10u
-XMR nref nref vss vss sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMS ib nref vss vss sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-.ends ibsink
+.include benches/model/ost_harness.spice
 
 * one transconductor, outputs held at vcm by the sources at out_p and out_n
 .subckt stage vdd out_p out_n vcm in_ac=0 enable=1

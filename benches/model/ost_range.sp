@@ -1,10 +1,6 @@
 ost tail current and output range for the behavioural model
 
-.subckt ibsink ib vss vdd
-Iref vdd nref 10u
-XMR nref nref vss vss sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMS ib nref vss vss sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-.ends ibsink
+.include benches/model/ost_harness.spice
 
 Vdd vdd 0 {vdd}
 R1 vdd vcm 20k

@@ -343,7 +343,10 @@ The model bench (`model` in `signoff/emmloop.toml`) takes every parameter
 in the last column from block runs at the corner in force, through the same
 device models and extracted netlists as the sign-off run, and prints each as
 `param_NAME`. r_cfsh, g_leak, t_bias and the limit shapes are fixed design
-values. The bench then runs the model's wake-up and the transistor wake-up
+values. The characterisation decks bias each block from a 10 uA sink and
+a vcm reference of their own, as the blocks' own benches do, and not from the
+bias block, so a shift of the bias current with the corner is not in the
+parameters. The bench then runs the model's wake-up and the transistor wake-up
 of the same corner in the bench loop, and compares their wake times (row
 model_wake, within 10%). The model has no mismatch, noise or offsets of its
 own, so the residual offset and the drift come from the transistor benches
