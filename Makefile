@@ -97,9 +97,10 @@ plots:
 datasheet-table:
 	$(PYTHON) scripts/datasheet_table.py $(RUN) --config $(CONFIG) --datasheet doc/datasheet.md
 
-# source-offset sweep at tt for the correction range, two cores
+# source-offset sweep for the correction range at each corner, four cores
 offset-range: rtl model layout
-	$(PYTHON) scripts/offset_range.py --config $(CONFIG) --signoff $(SIGNOFF) --corner tt --jobs 2 --output doc/offset_range.md
+	$(PYTHON) scripts/offset_range.py --config $(CONFIG) --signoff $(SIGNOFF) --corners tt,ss_cold,ff_hot \
+	  --per-sign 2 --output doc/offset_range.md
 
 unit:
 	$(PYTHON) -m pytest -q tests

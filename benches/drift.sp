@@ -3,8 +3,9 @@ emmloop hold-node leakage in CLOSE under a full-scale tone
 .include spice/emmloop.spice
 .include benches/bench_loop.spice
 
-* held differential, the edge of the correction range
-.param hold_split = 0.3
+* held common mode against vcm and held differential, written by the drift
+* bench's script from the wake-up of the same corner
+.include drift_params.spice
 
 * supplies, ramped from zero
 vsupply vdd 0 pwl(0 0 1u {vdd})
@@ -22,9 +23,12 @@ xclosed vdd vdd_digital 0 inp inn fbp fbn outp outn closed_core
 xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
 
 * Hold each hold node at its held level with a bench source, whose current is
-* then the node's leakage. The 20 pF carries no current at a fixed voltage.
-vheld_p xclosed.xcore.hold_p 0 {vdd/2 + hold_split/2}
-vheld_n xclosed.xcore.hold_n 0 {vdd/2 - hold_split/2}
+* then the node's leakage. The hold capacitors carry no current at a fixed
+* voltage. The levels follow the macro's own vcm, as the wake-up left them.
+bheld_p held_p 0 v = v(xclosed.xcore.vcm) + {hold_cm + hold_split / 2}
+bheld_n held_n 0 v = v(xclosed.xcore.vcm) + {hold_cm - hold_split / 2}
+vheld_p held_p xclosed.xcore.hold_p 0
+vheld_n held_n xclosed.xcore.hold_n 0
 
 * Shrink gmin, which ngspice puts across every junction: at 1e-12 S it adds
 * about 10 pA of false leakage to each hold node, thirty times the real one.
@@ -42,12 +46,6 @@ meas tran leak_p avg i(vheld_p) from=15u to=25u
 meas tran leak_n avg i(vheld_n) from=15u to=25u
 let leak_p_pa = leak_p * 1e12
 let leak_n_pa = leak_n * 1e12
-
-* refer the drift over 100 ms to the baseband input
-* The two leakages count as opposing, so their magnitudes add: 20 pF, then
-* 1/30 into the auxiliary pair and 2.02 from the summing node to the input.
-let leak_sum = abs(leak_p) + abs(leak_n)
-let drift_uv = leak_sum * 0.1 / 20p / 30 * 2.02 * 1e6
 
 * outer node of the open switch against the reference
 let outer_p_diff = v(xclosed.xcore.ost_p) - v(xclosed.xcore.vcm)
@@ -71,7 +69,6 @@ foreach node v(xclosed.xcore.vcm) v(xclosed.xcore.ost_p) v(xclosed.xcore.ost_n)
 end
 let settle_mv = settle * 1e3
 
-echo "drift_uv = $&drift_uv"
 echo "leak_p_pa = $&leak_p_pa"
 echo "leak_n_pa = $&leak_n_pa"
 echo "outer_p_mv = $&outer_p_mv"

@@ -32,7 +32,7 @@ optran 0 0 0 200n 15u 5u
 ac dec 20 10 1g
 wrdata ea_voltage.txt v(ota_outp) v(ota_outn) v(outp) v(outn) v(xcore.xea.sump) v(xcore.xea.sumn) v(xcore.hold_p) v(xcore.hold_n)
 setplot previous
-print $keynodes > point_close_15us.txt
+print $keynodes > point_close_early.txt
 alterparam v_ea = 0
 alterparam i_ea = 1
 reset
@@ -53,7 +53,7 @@ optran 0 0 0 200n 25u 5u
 ac dec 20 10 1g
 wrdata ota_cm_current.txt i(vota_cm)
 setplot previous
-print $keynodes > point_close_25us.txt
+print $keynodes > point_close_late.txt
 alterparam i_ota_cm = 0
 
 alterparam v_cartesian = 1
@@ -95,7 +95,7 @@ optran 0 0 0 200n 250u 5u
 ac dec 20 10 1g
 wrdata sample_voltage.txt v(sense_p) v(sense_n) v(outp) v(outn) v(ost_cmfb_out) v(ost_cmfb_in)
 setplot previous
-print $keynodes > point_sample_250us.txt
+print $keynodes > point_sample_early.txt
 alterparam v_sample = 0
 alterparam v_ost_cm = 0
 alterparam i_sample = 1
@@ -105,7 +105,7 @@ optran 0 0 0 200n 260u 5u
 ac dec 20 10 1g
 wrdata sample_current.txt i(vsample_p) i(vsample_n) i(vost_cm)
 setplot previous
-print $keynodes > point_sample_260us.txt
+print $keynodes > point_sample_late.txt
 alterparam i_sample = 0
 alterparam i_ost_cm = 0
 

@@ -48,9 +48,9 @@ sforce_n xdut.xcore.hold_n park force 0 park_switch
 .option method=gear
 .control
 save v(ready) v(pa) v(xdut.xcore.hold_p)
-tran 5n 20u uic
+tran 5n 18.5u uic
 meas tran hold_start find v(xdut.xcore.hold_p) at=1.2u
-meas tran pa_end avg v(pa) from=19u to=20u
+meas tran pa_end avg v(pa) from=17.5u to=18.5u
 let residual_uv = abs(pa_end) / 2 * 1e6
 echo "hold_start_v = $&hold_start"
 echo "residual_uv = $&residual_uv"

@@ -4,7 +4,7 @@ emmloop wake-up into a closed, offset-corrected loop
 .include benches/bench_loop.spice
 
 .param t_pd = 2u
-.param t_gain = 19u
+.param t_gain = 17.5u
 * added to the source's own 2 mV, for the correction-range sweep
 .param added_offset = 0
 .param source_offset = {added_offset}
@@ -42,7 +42,17 @@ xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
 .option method=gear
 .control
 save v(pd) v(ready) v(pa) v(outp) v(outn) v(xdut.xcore.hold_p) v(xdut.xcore.hold_n)
-tran 5n 24u uic
++ v(xdut.xcore.vcm) v(xdut.samp)
+tran 5n 20u uic
+
+* hold pair's common mode against vcm as the switch opens at HOLD entry
+let hold_cm = (v(xdut.xcore.hold_p) + v(xdut.xcore.hold_n)) / 2 - v(xdut.xcore.vcm)
+meas tran t_hold when v(xdut.samp)=0.5 fall=1
+meas tran hold_cm_entry find hold_cm at=$&t_hold
+let hold_cm_signed_mv = hold_cm_entry * 1e3
+let hold_cm_mv = abs(hold_cm_signed_mv)
+echo "hold_cm_mv = $&hold_cm_mv"
+echo "hold_cm_signed_mv = $&hold_cm_signed_mv"
 
 * hand the waveform to the wake-up measurement
 set wr_singlescale

@@ -232,8 +232,8 @@ def cartesian(folder, figures):
     figures["loop_pm_deg"] = min(margins)
 
 
-SETTLE_POINTS = (("close", "point_close_15us.txt", "point_close_25us.txt"),
-                 ("sample", "point_sample_250us.txt", "point_sample_260us.txt"))
+SETTLE_POINTS = (("close", "point_close_early.txt", "point_close_late.txt"),
+                 ("sample", "point_sample_early.txt", "point_sample_late.txt"))
 
 
 def settling(folder, figures):

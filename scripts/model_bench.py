@@ -183,10 +183,11 @@ def two_tone_deck():
 class Runner:
     """Writes and runs decks in the run folder."""
 
-    def __init__(self, folder, header, netlist):
+    def __init__(self, folder, header, netlist, label="model"):
         self.folder = Path(folder)
         self.header = Path(header).read_text()
         self.netlist = netlist
+        self.label = label
 
     def deck(self, name, body, with_netlist=True):
         lines = body.splitlines()
@@ -205,7 +206,7 @@ class Runner:
 
     def run(self, name, body, required, with_netlist=True):
         path = self.deck(name, body, with_netlist)
-        print(f"model: running {name}", file=sys.stderr, flush=True)
+        print(f"{self.label}: running {name}", file=sys.stderr, flush=True)
         result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
                                 capture_output=True, text=True)
         log = result.stdout + result.stderr
@@ -215,8 +216,17 @@ class Runner:
         return figures(log, required, name)
 
 
-def transistor_wakeup(runner):
-    """The wake-up bench on the transistors, with its own copy of the top level."""
+def stop_early(body, stop):
+    """A deck's one transient from zero, cut to end at stop."""
+    lines = re.findall(r"^tran\s+\S+\s+\S+\s+uic\s*$", body, re.M)
+    if len(lines) != 1:
+        raise MeasureError(f"{len(lines)} transients from zero in the deck, expected one")
+    step = lines[0].split()[1]
+    return body.replace(lines[0], f"tran {step} {stop} uic")
+
+
+def transistor_wakeup_deck(runner, stop=None):
+    """The wake-up bench's deck on the transistors, with its own copy of the top level."""
     top = (ROOT / "spice" / "emmloop.spice").read_text()
     link = runner.folder / "sequencer.vvp"
     if link.is_symlink() or link.exists():
@@ -230,7 +240,14 @@ def transistor_wakeup(runner):
         raise MeasureError(f"no kit cell netlist {cells}")
     body = (ROOT / "benches" / "wakeup.sp").read_text().replace(
         ".include spice/emmloop.spice", f".include {cells}\n.include emmloop_top.spice")
-    runner.run("transistor_wakeup", body, [])
+    if stop is not None:
+        body = stop_early(body, stop)
+    return body
+
+
+def transistor_wakeup(runner):
+    """The wake-up bench on the transistors."""
+    runner.run("transistor_wakeup", transistor_wakeup_deck(runner), [])
     return measure(read_table(runner.folder / "wakeup.txt"))
 
 

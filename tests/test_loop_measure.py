@@ -114,8 +114,8 @@ def sample_break():
 
 
 SETTLE_NODES = ["v(xcore.hold_p)", "v(xcore.hold_n)", "v(xcore.vcm)", "v(outp)"]
-POINTS = {"close": ("point_close_15us.txt", "point_close_25us.txt"),
-          "sample": ("point_sample_250us.txt", "point_sample_260us.txt")}
+POINTS = {"close": ("point_close_early.txt", "point_close_late.txt"),
+          "sample": ("point_sample_early.txt", "point_sample_late.txt")}
 
 
 def write_point(path, values):
@@ -232,7 +232,7 @@ def test_hold_common_mode_comes_from_the_later_point(tmp_path):
 
 def test_missing_point_fails(tmp_path):
     synthetic_run(tmp_path, [4e6] * 4, [20e6, 20e6])
-    (tmp_path / "point_sample_260us.txt").unlink()
+    (tmp_path / "point_sample_late.txt").unlink()
     with pytest.raises(loop_measure.TableError):
         loop_measure.measure(tmp_path)
     assert loop_measure.main([str(tmp_path)]) == 1
@@ -240,7 +240,7 @@ def test_missing_point_fails(tmp_path):
 
 def test_points_of_unlike_nodes_fail(tmp_path):
     synthetic_run(tmp_path, [4e6] * 4, [20e6, 20e6])
-    (tmp_path / "point_close_25us.txt").write_text("v(outp) = 1.65\n")
+    (tmp_path / "point_close_late.txt").write_text("v(outp) = 1.65\n")
     with pytest.raises(loop_measure.TableError):
         loop_measure.measure(tmp_path)
 

@@ -18,7 +18,7 @@ xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
 .option method=gear
 .control
 save v(pd) v(ready) v(pa) v(outp) v(outn)
-tran 5n 24u
+tran 5n 20u
 
 * hand the waveform to the wake-up measurement
 set wr_singlescale
