@@ -13,6 +13,7 @@ from wake_measure import MeasureError, measure, read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
+VVP = ROOT / "build" / "rtl" / "sequencer.vvp"
 
 # control edges after a clock edge, and their ramp
 EDGE_DELAY = 1e-9
@@ -225,21 +226,36 @@ def stop_early(body, stop):
     return body.replace(lines[0], f"tran {step} {stop} uic")
 
 
-def transistor_wakeup_deck(runner, stop=None):
-    """The wake-up bench's deck on the transistors, with its own copy of the top level."""
+def kit_cells():
+    """The kit's standard-cell netlist, for the buffers and gates around the sequencer."""
+    path = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
+            / "sg13g2_stdcell.spice")
+    if not path.is_file():
+        raise MeasureError(f"no kit cell netlist {path}")
+    return path
+
+
+def cosim_top(folder):
+    """A copy of the top level whose sequencer runs the run folder's link to the compiled RTL."""
     top = (ROOT / "spice" / "emmloop.spice").read_text()
-    link = runner.folder / "sequencer.vvp"
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(ROOT / "build" / "rtl" / "sequencer.vvp")
     if "$ROOT/build/rtl/sequencer.vvp" not in top:
         raise MeasureError("spice/emmloop.spice names no sequencer.vvp under $ROOT")
-    (runner.folder / "emmloop_top.spice").write_text(top.replace("$ROOT/build/rtl/sequencer.vvp", "./sequencer.vvp"))
-    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    if not cells.exists():
-        raise MeasureError(f"no kit cell netlist {cells}")
+    if not VVP.is_file():
+        raise MeasureError(f"no compiled sequencer {VVP}")
+    link = Path(folder) / "sequencer.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(VVP)
+    path = Path(folder) / "emmloop_top.spice"
+    path.write_text(top.replace("$ROOT/build/rtl/sequencer.vvp", "./sequencer.vvp"))
+    return path
+
+
+def transistor_wakeup_deck(runner, stop=None):
+    """The wake-up bench's deck on the transistors, with its own copy of the top level."""
+    top = cosim_top(runner.folder)
     body = (ROOT / "benches" / "wakeup.sp").read_text().replace(
-        ".include spice/emmloop.spice", f".include {cells}\n.include emmloop_top.spice")
+        ".include spice/emmloop.spice", f".include {kit_cells()}\n.include {top.name}")
     if stop is not None:
         body = stop_early(body, stop)
     return body
