@@ -60,7 +60,9 @@ build/sequencer/sequencer_cells.spice: build/sequencer/sequencer.json scripts/ce
 # drawn core cells, one GDS each
 layout: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 
-build/gds/%.gds: layout/draw.py layout/parts.py layout/%.py
+# The cell scripts read the device sizes from the schematics.
+build/gds/ea.gds: spice/ea_ota.spice spice/ea_network.spice
+build/gds/%.gds: layout/draw.py layout/parts.py layout/%.py spice/%.spice
 	@mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -t -r layout/draw.py -rd cell=$* -rd out=$@
 	@test -s $@

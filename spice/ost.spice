@@ -11,10 +11,12 @@
 * current reference from ib
 * long l to match the loads' current density
 XMIB ib ib vdd vdd sg13_hv_pmos w=80u l=24u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u
-* 2 uA into the nmos reference; it stays on while parked because its gate line takes 1.5 us to settle
-XMPR nbias ib vdd vdd sg13_hv_pmos w=16u l=24u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* unit w=3u l=30u for 1 uA, overdrive 0.4 V
-XMNR nbias nbias vss vss sg13_hv_nmos w=6u l=30u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* 1 uA into the nmos reference; it stays on while parked because its gate line settles slowly
+XMPR nbias ib vdd vdd sg13_hv_pmos w=8u l=24u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* unit w=3u l=30u for 1 uA
+* Every copy of nbias is drawn from fingers of the unit's width, because a
+* 1.5u finger carries 9% less current per width than a 6u one.
+XMNR nbias nbias vss vss sg13_hv_nmos w=3u l=30u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * cascode gate bias
 XMCS vbpc nbias vss vss sg13_hv_nmos w=3u l=30u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -26,9 +28,9 @@ XMCG vbpc en_hb vcg vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68
 XMCX vcg en_h vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output loads
-* 3.3 uA each, large area because load mismatch refers to the input divided by Gm
-XMLP lp ib vdd vdd sg13_hv_pmos w=26.4u l=24u ng=1 as=8.976p ad=8.976p ps=53.48u pd=53.48u
-XMLN ln ib vdd vdd sg13_hv_pmos w=26.4u l=24u ng=1 as=8.976p ad=8.976p ps=53.48u pd=53.48u
+* 3.5 uA each, large area because load mismatch refers to the input divided by Gm
+XMLP lp ib vdd vdd sg13_hv_pmos w=28u l=24u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMLN ln ib vdd vdd sg13_hv_pmos w=28u l=24u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
 XMKP outp vcg lp vdd sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMKN outn vcg ln vdd sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
@@ -44,13 +46,15 @@ XRDN1 sn dn1 vss rppd w=0.5u l=185u
 XRDN2 dn1 dmid vss rppd w=0.5u l=185u
 
 * tails
-* Tail mismatch reaches the output in full, so the fixed part is large and long;
-* only a small trim is left to the common-mode loop.
-XMTP sp nbias vss vss sg13_hv_nmos w=8.8u l=30u ng=1 as=2.992p ad=2.992p ps=18.28u pd=18.28u
-XMTN sn nbias vss vss sg13_hv_nmos w=8.8u l=30u ng=1 as=2.992p ad=2.992p ps=18.28u pd=18.28u
-* trim 0.33 uA each
-XMRP sp cmfb_in vss vss sg13_hv_nmos w=1u l=24u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRN sn cmfb_in vss vss sg13_hv_nmos w=1u l=24u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Tail mismatch reaches the output in full, so both parts are long.
+* The trims carry 1.5 of the 3.5 uA, which gives the common-mode loop a time
+* constant near 3 us into the hold pair and a range of +-1.5 uA.
+* fixed 2 uA each, two units
+XMTP sp nbias vss vss sg13_hv_nmos w=6u l=30u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMTN sn nbias vss vss sg13_hv_nmos w=6u l=30u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* trim 1.5 uA each, three fingers of XMD2, short l for a small gate load on cmfb_in
+XMRP sp cmfb_in vss vss sg13_hv_nmos w=9u l=12u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u
+XMRN sn cmfb_in vss vss sg13_hv_nmos w=9u l=12u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u
 
 * output steering
 * While parked the pair keeps running into vdd instead of being cut at the tail:
@@ -67,22 +71,23 @@ XMCAP cd outp csa vss sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 XMCAR vdd vcm csa vss sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMCBP cd outn csb vss sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMCBR vdd vcm csb vss sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 0.5 uA each
+* 1 uA each, one unit
 * The sense loop keeps running while parked, with the outputs at vcm, so the trims
 * hold their balanced value and the outputs do not jump at enable.
-XMCTA csa nbias vss vss sg13_hv_nmos w=1.5u l=30u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMCTB csb nbias vss vss sg13_hv_nmos w=1.5u l=30u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMCTA csa nbias vss vss sg13_hv_nmos w=3u l=30u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMCTB csb nbias vss vss sg13_hv_nmos w=3u l=30u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * common-mode correction to the tail trims
-XMD1 cd cd vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* cd carries 1 uA, and ncm half of it
+XMD1 cd cd vdd vdd sg13_hv_pmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 XMD1M ncm cd vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 0.5 uA sets 0.33 uA per trim
-XMD2 ncm ncm vss vss sg13_hv_nmos w=1.5u l=24u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* 0.5 uA sets 1.5 uA per trim
+XMD2 ncm ncm vss vss sg13_hv_nmos w=3u l=12u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * output compensation
-* 1 pF per side keeps the common-mode loop stable with the hold switch open
-XCOP outp vss cap_cmim w=25.8u l=25.8u
-XCON outn vss cap_cmim w=25.8u l=25.8u
+* 2 pF per side keeps the common-mode loop stable with the hold switch open
+XCOP outp vss cap_cmim w=36.5u l=36.5u
+XCON outn vss cap_cmim w=36.5u l=36.5u
 
 * output parking at vcm
 XMPKP outp en_hb vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -104,9 +104,9 @@ echo "gm_us = $&gm_us"
 echo "dc_gain = $&dc_gain"
 
 * slew rate between 0.1 V and 0.4 V differential, and the common-mode recovery
-* From a rail the outputs slew back at 11 to 14 mV/us into 21 pF, with the
-* sense pair at the end of its range, which takes up to 145 us at ss_cold.
-tran 10n 200u 0 100n
+* From a rail the trims slew the outputs back into 22 pF at up to 1.5 uA a side,
+* and the recovery takes about 30 us at ss_cold.
+tran 10n 80u 0 100n
 let vd3 = v(outp3) - v(outn3)
 meas tran t1 when vd3=0.1 rise=1
 meas tran t2 when vd3=0.4 rise=1
