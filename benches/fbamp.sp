@@ -45,7 +45,7 @@ rdemod_n demod_n fbn 1k
 
 * feedback amplifier, both loops broken at a gate
 xcore vdd 0 gate_p gate_n gate_cm vcm fba_p fba_n ib_fbamp pd_h pd_hb fbamp_core
-xnetwork vdd 0 fbp fbn fba_p fba_n ret_p ret_n ret_cm g0_h g0_hb g1_h g1_hb fbamp_network
+xnetwork vdd 0 fbp fbn fba_p fba_n ret_p ret_n ret_cm g0_h g0_hb g1_h g1_hb pd_h pd_hb fbamp_feedback
 vbreak_p gate_p ret_p dc 0 ac {v_dm / 2}
 vbreak_n gate_n ret_n dc 0 ac {-v_dm / 2}
 ibreak_p 0 ret_p dc 0 ac {i_dm}
@@ -59,7 +59,7 @@ vzero_n base_n 0 {vdd / 2 - 1m}
 rbase_p base_p inp 1k
 rbase_n base_n inn 1k
 xea vdd 0 inp inn fba_n fba_p outp outn outp outn vcm vcm vcm ib_ota pd_h pd_hb
-+ cfon_h cfon_hb cfsh_h cfsh_hb ota_cm ota_cm ea
++ cfon_h cfon_hb ota_cm ota_cm ea
 cmod_p outp 0 2p
 cmod_n outn 0 2p
 
