@@ -15,15 +15,13 @@ set keynodes = "v(xcore.hold_p) v(xcore.hold_n) v(xcore.ost_p) v(xcore.ost_n) v(
 * ramped in 5 us, and Newton, gmin and source stepping are skipped. Those fail
 * in CLOSE at every corner and in SAMPLE at ss_cold, and without the ramp the
 * transient itself can stop on a time step too small. The transient runs
-* 15 us in CLOSE and 250 us in SAMPLE, where the hold pair charges from 0 V at
-* about 13 mV/us, limited by the transconductor's common-mode loop. reset
-* restores the defaults, so optran follows every reset. In each state one
-* point runs 10 us longer than the others (25 us in CLOSE, 260 us in SAMPLE),
-* and the key nodes of the two points are written out: how far they moved in
-* those 10 us shows that nothing still moves. The earlier check ran a
-* transient from a point of its own, which needed optran steps of 50 ns
-* (with 200 ns it stopped at its first time point at ff_hot), and at ss_cold
-* that SAMPLE check alone took 8.5 minutes.
+* 15 us in CLOSE and 80 us in SAMPLE, where the hold pair charges from 0 V at
+* 45 mV/us (ss_cold) to 96 mV/us (ff_hot), limited by the transconductor's
+* common-mode loop, and is within 2 mV of its level after 49 us at ss_cold.
+* reset restores the defaults, so optran follows every reset. In each state
+* one point runs 10 us longer than the others (25 us in CLOSE, 90 us in
+* SAMPLE), and the key nodes of the two points are written out: how far they
+* moved in those 10 us shows that nothing still moves.
 
 * loop closed through the bench: error amplifier, its common mode, Cartesian loop
 alterparam v_ea = 1
@@ -91,7 +89,7 @@ alterparam closed = 0
 alterparam v_sample = 1
 alterparam v_ost_cm = 1
 reset
-optran 0 0 0 200n 250u 5u
+optran 0 0 0 200n 80u 5u
 ac dec 20 10 1g
 wrdata sample_voltage.txt v(sense_p) v(sense_n) v(outp) v(outn) v(ost_cmfb_out) v(ost_cmfb_in)
 setplot previous
@@ -101,7 +99,7 @@ alterparam v_ost_cm = 0
 alterparam i_sample = 1
 alterparam i_ost_cm = 1
 reset
-optran 0 0 0 200n 260u 5u
+optran 0 0 0 200n 90u 5u
 ac dec 20 10 1g
 wrdata sample_current.txt i(vsample_p) i(vsample_n) i(vost_cm)
 setplot previous

@@ -6,8 +6,10 @@ specification and the locked limits, with each failing case worked by hand
 from the plan's own numbers. A second reading of the plan added the cases S1
 to S3, a review of the first cut added R11 to R16, and a review of the
 revised plan added R17 to R19. A review of the sequencer's switched supply
-added R20 to R23, which are open. The table gives each case, the fix taken and
-the test or run that covers it now, by bench name.
+added R20 to R23, of which R20 to R22 are open. A review of the release added R24 to R29,
+and a review of the second release's plan added R43 and R44, which this table
+also holds. The table gives each case, the fix taken and the test or run that
+covers it now, by bench name.
 The review cases at the slow and fast corners are listed under R15.
 
 .. list-table::
@@ -287,7 +289,99 @@ The review cases at the slow and fast corners are listed under R15.
      - The supply bench measures the sleeping macro's ready, cf_short, clock
        and switched supply, but neither prints nor checks them, so a missing
        clamp would leave pd_ua judged as valid.
-     - Open. Print those levels and fail the bench unless the sleeping
-       macro is in OFF (ready low, cf_short high, clock held high, supply
-       near 0 V).
+     - The supply bench prints those levels and fails unless the sleeping
+       macro is in OFF: ready and the switched supply below half and a tenth
+       of vdd_digital, cf_short and the sequencer's clock above half of it.
+     - ``supply`` at ff_hot, and the unit tests of its script.
+   * - R24
+     - high
+     - The wake-up left the hold pair's common mode 38 to 57 mV above vcm,
+       the n-well of the hold switch's PMOS devices, because the
+       transconductor's common-mode loop settled with a time constant of
+       about 11 us, and the extracted cell settled 65 mV high. The drift
+       bench placed the pair at vcm and referred its figure with k = 1/30
+       and 20 pF, so it read low. Run on the release's circuit, the new
+       drift bench gave 939 uV at ff_hot (common mode 54.8 mV, 2.15 pA on
+       the high node, extracted k 0.0375 and 18.16 pF).
+     - The transconductor's trims carry 1.5 uA of each 3.5 uA tail, and
+       every mirror is built from whole unit fingers, which puts the loop's
+       crossover at 51 to 54 kHz and its equilibrium within a few mV of vcm
+       on the extracted cell. The drift bench takes the common mode from a
+       wake-up of its own up to HOLD entry, places the pair there at a
+       0.3 V split, and refers the leakage with k and the hold capacitance
+       of the extracted blocks at the same corner.
+     - ``wakeup`` prints ``hold_cm_mv`` at every corner (row ``hold_cm``,
+       10 mV). ``drift`` at ff_hot (row ``drift``) prints the common mode,
+       k, the hold capacitance and each node's leakage.
+   * - R25
+     - high
+     - In power-down the OTA outputs sit at vss and Rf joins them to the
+       summing nodes, so a baseband source and a demodulator that hold
+       their common mode push current into the macro, which the supply
+       bench did not count.
+     - A thick-oxide transmission gate opens each Rf at its output end in
+       power-down. The datasheet gives the pins' power-down state.
+     - ``supply`` at ff_hot runs the kit-cell macro asleep with every input
+       pin driven through 1 kOhm, and counts both supplies and every pin
+       source by its magnitude (row ``pd_current``).
+   * - R26
+     - medium
+     - Cf was connected at ready holding 0 V instead of the
+       output-to-summing-node voltage, so the output stepped by about half
+       the nulled offset: 3.5 to 4.3 mV input-referred at nominal offsets.
+     - Both plates of Cf are switched. Until CLOSE each plate is held by a
+       matched PMOS follower, one of the summing node and one of the OTA
+       output, and at CLOSE the followers let go before the connect
+       switches close. The step as Cf connects fell to about 0.1 mV on the
+       schematic at tt. What remains of the key-up is the sampling loop's
+       own settling error at ready, which the closing loop carries at about
+       twice its OTA-output level.
+     - ``wakeup`` prints ``keyup_peak_mv`` at every corner (row ``keyup``,
+       1 mV), and ``make offset-range`` reports it at each point. The row
+       is not met and is listed in signoff/pending with its attempts.
+   * - R27
+     - low
+     - The sequencer's clock keeps toggling through CLOSE.
+     - Open. The sequencer's own repairs come next.
      - Listed in signoff/pending.
+   * - R28
+     - low
+     - The error amplifier reached 72.9 MHz at ss_cold against a 10 MHz
+       floor, and about 0.5 mA of the active current did no work.
+     - The OTA's input pair runs at 80 uA a side (was 120 uA), its
+       current falls from 552 to 393 uA at tt (schematic, block bench
+       ``ea_ota_ac``), and the degeneration goes from 38 to 55 um to keep k.
+       The open-loop gain of 66 dB against the 2 MOhm Rf load sets the
+       floor of the main transconductance, so the bandwidth with Cf out
+       stays near 90 MHz. The feedback amplifier is resized with the phase
+       rotator.
+     - ``loop`` at every corner, ``supply`` at tt, and the block benches
+       ``ea_ota_ac`` and ``ea_noise`` (noise before and after in the
+       datasheet).
+   * - R29
+     - low
+     - The sampling loop left about 1.2% of the raw offset at ss_cold, and
+       the correction range was swept at tt only.
+     - ``make offset-range`` sweeps every corner and gives both the full
+       range, in which every row holds, and the wider range of the null.
+     - ``make offset-range`` outside CI. The sampling loop's crossover at
+       each corner is printed by ``loop`` as ``sample_crossover_khz``.
+   * - R43
+     - high
+     - Holding only Cf's summing-node plate would leave the OTA driving
+       20 pF in SAMPLE, and sample_pm would fall to 30 to 40 degrees.
+     - Both plates are held by followers (R26), so the OTA drives no Cf
+       until CLOSE.
+     - ``loop`` prints ``sample_pm_deg`` at every corner (row
+       ``sample_pm``).
+   * - R44
+     - medium
+     - With Rf opened, inp still reached fbp in power-down through Rin,
+       Rfb and the feedback amplifier's string, about 1.5 uA a side at
+       ff_hot with the baseband common mode at vdd/2 + 0.2 V.
+     - A thick-oxide transmission gate at each end of each string opens in
+       power-down. The end segments are 0.54 um shorter to take back the
+       switches' 140 Ohm, so the steps move by 0.002 dB or less.
+     - ``supply`` at ff_hot with the baseband common mode at vdd/2 + 0.2 V
+       and at vdd/2 - 0.2 V against the demodulator at vdd/2; the block
+       bench ``fbamp_ac`` gives the steps and margins.

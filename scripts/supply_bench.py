@@ -51,7 +51,7 @@ def active_current(values, vlogic):
 
 
 def check_asleep(values, vlogic):
-    """The sleeping macro's controls at their power-down levels."""
+    """The sleeping macro's controls at their power-down levels, its switched supply near 0 V."""
     threshold = vlogic / 2
     faults = []
     if not values["ready_max_v"] < threshold:
@@ -60,7 +60,7 @@ def check_asleep(values, vlogic):
         faults.append(f"cf_short fell to {values['cfsh_min_v']:.4g} V")
     if not values["clock_seq_min_v"] > threshold:
         faults.append(f"the sequencer's clock fell to {values['clock_seq_min_v']:.4g} V")
-    if not values["vdd_seq_max_v"] < threshold:
+    if not values["vdd_seq_max_v"] < vlogic / 10:
         faults.append(f"the sequencer's supply reached {values['vdd_seq_max_v']:.4g} V")
     if faults:
         raise MeasureError("macro not asleep: " + ", ".join(faults))

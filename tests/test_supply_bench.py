@@ -67,6 +67,12 @@ def test_awake_macro_fails():
         supply_bench.power_down_case(case("pd_awake.log"), VLOGIC, "pd_awake")
 
 
+def test_switched_supply_left_part_way_up_fails():
+    text = case("pd_high.log").replace("vdd_seq_max_v = 0.0003", "vdd_seq_max_v = 0.3")
+    with pytest.raises(MeasureError, match="supply"):
+        supply_bench.power_down_case(text, VLOGIC, "pd_high")
+
+
 def test_active_current_known_answer():
     values = figures(case("active.log"), supply_bench.ACTIVE_FIGURES, "active")
     assert supply_bench.active_current(values, 1.2) == pytest.approx(1.0973, abs=1e-9)

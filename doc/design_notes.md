@@ -528,3 +528,95 @@ Three findings are kept here because they hold at the locked corners too:
   slow_cold_high** (Gm 3.66 to 3.70 uS, ratio 0.0294 to 0.0301), against
   1.25 to 1.75 us planned. SAMPLE still holds about 6 time constants, and
   the wakeup and offset rows are met at ss_cold.
+
+## Repairs of the release
+
+- **The drift bench read 939 uV at ff_hot once it took the wake-up's own
+  state** (command bench drift, extracted core, before the common-mode
+  repair). The wake-up left the hold pair 54.8 mV above vcm, the high node
+  leaked 2.15 pA against 0.10 pA on the low one, and the extracted ea gave
+  k = 0.0375 with 18.16 pF of hold capacitance, where the old bench had
+  placed the pair at vcm with k = 1/30 and 20 pF. The fix is in the
+  transconductor (next note). With it the same bench gave 333 uV, with the
+  common mode 3.2 mV below vcm.
+- **The held common mode was 38 to 57 mV above vcm** (wakeup, extracted
+  core). The transconductor's trims of 0.33 uA gave its common-mode loop
+  about 1.9 uS into 21 pF, a time constant of about 11 us, and the drawn
+  tails (two 4.4 um fingers against a 6 um reference finger) were about
+  100 nA short, which needed 50 mV of common-mode error to make up.
+  The trims now carry 1.5 uA of each 3.5 uA tail, every copy of the
+  reference is built from the same 3 um unit finger, and the output
+  capacitors are 2 pF. The loop crosses at 51 to 54 kHz with about 80
+  degrees of margin with the switch open, and the wake-up leaves the pair
+  0.9 mV (tt) to 3.2 mV (ss_cold, ff_hot) from vcm. A first cut with
+  1.5 um fingers at 30 um length doubled the cell's area. The hold pair
+  now charges from 0 V at 45 to 96 mV/us, against 13 mV/us before.
+- **The feedback amplifier's string carried 1.54 uA a side into the
+  demodulator pins in power-down** (supply bench at ff_hot, baseband
+  common mode 0.2 V above the demodulator's, with Rf already opened).
+  A transmission gate at each end of each string now opens in power-down.
+  The switches' 140 Ohm moved step 3 by 0.007 dB, so the end segments are
+  0.54 um shorter, and the steps move by 0.002 dB or less. The power-down
+  current with every pin counted fell from 6.27 uA to 0.092 uA.
+- **The active supply deck stopped at 1.69 us with pd released at
+  1.5 us,** on a time step too small. The same release at 2 us, as in the
+  wakeup bench, runs clean.
+- **The loop bench's operating points failed at ff_hot with Rf's
+  power-down switch drawn at 4 um and 8 um** (transient operating point,
+  time step too small, every node NaN, trouble reported at the pd level
+  shifter). The same point converged in 7 s with the switch removed, with
+  the switch at the summing-node end, and with the switch at 1 um and
+  2 um. A switch in the middle of Rf or of one device type alone failed
+  the same way. The switch is now 1 um and 2 um at the output end, a few
+  kOhm against 2 MOhm.
+- **Nodesets on the hold pair did not shorten the loop bench's SAMPLE
+  points** (tt, extracted core). With the supplies ramped from zero, the
+  pair at vdd/2 discharged through the switch's junctions, and 40 us left
+  it 539 mV low and still moving 207 mV in 10 us. With the faster
+  common-mode loop the points start from zero again and run 80 and 90 us
+  instead of 250 and 260 us.
+
+### Key-up
+
+The row holds the largest input-referred error after ready to 1 mV at
+nominal offsets. Each attempt is a wakeup run on the extracted core unless
+it says otherwise.
+
+- **Release:** Cf connected holding 0 V gave 3.94 mV at tt (4.29 mV at
+  ss_cold in the release's CI run).
+- **Attempt 1, both plates held by followers released at HOLD entry:** Cf
+  missed the output's move during HOLD, about 0.5 mV worse than holding it
+  to CLOSE (schematic, tt).
+- **Attempt 2, followers held to CLOSE at 5 uA each:** 1.83 mV at tt
+  (schematic). The followers lagged the output that was still settling,
+  about 0.4 mV of it.
+- **Attempt 3, followers at 16 uA each:** 1.41 mV at tt on the schematic,
+  2.00 mV at tt, 3.97 mV at ss_cold and 1.36 mV at ff_hot extracted. The
+  output steps by only -0.11 mV (schematic) to -0.49 mV (extracted) as Cf
+  connects. A reordered switch row, tried against the extracted coupling of
+  cfon_h to the summing nodes (3.44 fF against 0.28 fF), gave 2.28 mV at tt
+  and was taken back.
+
+What remains is the sampling loop's own error at ready. At HOLD entry the
+OTA output still carries -1.0 mV (tt), -2.3 mV (ss_cold) and -0.6 mV
+(ff_hot), and the modulator's gain of 4 over the closed-loop gain of 2
+carries it to the key-up at about twice that level, before the Cartesian
+loop takes it down to the residual. The sampling loop settles with a time
+constant of about 2.3 us against the 1.5 us planned. Meeting 1 mV needs
+that loop settled to about 0.5 mV at the OTA output by the end of SAMPLE,
+through a faster transconductor or a longer SAMPLE, and the row stays in
+signoff/pending until then.
+
+### Error amplifier current
+
+The OTA's input pair now runs at 80 uA a side, and its current falls from
+552 uA to 393 uA at tt (block bench ea_ota_ac, schematic). The bandwidth
+with Cf out stays at 85 to 95 MHz instead of the 42 MHz aimed at, because
+the open-loop gain of 66 dB against the 2 MOhm Rf load needs a main
+transconductance of about 1.2 mS. Smaller steps were tried on the schematic:
+60 uA a side gave 65.1 to 65.9 dB, longer cascodes on top of it took the
+OTA's margin to 67.6 degrees with 66.2 dB at tt only, and a 3 um NMOS
+cascode gave 65.2 dB at ff_hot. The PMOS cascodes are 0.6 um long, because
+0.45 um gave 65.9 dB at ff_hot on the extracted cell. The degeneration is
+55 um instead of 38 um, which keeps k at 0.0298 to 0.0378 on the extracted
+cell.
