@@ -59,7 +59,7 @@ vzero_n base_n 0 {vdd / 2 - 1m}
 rbase_p base_p inp 1k
 rbase_n base_n inn 1k
 xea vdd 0 inp inn fba_n fba_p outp outn outp outn vcm vcm vcm ib_ota pd_h pd_hb
-+ cfon_h cfon_hb ota_cm ota_cm ea
++ cfon_h cfon_hb cfsh_h cfsh_hb ota_cm ota_cm ea
 cmod_p outp 0 2p
 cmod_n outn 0 2p
 

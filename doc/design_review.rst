@@ -319,8 +319,11 @@ The review cases at the slow and fast corners are listed under R15.
        summing nodes, so a baseband source and a demodulator that hold
        their common mode push current into the macro, which the supply
        bench did not count.
-     - A thick-oxide transmission gate opens each Rf at its output end in
-       power-down. The datasheet gives the pins' power-down state.
+     - Nothing parks the OTA outputs in power-down any more, so Rf carries
+       no current. A thick-oxide switch at Rf's output end was drawn first,
+       but it made the closed core's transient operating points fail at
+       ss_cold and ff_hot (design notes). The datasheet gives the pins'
+       power-down state.
      - ``supply`` at ff_hot runs the kit-cell macro asleep with every input
        pin driven through 1 kOhm, and counts both supplies and every pin
        source by its magnitude (row ``pd_current``).
@@ -329,13 +332,14 @@ The review cases at the slow and fast corners are listed under R15.
      - Cf was connected at ready holding 0 V instead of the
        output-to-summing-node voltage, so the output stepped by about half
        the nulled offset: 3.5 to 4.3 mV input-referred at nominal offsets.
-     - Both plates of Cf are switched. Until CLOSE each plate is held by a
-       matched PMOS follower, one of the summing node and one of the OTA
-       output, and at CLOSE the followers let go before the connect
-       switches close. The step as Cf connects fell to about 0.1 mV on the
-       schematic at tt. What remains of the key-up is the sampling loop's
-       own settling error at ready, which the closing loop carries at about
-       twice its OTA-output level.
+     - Not fixed. Both plates of Cf held by matched PMOS followers until
+       CLOSE took the step as Cf connects to about 0.1 mV (schematic, tt)
+       and the key-up to 2.0 mV at tt, but the closed core's transient
+       operating points then failed at ss_cold and ff_hot, so the release's
+       Cf network is back. Most of the key-up that the followers left is
+       the sampling loop's own settling error at ready, which the closing
+       loop carries at about twice its OTA-output level (design notes,
+       Key-up).
      - ``wakeup`` prints ``keyup_peak_mv`` at every corner (row ``keyup``,
        1 mV), and ``make offset-range`` reports it at each point. The row
        is not met and is listed in signoff/pending with its attempts.
@@ -370,8 +374,10 @@ The review cases at the slow and fast corners are listed under R15.
      - high
      - Holding only Cf's summing-node plate would leave the OTA driving
        20 pF in SAMPLE, and sample_pm would fall to 30 to 40 degrees.
-     - Both plates are held by followers (R26), so the OTA drives no Cf
-       until CLOSE.
+     - The followers of R26 held both plates, so the OTA drove no Cf until
+       CLOSE. With the release's network back, Cf stays shorted on the
+       output side through SAMPLE, and the OTA drives only its plate's
+       parasitic capacitance.
      - ``loop`` prints ``sample_pm_deg`` at every corner (row
        ``sample_pm``).
    * - R44

@@ -8,7 +8,7 @@ from parts import LAYERS, label, pcell, place, rect
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 PORTS = ("vdd vss inp inn fbp fbn ota_outp ota_outn outp outn auxp auxn vcm ib pd_h pd_hb "
-         "cfon_h cfon_hb cmfb_out cmfb_in").split()
+         "cfon_h cfon_hb cfsh_h cfsh_hb cmfb_out cmfb_in").split()
 RAILS = ("vdd", "vss")
 
 # sizes in um
@@ -22,7 +22,6 @@ CAP_UNIT = 57.5
 CAP_PITCH = CAP_UNIT + 3.0
 RF_SEGMENTS = 57
 RF_PITCH = 1.4
-WELL_SPACE = 2.0
 
 
 def read_subckt(path, name):
@@ -270,28 +269,6 @@ def build_row(board, row, devices, y):
     return top + 0.6, right + 1.5
 
 
-def build_wells(board, row, devices, y):
-    """Places PMOS units each in a well of its own, tied to the device's bulk net."""
-    x = 0.0
-    for item in row.items:
-        device = devices[item[0]]
-        unit = mos_unit(board, "p", finger_width(device), device["l"], item[1],
-                        device["nets"][:3], x + 2.4, y)
-        row.terminals.extend(unit.terminals)
-        right = x + 2.4 + unit.width + 1.0
-        top = y + unit.height
-
-        # tie each well below its unit, apart from its neighbours by NW.b1
-        board.box("ThickGateOx", x + 2.0, y - 0.7, right, top + 0.3)
-        place(board.cell, pcell(board.layout, "ntap1", w="%gu" % round(right - x + 1.0, 3), l="1u"),
-              x, y - 2.2)
-        board.box("NWell", x - 0.24, y - 2.44, right + 1.24, top + 0.9)
-        board.via1(x + 0.6, y - 1.7, device["nets"][3])
-        row.terminals.append((x + 0.6, y - 1.7, device["nets"][3]))
-        x = right + 1.24 + WELL_SPACE + 0.24
-    return top + 0.6, x - WELL_SPACE - 0.24
-
-
 class Channel:
     """Metal3 tracks above a row, one for each net that leaves the row."""
 
@@ -394,9 +371,9 @@ def placement(devices):
              ("Mcm_tb", 2, 4.0), ("Maux_tn", 2, 4.0), tail, ("dummy", 1, 4.0, 1.0)]
 
     # put both input pairs in common centroid, inside the ring with the switches
-    switches = [("Mon_pn", 2), ("Mout_pn", 2), ("Mrf_pn", 1), ("Mpd_outp", 1), ("Mpd_bn", 1),
-                ("Mpd_bs", 1), ("Mpd_bnc", 1), ("Mpd_cmfb", 1), ("Mpd_outn", 1),
-                ("Mrf_nn", 1), ("Mout_nn", 2), ("Mon_nn", 2)]
+    switches = [("Mon_pn", 2), ("Msh_pn", 1), ("Mpd_bn", 1),
+                ("Mpd_bs", 1), ("Mpd_bnc", 1), ("Mpd_cmfb", 1),
+                ("Msh_nn", 1), ("Mon_nn", 2)]
     inputs = [("dummy", 2, 10.0, 1.0), main_p, main_n, main_n, main_p,
               aux_p, aux_n, aux_n, aux_p,
               main_p, main_n, main_n, main_p, ("dummy", 2, 10.0, 1.0)]
@@ -409,14 +386,7 @@ def placement(devices):
     loads = [("dummy", 1, 10.0, 1.0), ("Mcm_d", 1), ("Mcm_m", 1), ("Mcm_r", 2), ("Mcm_m", 1),
              ("Mcm_d", 1), ("dummy", 1, 10.0, 1.0),
              ("Mbpd", 1), ("Mpd_ib", 1), ("Mpd_bpc", 1), ("Mpd_cmd", 1),
-             ("Mon_pp", 2), ("Mout_pp", 2), ("Mout_np", 2), ("Mon_np", 2)]
-
-    # put the plate followers' sources and switches in a row of their own
-    follower_support = [("dummy", 1, 8.0, 1.0), ("Mfs_sp", 2), ("Mfs_op", 2), ("Mfs_on", 2),
-                        ("Mfs_sn", 2), ("dummy", 1, 8.0, 1.0), ("Mfw_sp", 1), ("Mfw_op", 1),
-                        ("Mfw_on", 1), ("Mfw_sn", 1), ("Mfb_pass", 1), ("Mfb_off", 1),
-                        ("Mrf_pp", 1), ("Mrf_np", 1)]
-    followers = [("Mfol_sp", 2), ("Mfol_op", 2), ("Mfol_on", 2), ("Mfol_sn", 2)]
+             ("Mon_pp", 2), ("Msh_pp", 1), ("Msh_np", 1), ("Mon_np", 2)]
 
     # interleave the input and feedback segments, the degeneration at the ends
     segments = ["Rdeg_p"]
@@ -432,13 +402,13 @@ def placement(devices):
     # segment length is rounded to the grid, 0.007 % over the schematic's string.
     length = round(devices["Rf_p1"]["l"] * 10 / RF_SEGMENTS, 2)
     resistors = [(name,) for name in segments]
-    resistors += [("Rf_p1", "network.rf_p0", "sumn", RF_SEGMENTS, length),
-                  ("Rf_n1", "network.rf_n0", "sump", RF_SEGMENTS, length)]
+    resistors += [("Rf_p1", "outp", "sumn", RF_SEGMENTS, length),
+                  ("Rf_n1", "outn", "sump", RF_SEGMENTS, length)]
 
     # stack the rows so that the folding and summing nodes stay short
     return [Row("n", sinks + sink_cascodes), Row("n", sense + tails),
             Row("n", switches + inputs, ring=True), Row("p", sources + cascodes + loads),
-            Row("p", follower_support), Row("w", followers), Row("r", resistors)]
+            Row("r", resistors)]
 
 
 def check_sizes(rows, devices):
@@ -448,7 +418,7 @@ def check_sizes(rows, devices):
         for item in row.items:
             if item[0] == "dummy":
                 continue
-            if row.kind in "npw":
+            if row.kind in "np":
                 finger = item[2] if len(item) > 2 else finger_width(devices[item[0]])
                 drawn[item[0]] = drawn.get(item[0], 0.0) + finger * item[1]
             elif len(item) > 1:
@@ -473,7 +443,7 @@ def cap_array(board, y0):
     cell = pcell(board.layout, "cmim", w="%gu" % CAP_UNIT, l="%gu" % CAP_UNIT)
     channel_y0 = y0 + CAP_UNIT + 3.8
     channel_y1 = channel_y0 + 6.0
-    nets = ["network.cfo_p", "network.cf_p", "network.cfo_n", "network.cf_n"]
+    nets = ["outp", "network.cf_p", "outn", "network.cf_n"]
     channel = Channel(channel_y0, [])
     channel.tracks = {net: channel_y0 + 1.2 * (index + 1) for index, net in enumerate(nets)}
     channel.y1 = channel_y1
@@ -494,7 +464,7 @@ def cap_array(board, y0):
                 plate_edge, top_edge = y - CAP_UNIT - 0.6, y - CAP_UNIT + 0.4
                 land = channel_y1 - 1.0
                 tab = x + 30.0
-            bottom_net = "network.cfo_p" if side == "p" else "network.cfo_n"
+            bottom_net = "outp" if side == "p" else "outn"
             top_net = "network.cf_p" if side == "p" else "network.cf_n"
 
             # run the bottom plate out on Metal5
@@ -530,10 +500,7 @@ def draw(layout):
     channels = []
     y = 3.0
     for row in rows:
-        if row.kind == "w":
-            row_top, right = build_wells(board, row, devices, y)
-        else:
-            row_top, right = build_row(board, row, devices, y)
+        row_top, right = build_row(board, row, devices, y)
         channels.append(Channel(row_top, row.terminals))
         print("placed %s row: %d units, %.1f um wide" % (row.kind, len(row.items), right))
         y = channels[-1].y1 + 2.6

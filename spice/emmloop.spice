@@ -15,7 +15,7 @@ xbias vdd vss pd_h pd_hb vcm ib_ota ib_ost ib_fbamp bias_ok_h bias
 * The feedback amplifier's outputs cross into the network, so that the
 * fed-back signal reaches the summing node with the sign of the input.
 xea vdd vss inp inn fba_n fba_p ota_outp ota_outn outp outn hold_n hold_p vcm ib_ota pd_h pd_hb
-+ cfon_h cfon_hb ota_cmfb_out ota_cmfb_in ea
++ cfon_h cfon_hb cfsh_h cfsh_hb ota_cmfb_out ota_cmfb_in ea
 
 * feedback amplifier
 xfbamp vdd vss fbp fbn fba_p fba_n vcm ib_fbamp pd_h pd_hb g0_h g0_hb g1_h g1_hb fbamp

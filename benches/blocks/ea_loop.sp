@@ -5,9 +5,9 @@ ea local loop gain with Cf in
 * gates rather than at its output. A break at the output would take Cf and the summing node off the
 * OTA; the gates draw no current, so here the output keeps its whole load. Cin puts back the
 * input-pair capacitance that the summing nodes lose at the break (cin_pf below reads it).
-.subckt ea_gate_break vdd vss inp inn fbp fbn outp outn auxp auxn vcm ib pd_h pd_hb cfon_h cfon_hb test_p test_n
+.subckt ea_gate_break vdd vss inp inn fbp fbn outp outn auxp auxn vcm ib pd_h pd_hb cfon_h cfon_hb cfsh_h cfsh_hb test_p test_n
 Xota vdd vss gate_p gate_n outp outn auxp auxn vcm ib pd_h pd_hb vcmfb vcmfb ea_ota
-Xnetwork vdd vss inp inn fbp fbn sump sumn outp outn ib pd_h pd_hb cfon_h cfon_hb ea_network
+Xnetwork vdd vss inp inn fbp fbn sump sumn outp outn cfon_h cfon_hb cfsh_h cfsh_hb ea_network
 Lbreak_p sump gate_p 1g
 Lbreak_n sumn gate_n 1g
 Vprobe_p test_p test_cp 0
@@ -39,9 +39,11 @@ Rsource_n inn source_n 1k
 Rfeedback_p fbp vcm_buffer 1k
 Rfeedback_n fbn vcm_buffer 1k
 
-* close phase: Cf connected, followers off, hold pair at the reference
+* close phase: Cf connected, discharge open, hold pair at the reference
 Vcfon_h cfon_h 0 {vdd}
 Vcfon_hb cfon_hb 0 0
+Vcfsh_h cfsh_h 0 0
+Vcfsh_hb cfsh_hb 0 {vdd}
 Vpd_h pd_h 0 0
 Vpd_hb pd_hb 0 {vdd}
 
@@ -52,7 +54,7 @@ Cload_n outn 0 2.3p
 * test drive, differential at the OTA gates
 Vtest_p test_p 0 dc 0 ac 0.5
 Vtest_n test_n 0 dc 0 ac 0.5 180
-Xea vdd 0 inp inn fbp fbn outp outn vcm vcm vcm ib pd_h pd_hb cfon_h cfon_hb test_p test_n ea_gate_break
+Xea vdd 0 inp inn fbp fbn outp outn vcm vcm vcm ib pd_h pd_hb cfon_h cfon_hb cfsh_h cfsh_hb test_p test_n ea_gate_break
 
 .control
 op

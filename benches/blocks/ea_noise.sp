@@ -23,15 +23,17 @@ Rsource_n inn source_n 1k
 Rfeedback_p fbp vcm_buffer 1k
 Rfeedback_n fbn vcm_buffer 1k
 
-* close: Cf connected, followers off, powered
+* close: Cf connected, its short open, powered
 Vcfon_h cfon_h 0 {vdd}
 Vcfon_hb cfon_hb 0 0
+Vcfsh_h cfsh_h 0 0
+Vcfsh_hb cfsh_hb 0 {vdd}
 Vpd_h pd_h 0 0
 Vpd_hb pd_hb 0 {vdd}
 
 * error amplifier with its break pairs joined, hold pair at the reference
 Xea vdd 0 inp inn fbp fbn outp outn outp outn vcm_buffer vcm_buffer vcm ib pd_h pd_hb
-+ cfon_h cfon_hb cmfb cmfb ea
++ cfon_h cfon_hb cfsh_h cfsh_hb cmfb cmfb ea
 Cload_p outp 0 2.3p
 Cload_n outn 0 2.3p
 

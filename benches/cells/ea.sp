@@ -12,8 +12,7 @@ Cvcm vcm 0 10p
 * main and auxiliary drive
 * The baseband input comes through the 1 kOhm of the baseband source, and the auxiliary
 * inputs through the same from the hold pair's level. Each copy has its break pairs joined,
-* Cf out with its plates on their followers as in SAMPLE, and the feedback inputs at rest on the
-* reference.
+* Cf out and shorted as in SAMPLE, and the feedback inputs at rest on the reference.
 Vin_p in_src_p vcm dc 0 ac 0.5
 Vin_n in_src_n vcm dc 0 ac 0.5 180
 Rin_src_p in_src_p in_p 1k
@@ -23,9 +22,9 @@ Vaux_n aux_src_n vcm dc 0 ac 0.5 180
 Raux_src_p aux_src_p aux_p 1k
 Raux_src_n aux_src_n aux_n 1k
 Xmain vdd 0 in_p in_n vcm vcm outp_main outn_main outp_main outn_main vcm vcm vcm ib_main 0 vdd
-+ 0 vdd cmfb_main cmfb_main ea
++ 0 vdd vdd 0 cmfb_main cmfb_main ea
 Xaux vdd 0 vcm vcm vcm vcm outp_aux outn_aux outp_aux outn_aux aux_p aux_n vcm ib_aux 0 vdd
-+ 0 vdd cmfb_aux cmfb_aux ea
++ 0 vdd vdd 0 cmfb_aux cmfb_aux ea
 Cload_main_p outp_main 0 2.3p
 Cload_main_n outn_main 0 2.3p
 Cload_aux_p outp_aux 0 2.3p

@@ -28,5 +28,5 @@ Raux_n aux_src_n aux_n 1k
 Vcfon cfon 0 {cf*vdd}
 Vcfonb cfonb 0 {(1-cf)*vdd}
 Xea vdd 0 in_p in_n fb_p fb_n outp outn outp outn aux_p aux_n vcm ib 0 vdd
-+ cfon cfonb cmfb cmfb ea
++ cfon cfonb cfonb cfon cmfb cmfb ea
 .ends channel

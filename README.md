@@ -213,17 +213,16 @@ demodulator's offset at the step in force.
 
 | state | cycles | ost | hold switch | Cf | ready |
 |---|---|---|---|---|---|
-| OFF (pd high) | | off | open, hold nodes shorted together | out, Rf open | 0 |
-| BIAS | 25, and until bias_ok | parked at vcm | open, hold nodes precharged to vcm | out, plates held by followers | 0 |
-| SAMPLE | 110 | on | closed | out, plates held by followers | 0 |
-| HOLD | 5 | on in the first cycle, then parked | open | out, plates held by followers | 0 |
+| OFF (pd high) | | off | open, hold nodes shorted together | out, shorted | 0 |
+| BIAS | 25, and until bias_ok | parked at vcm | open, hold nodes precharged to vcm | out, shorted | 0 |
+| SAMPLE | 110 | on | closed | out, shorted | 0 |
+| HOLD | 5 | on in the first cycle, then parked | open | out | 0 |
 | CLOSE | until pd | parked | open | in | 1 |
 
-Until CLOSE each plate of Cf follows its own node through a PMOS source
-follower, one plate the summing node and the other the OTA output, so Cf
-already carries the voltage that the closed loop needs when it is switched
-in, while the OTA drives none of it during SAMPLE. At CLOSE the followers
-let go before the connect switches close.
+In OFF the OTA's outputs are left free rather than parked, so that Rf,
+which joins them to the summing nodes, carries no current from the
+baseband source or the demodulator, and the feedback amplifier's strings
+are opened at both ends.
 
 With cal_en low the sequencer goes from BIAS to CLOSE and the hold nodes stay
 at the reference.
@@ -236,9 +235,9 @@ their OFF levels, and the clock pin enters an OR gate with pd, so the clock
 can keep running into a powered-down macro. When pd falls, the sequencer's
 reset is held while its supply comes up. The design review's cases R20 to
 R22 on this part are open: at every wake-up the always-on gates let go
-before the sequencer has power, so cf_short (no longer used by the core)
-drops low for 1 to 3.5 ns, and with the cells' own load on the supply the
-reset ends at 66 to 78% of vdd_digital. `signoff/pending` lists them.
+before the sequencer has power, so cf_short drops low for 1 to 3.5 ns, and
+with the cells' own load on the supply the reset ends at 66 to 78% of
+vdd_digital. `signoff/pending` lists them.
 
 ## Layout of the project
 

@@ -561,14 +561,17 @@ Three findings are kept here because they hold at the locked corners too:
 - **The active supply deck stopped at 1.69 us with pd released at
   1.5 us,** on a time step too small. The same release at 2 us, as in the
   wakeup bench, runs clean.
-- **The loop bench's operating points failed at ff_hot with Rf's
-  power-down switch drawn at 4 um and 8 um** (transient operating point,
-  time step too small, every node NaN, trouble reported at the pd level
-  shifter). The same point converged in 7 s with the switch removed, with
-  the switch at the summing-node end, and with the switch at 1 um and
-  2 um. A switch in the middle of Rf or of one device type alone failed
-  the same way. The switch is now 1 um and 2 um at the output end, a few
-  kOhm against 2 MOhm.
+- **Rf's power-down switch made the closed core's transient operating
+  points fail** (loop bench, CLOSE points). A transmission gate of 4 um and
+  8 um at Rf's output end gave time steps too small with every node NaN at
+  ff_hot (trouble reported at the pd level shifter). At 1 um and 2 um it
+  passed ff_hot on the schematic, but the extracted core's first CLOSE
+  point at ss_cold still ran past 10 minutes, against about 1 minute in
+  the release. The same point converged in seconds with the switch
+  removed, and a switch in the middle of Rf or of one device type alone
+  failed like the first. The switch is gone, and the OTA outputs are no
+  longer parked at vss in power-down, so Rf carries no current from the
+  pins while the macro sleeps.
 - **Nodesets on the hold pair did not shorten the loop bench's SAMPLE
   points** (tt, extracted core). With the supplies ramped from zero, the
   pair at vdd/2 discharged through the switch's junctions, and 40 us left
@@ -592,20 +595,27 @@ it says otherwise.
   about 0.4 mV of it.
 - **Attempt 3, followers at 16 uA each:** 1.41 mV at tt on the schematic,
   2.00 mV at tt, 3.97 mV at ss_cold and 1.36 mV at ff_hot extracted. The
-  output steps by only -0.11 mV (schematic) to -0.49 mV (extracted) as Cf
-  connects. A reordered switch row, tried against the extracted coupling of
-  cfon_h to the summing nodes (3.44 fF against 0.28 fF), gave 2.28 mV at tt
-  and was taken back.
+  output stepped by only -0.11 mV (schematic) to -0.49 mV (extracted) as Cf
+  connected. A reordered switch row, tried against the extracted coupling
+  of cfon_h to the summing nodes (3.44 fF against 0.28 fF), gave 2.28 mV at
+  tt and was taken back. With the followers in, every CLOSE point of the
+  loop bench failed at ss_cold on the schematic (time step too small after
+  2 to 6 minutes a point), and three of eight failed at ff_hot. The
+  follower bias switched from the OTA's ib node, the follower outputs
+  clamped to vss in CLOSE, and the release's OTA sizes each failed the same
+  way, and the release's Cf network converged in 13 to 24 s. The followers
+  were taken out, and the key-up is back at the release's level (4.26 mV
+  at ss_cold, wakeup, extracted core).
 
-What remains is the sampling loop's own error at ready. At HOLD entry the
-OTA output still carries -1.0 mV (tt), -2.3 mV (ss_cold) and -0.6 mV
-(ff_hot), and the modulator's gain of 4 over the closed-loop gain of 2
-carries it to the key-up at about twice that level, before the Cartesian
-loop takes it down to the residual. The sampling loop settles with a time
-constant of about 2.3 us against the 1.5 us planned. Meeting 1 mV needs
-that loop settled to about 0.5 mV at the OTA output by the end of SAMPLE,
-through a faster transconductor or a longer SAMPLE, and the row stays in
-signoff/pending until then.
+What the followers left is the sampling loop's own error at ready. At HOLD
+entry the OTA output still carries -1.0 mV (tt), -2.3 mV (ss_cold) and
+-0.6 mV (ff_hot), and the modulator's gain of 4 over the closed-loop gain
+of 2 carries it to the key-up at about twice that level, before the
+Cartesian loop takes it down to the residual. The sampling loop settles
+with a time constant of about 2.3 us against the 1.5 us planned. Meeting
+1 mV needs Cf's plates held without upsetting the closed core's operating
+point and the sampling loop settled to about 0.5 mV at the OTA output by
+the end of SAMPLE, and the row stays in signoff/pending until then.
 
 ### Error amplifier current
 
