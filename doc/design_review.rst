@@ -385,9 +385,10 @@ The review cases at the slow and fast corners are listed under R15.
      - With Rf opened, inp still reached fbp in power-down through Rin,
        Rfb and the feedback amplifier's string, about 1.5 uA a side at
        ff_hot with the baseband common mode at vdd/2 + 0.2 V.
-     - A thick-oxide transmission gate at each end of each string opens in
-       power-down. The end segments are 0.54 um shorter to take back the
-       switches' 140 Ohm, so the steps move by 0.002 dB or less.
+     - Open. A thick-oxide transmission gate at each end of each string,
+       open in power-down, gave 0.13 uA with every pin counted, but made
+       the loop bench's transient operating points fail at tt and ff_hot,
+       so it is not in (design notes, Power-down through the pins).
      - ``supply`` at ff_hot with the baseband common mode at vdd/2 + 0.2 V
-       and at vdd/2 - 0.2 V against the demodulator at vdd/2; the block
-       bench ``fbamp_ac`` gives the steps and margins.
+       and at vdd/2 - 0.2 V against the demodulator at vdd/2. Row
+       ``pd_current`` is listed in signoff/pending.

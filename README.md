@@ -84,13 +84,17 @@ drift, tone and fbamp benches take their operating points from settled
 transients, because Newton fails on the whole core, and each prints how far
 its main nodes still move (at most 0.038 mV, in drift at ff_hot). The loop bench compares two
 points of each state taken 10 us apart, and the others run on from the point.
-The power-down current comes from a second macro in the supply bench, with
-the core extracted as above and the sequencer as its synthesized kit cells
-(`make cells`) instead of co-simulated. That macro stays powered down from
-its power-up with the clock running, and both supplies are counted. The
-same bench gives 0.0031 uA at tt. The supply bench takes 12 to 14 minutes a
-corner, because the kit cells add 1,192 transistors to every step.
-`signoff/pending` lists every open item.
+The supply bench runs only what its corner's row needs. At tt the
+co-simulated macro wakes up and gives the active current in CLOSE. At ff_hot
+a macro with the core extracted as above and the sequencer as its
+synthesized kit cells (`make cells`) stays powered down from its power-up
+with the clock running, and the power-down current counts both supplies and
+every pin source, each pin driven through 1 kOhm, with the baseband common
+mode 0.2 V above and 0.2 V below the demodulator's vdd/2. The larger of the
+two cases is the figure. The drift bench takes the hold pair's common mode
+from a wake-up of its own up to HOLD entry, and refers each hold node's
+leakage with k and the hold capacitance of the extracted blocks at the same
+corner. `signoff/pending` lists every open item.
 
 The plot below is made by `make wakeup` (ngspice through `signoff sim`, tt).
 The input-referred offset stays at zero until ready, because the modulator
@@ -167,14 +171,18 @@ corner, and its source, and the command fails if either marker is missing:
 
 Neither target runs a simulation, and CI runs neither.
 
-Find the offset correction range at tt. The sweep adds an offset to the
-baseband source of the whole macro's wake-up, in both signs and outward from
-10 mV, until the input-referred residual leaves its 1 mV limit. Each step
-is one `signoff sim` of the wakeup bench with one point of each sign on two
-cores, about 3.5 minutes, and the last sweep took 43 minutes. Every point,
-failures included, goes to `doc/offset_range.md`, and
-`python3 scripts/offset_range.py --report-only` writes that page again from
-the kept runs in `build/runs/offset_range/`:
+Find the offset correction range at tt, ss_cold and ff_hot. The sweep adds
+an offset to the baseband source of the whole macro's wake-up, in both signs
+and outward in 10 mV steps, until the input-referred residual leaves its
+1 mV limit, and then splits the gap around each edge down to 1 mV. It finds
+two edges a side: that of the full range, where every row holds (residual,
+key-up within 1 mV, and the hold pair within the 0.3 V split at which drift
+is judged), and that of the wider null range, where the residual alone
+holds. Each round is one `signoff sim` of the wakeup bench with two points
+of each sign on four cores. Every point, failures included, goes to
+`doc/offset_range.md`, and `python3 scripts/offset_range.py --report-only`
+writes that page again from the kept runs in `build/runs/offset_range/`.
+The sweep has not been run on this release of the circuit yet:
 
     make offset-range
 
@@ -221,8 +229,9 @@ demodulator's offset at the step in force.
 
 In OFF the OTA's outputs are left free rather than parked, so that Rf,
 which joins them to the summing nodes, carries no current from the
-baseband source or the demodulator, and the feedback amplifier's strings
-are opened at both ends.
+baseband source or the demodulator. The path from inp through Rin, Rfb and
+the feedback amplifier's string to fbp is still open to DC in power-down,
+and the power-down row is listed in `signoff/pending`.
 
 With cal_en low the sequencer goes from BIAS to CLOSE and the hold nodes stay
 at the reference.
@@ -249,7 +258,7 @@ vdd_digital. `signoff/pending` lists them.
 | model/ | the behavioural model of one channel in Verilog-A |
 | flow/ | the sequencer's OpenROAD configuration, constraints and track and report scripts |
 | benches/ | ngspice decks of the sign-off benches, the bench loop, block benches in blocks/, the model bench's decks in model/, and the sequencer's Icarus testbenches in sequencer/ |
-| scripts/ | measurements that read the benches' waveforms, the model bench, the sequencer's bench runner, the flow run, the offset-range sweep, and the plots and electrical table of the datasheet |
+| scripts/ | measurements that read the benches' waveforms, the model, drift and supply benches, the sequencer's bench runner, the flow run, the offset-range sweep, and the plots and electrical table of the datasheet |
 | signoff/ | the macro's configuration, one configuration for each drawn cell, the locked limits and the pending list |
 | tests/ | unit tests of the measurement scripts, with their inputs in cases/, and the planted faults in faults/ |
 | doc/ | datasheet, design review, design notes, the offset correction range, plots |

@@ -554,10 +554,20 @@ Three findings are kept here because they hold at the locked corners too:
 - **The feedback amplifier's string carried 1.54 uA a side into the
   demodulator pins in power-down** (supply bench at ff_hot, baseband
   common mode 0.2 V above the demodulator's, with Rf already opened).
-  A transmission gate at each end of each string now opens in power-down.
-  The switches' 140 Ohm moved step 3 by 0.007 dB, so the end segments are
-  0.54 um shorter, and the steps move by 0.002 dB or less. The power-down
-  current with every pin counted fell from 6.27 uA to 0.092 uA.
+  A transmission gate at each end of each string, open in power-down, was
+  tried. The switches' 140 Ohm moved step 3 by 0.007 dB, which end
+  segments 0.54 um shorter took back to 0.002 dB or less. The switches are
+  not in, because of the operating points (Power-down through the pins). The power-down
+  current with every pin counted fell from 6.27 uA to 0.092 uA, with Rf
+  switched at the time.
+- **With the OTA outputs left free, the power-down bench read 0.97 uA**
+  (supply at ff_hot, baseband 0.2 V above the demodulator). The outputs
+  charge towards the baseband's common mode through Rf with a time
+  constant of about 10 us, which drew 0.42 uA a baseband pin in the
+  window 4 to 7 us after the supplies came up, and 0.65 uA before it. A
+  long sleep leaves the outputs at that level, so a bench switch now holds
+  them there for the first 2 us and lets go. The same run then read
+  0.130 uA, 0.002 uA of it from the baseband pins.
 - **The active supply deck stopped at 1.69 us with pd released at
   1.5 us,** on a time step too small. The same release at 2 us, as in the
   wakeup bench, runs clean.
@@ -578,6 +588,33 @@ Three findings are kept here because they hold at the locked corners too:
   it 539 mV low and still moving 207 mV in 10 us. With the faster
   common-mode loop the points start from zero again and run 80 and 90 us
   instead of 250 and 260 us.
+
+### Power-down through the pins
+
+The supply bench counts both supplies and every pin source in power-down,
+each pin through 1 kOhm, with the baseband common mode 0.2 V above and below
+the demodulator's vdd/2 (supply at ff_hot, extracted core). Each attempt to
+open every DC path from the signal pins broke the loop bench's transient
+operating points.
+
+- **Attempt 1, Rf switched at its output end (4 um and 8 um) and the
+  feedback amplifier's strings switched at both ends:** 0.092 uA, but the
+  loop bench's CLOSE points failed at ff_hot (time step too small, every
+  node NaN).
+- **Attempt 2, Rf switched with 1 um and 2 um:** the first CLOSE point at
+  ss_cold ran past 10 minutes on the extracted core, against about
+  1 minute in the release.
+- **Attempt 3, OTA outputs left free and the strings switched:** 0.130 uA,
+  and the CLOSE points passed at ss_cold, but in the clean-clone run the
+  first CLOSE point at tt and one of eight at ff_hot failed, with trouble
+  reported at the pd level shifter. The same tt point with the release's
+  feedback amplifier converged in 45 s.
+
+The OTA outputs stay free, so Rf carries no current, and the strings are
+not switched. The path from inp through Rin, Rfb and the feedback
+amplifier's string to fbp remains, about 1.5 uA a pin side at ff_hot, and
+the power-down row stays in signoff/pending until a switch is found that
+the closed core's operating point tolerates.
 
 ### Key-up
 
