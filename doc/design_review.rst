@@ -319,11 +319,10 @@ The review cases at the slow and fast corners are listed under R15.
        summing nodes, so a baseband source and a demodulator that hold
        their common mode push current into the macro, which the supply
        bench did not count.
-     - Nothing parks the OTA outputs in power-down any more, so Rf carries
-       no current. A thick-oxide switch at Rf's output end was drawn first,
-       but it made the closed core's transient operating points fail at
-       ss_cold and ff_hot (design notes). The datasheet gives the pins'
-       power-down state.
+     - Open. Rf switched at its output end, and the OTA outputs left free
+       instead, each cut the path, but each made the closed core's
+       transient operating points fail in the loop bench (design notes,
+       Power-down through the pins).
      - ``supply`` at ff_hot runs the kit-cell macro asleep with every input
        pin driven through 1 kOhm, and counts both supplies and every pin
        source by its magnitude (row ``pd_current``).
@@ -352,13 +351,13 @@ The review cases at the slow and fast corners are listed under R15.
      - low
      - The error amplifier reached 72.9 MHz at ss_cold against a 10 MHz
        floor, and about 0.5 mA of the active current did no work.
-     - The OTA's input pair runs at 80 uA a side (was 120 uA), its
-       current falls from 552 to 393 uA at tt (schematic, block bench
-       ``ea_ota_ac``), and the degeneration goes from 38 to 55 um to keep k.
-       The open-loop gain of 66 dB against the 2 MOhm Rf load sets the
-       floor of the main transconductance, so the bandwidth with Cf out
-       stays near 90 MHz. The feedback amplifier is resized with the phase
-       rotator.
+     - Open. The OTA resized to 80 uA a side (552 to 393 uA at tt,
+       schematic, block bench ``ea_ota_ac``, degeneration 38 to 55 um to
+       keep k) was taken out with the power-down repairs, after the
+       clean-clone loop bench failed a CLOSE point at tt with both in. The
+       open-loop gain of 66 dB against the 2 MOhm Rf load sets the floor of
+       the main transconductance, so the bandwidth with Cf out would stay
+       near 90 MHz.
      - ``loop`` at every corner, ``supply`` at tt, and the block benches
        ``ea_ota_ac`` and ``ea_noise`` (noise before and after in the
        datasheet).

@@ -355,11 +355,11 @@ def placement(devices):
     cascode_p, cascode_n = split("Mpc_p", 2), split("Mpc_n", 2)
 
     # interleave the sinks and their references
-    sinks = [("dummy", 1, 4.0, 1.0), ("Msink_p", 1), ("Msinkc_n", 1), ("Msinkc_p", 1),
+    sinks = [("dummy", 1, 8.0, 1.0), ("Msink_p", 1), ("Msinkc_n", 1), ("Msinkc_p", 1),
              ("Msink_n", 1), ("Mbsd", 1), ("Msink_n", 1), ("Msinkc_p", 1),
-             ("Msinkc_n", 1), ("Msink_p", 1), ("dummy", 1, 4.0, 1.0), ("Mcm_nd", 2)]
-    sink_cascodes = [("dummy", 1, 5.0, 1.5), ("Mnc_p", 2), ("Mnc_n", 2), ("Mbsc", 1),
-                     ("Mcm_ndc", 2), ("Mnc_n", 2), ("Mnc_p", 2), ("dummy", 1, 5.0, 1.5),
+             ("Msinkc_n", 1), ("Msink_p", 1), ("dummy", 1, 8.0, 1.0), ("Mcm_nd", 2)]
+    sink_cascodes = [("dummy", 1, 10.0, 1.5), ("Mnc_p", 2), ("Mnc_n", 2), ("Mbsc", 1),
+                     ("Mcm_ndc", 2), ("Mnc_n", 2), ("Mnc_p", 2), ("dummy", 1, 10.0, 1.5),
                      ("Mbcd", 1)]
 
     # mirror the sense pairs and interleave the vbn family in 4 um fingers
@@ -371,8 +371,8 @@ def placement(devices):
              ("Mcm_tb", 2, 4.0), ("Maux_tn", 2, 4.0), tail, ("dummy", 1, 4.0, 1.0)]
 
     # put both input pairs in common centroid, inside the ring with the switches
-    switches = [("Mon_pn", 2), ("Msh_pn", 1), ("Mpd_bn", 1),
-                ("Mpd_bs", 1), ("Mpd_bnc", 1), ("Mpd_cmfb", 1),
+    switches = [("Mon_pn", 2), ("Msh_pn", 1), ("Mpd_outp", 1), ("Mpd_bn", 1),
+                ("Mpd_bs", 1), ("Mpd_bnc", 1), ("Mpd_cmfb", 1), ("Mpd_outn", 1),
                 ("Msh_nn", 1), ("Mon_nn", 2)]
     inputs = [("dummy", 2, 10.0, 1.0), main_p, main_n, main_n, main_p,
               aux_p, aux_n, aux_n, aux_p,
@@ -381,8 +381,8 @@ def placement(devices):
     # interleave the PMOS sources with the ib mirror, then the cascodes and loads
     sources = [("dummy", 1, 10.0, 1.0), source_p, source_n, ("Mib", 1), ("Mbn", 1),
                ("Mbs", 1), ("Mbc", 1), ("Mbn", 1), source_n, source_p, ("dummy", 1, 10.0, 1.0)]
-    cascodes = [("dummy", 1, 8.0, 0.6), cascode_p, cascode_n, ("Mibc", 2),
-                cascode_n, cascode_p, ("dummy", 1, 8.0, 0.6)]
+    cascodes = [("dummy", 1, 8.0, 0.45), cascode_p, cascode_n, ("Mibc", 2),
+                cascode_n, cascode_p, ("dummy", 1, 8.0, 0.45)]
     loads = [("dummy", 1, 10.0, 1.0), ("Mcm_d", 1), ("Mcm_m", 1), ("Mcm_r", 2), ("Mcm_m", 1),
              ("Mcm_d", 1), ("dummy", 1, 10.0, 1.0),
              ("Mbpd", 1), ("Mpd_ib", 1), ("Mpd_bpc", 1), ("Mpd_cmd", 1),

@@ -20,35 +20,35 @@ XMbcd vbnc vbnc vss vss sg13_hv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMbp vbpc vbn vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; NMOS unit, 10 uA
 XMbpd vbpc vbpc vdd vdd sg13_hv_pmos w=2u l=1.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; weak diode sets source Vds near 0.45 V
 
-* main input pair, 80 uA per side
-XMin_p fold_n inp tail vss sg13_hv_nmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u ; wide for gm 1.4 mS at low current, A0 66 dB against the 2 MOhm Rf load
+* main input pair, 120 uA per side
+XMin_p fold_n inp tail vss sg13_hv_nmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u ; gm 1.8 mS for A0 against the 2 MOhm Rf load
 XMin_n fold_p inn tail vss sg13_hv_nmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u ; matches XMin_p
-XMtail tail vbn vss vss sg13_hv_nmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u ; 16 units, 160 uA
+XMtail tail vbn vss vss sg13_hv_nmos w=96u l=1u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u ; 24 units, 240 uA
 
 * auxiliary pair at 1/30 of the main transconductance
 * Rdeg sets the ratio, so the transconductance tracks the constant-gm bias over the corners.
-XMaux_p fold_n auxp aux_sp vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; gm 0.24 mS, large next to 1/Rdeg (70 uS)
+XMaux_p fold_n auxp aux_sp vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; gm 0.24 mS, small next to 1/Rdeg
 XMaux_n fold_p auxn aux_sn vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; matches XMaux_p
-XRdeg_p aux_sp aux_mid vss rppd w=1u l=55u ; 14 kOhm, 1/30 ratio at tt
-XRdeg_n aux_mid aux_sn vss rppd w=1u l=55u ; matches XRdeg_p
-XMaux_tp aux_sp vbn vss vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 20 uA, over twice the 8 uA swing at 0.3 V
+XRdeg_p aux_sp aux_mid vss rppd w=1u l=38u ; 2 x 12 kOhm, 1/30 ratio at tt
+XRdeg_n aux_mid aux_sn vss rppd w=1u l=38u ; matches XRdeg_p
+XMaux_tp aux_sp vbn vss vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 20 uA, twice the 7 uA swing at 0.3 V
 XMaux_tn aux_sn vbn vss vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; matches XMaux_tp
 
-* PMOS sources at the folding nodes, 140 uA each
-XMsrc_p fold_p ib vdd vdd sg13_hv_pmos w=140u l=1u ng=14 as=29.6p ad=26.6p ps=165.92u pd=145.32u ; 14 units
-XMsrc_n fold_n ib vdd vdd sg13_hv_pmos w=140u l=1u ng=14 as=29.6p ad=26.6p ps=165.92u pd=145.32u ; 14 units
+* PMOS sources at the folding nodes, 220 uA each
+XMsrc_p fold_p ib vdd vdd sg13_hv_pmos w=220u l=1u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u ; 22 units
+XMsrc_n fold_n ib vdd vdd sg13_hv_pmos w=220u l=1u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u ; 22 units
 
-* PMOS cascodes, 40 uA each
-XMpc_p outp vbpc fold_p vdd sg13_hv_pmos w=32u l=0.6u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; 0.6u for A0, short enough for a folding pole near 3 x UGB
-XMpc_n outn vbpc fold_n vdd sg13_hv_pmos w=32u l=0.6u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; matches XMpc_p
+* PMOS cascodes, 80 uA each
+XMpc_p outp vbpc fold_p vdd sg13_hv_pmos w=64u l=0.45u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; short l keeps the folding pole near 3 x UGB
+XMpc_n outn vbpc fold_n vdd sg13_hv_pmos w=64u l=0.45u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; matches XMpc_p
 
 * NMOS cascode sinks, half fixed and half from the common-mode loop
-XMnc_p outp vbnc sink_p vss sg13_hv_nmos w=20u l=1.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; long l for rout
-XMnc_n outn vbnc sink_n vss sg13_hv_nmos w=20u l=1.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; matches XMnc_p
-XMsink_p sink_p vbs vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 2 units, 20 uA
-XMsink_n sink_n vbs vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 2 units, 20 uA
-XMsinkc_p sink_p cmfb_in vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 1:1 copy of XMcm_nd, 20 uA
-XMsinkc_n sink_n cmfb_in vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 1:1 copy of XMcm_nd, 20 uA
+XMnc_p outp vbnc sink_p vss sg13_hv_nmos w=40u l=1.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; long l for rout
+XMnc_n outn vbnc sink_n vss sg13_hv_nmos w=40u l=1.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; matches XMnc_p
+XMsink_p sink_p vbs vss vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 4 units, 40 uA
+XMsink_n sink_n vbs vss vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 4 units, 40 uA
+XMsinkc_p sink_p cmfb_in vss vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 2 x XMcm_nd, 40 uA
+XMsinkc_n sink_n cmfb_in vss vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 2 x XMcm_nd, 40 uA
 
 * common-mode sense, each output against vcm
 XMcm_ap cm_d outp cm_ta vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; wide for loop gain and matching
@@ -74,10 +74,8 @@ XMpd_bs vbs pd_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.6
 XMpd_bnc vbnc pd_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; minimum switch, static gate
 XMpd_cmfb vcmfb pd_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; minimum switch, static gate
 
-* outputs left free in power-down
-* Nothing parks the outputs, so that Rf, which joins them to the summing nodes, carries no current
-* from the baseband source or the demodulator while the macro sleeps. Every device on the outputs is
-* then cut off, and they settle near the inputs' common mode. A thick-oxide switch in series with Rf
-* made the transient operating points of the closed core fail at ss_cold and ff_hot.
+* outputs parked low in power-down
+XMpd_outp outp pd_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, adds little output capacitance
+XMpd_outn outn pd_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, adds little output capacitance
 
 .ends ea_ota

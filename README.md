@@ -227,11 +227,10 @@ demodulator's offset at the step in force.
 | HOLD | 5 | on in the first cycle, then parked | open | out | 0 |
 | CLOSE | until pd | parked | open | in | 1 |
 
-In OFF the OTA's outputs are left free rather than parked, so that Rf,
-which joins them to the summing nodes, carries no current from the
-baseband source or the demodulator. The path from inp through Rin, Rfb and
-the feedback amplifier's string to fbp is still open to DC in power-down,
-and the power-down row is listed in `signoff/pending`.
+In OFF the baseband and demodulator pins still drive current through Rf
+into the parked OTA outputs and through the feedback amplifier's string,
+and the power-down row is listed in `signoff/pending` with the repairs
+tried.
 
 With cal_en low the sequencer goes from BIAS to CLOSE and the hold nodes stay
 at the reference.

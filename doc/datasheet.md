@@ -88,12 +88,12 @@ started, which happens near 2 V, so a wake-up during a supply ramp would take
 its null with the amplifier out of its range.
 
 In power-down every current source has a series switch, every bias gate is
-pulled to its rail and the reference divider is cut. The error amplifier's
-outputs are left free, so Rf carries no current. One DC path remains: from
-inp and inn through Rin, Rfb and the feedback amplifier's string to fbp and
-fbn, about 1.5 uA a pin side at ff_hot when the baseband's common mode sits
-0.2 V away from the demodulator's, which is over the power-down limit and
-open (design review R44). The clock may keep
+pulled to its rail and the reference divider is cut. Two DC paths from the
+signal pins remain: from inp and inn through Rin and Rf into the error
+amplifier's outputs, which are parked at vss, and from inp through Rin, Rfb
+and the feedback amplifier's string to fbp. With the baseband's common mode
+0.2 V away from the demodulator's they carry several uA at ff_hot, over the
+power-down limit, and are open (design review R25 and R44). The clock may keep
 running, because pd holds the sequencer's clock high at the pin's OR gate.
 The sequencer's supply is switched off and clamped to vss, and always-on
 gates hold its outputs at their OFF levels. pd high returns every state to
@@ -104,9 +104,9 @@ The pins in power-down:
 
 | pin | state in power-down |
 |---|---|
-| inp, inn | through Rin, the summing nodes, Rfb and the feedback amplifier's string (about 130 kOhm) to fbp and fbn, and to no rail |
-| fbp, fbn | the same path from inp and inn |
-| outp, outn | free, and settle at the baseband's common mode through Rf (2 MOhm) with a time constant of about 10 us |
+| inp, inn | through Rin and Rf into the parked OTA outputs, and through Rfb and the feedback amplifier's string to fbp and fbn |
+| fbp, fbn | the feedback amplifier's string, to the path above |
+| outp, outn | parked at vss |
 | ready | low |
 | pd, clk, cal_en, gain[1:0] | gate inputs on vdd_digital, and clk may keep running |
 
@@ -276,16 +276,16 @@ checks that the kit's rppd resistor makes noise: a lone 10 kOhm segment gives
 1.00 times 4kTR. The hold capacitors' kT/C is sampled once a wake-up and
 reaches the input divided by 1/k, so it is not in this figure.
 
-| figure | before the resize | after the resize |
+| figure | error amplifier as placed | with the input pair at 80 uA a side |
 |---|---|---|
 | input-referred density at 10 kHz | 80.8 nV/rtHz | 81.4 nV/rtHz |
 | input-referred density at 100 kHz | 57.3 nV/rtHz | 57.6 nV/rtHz |
 | input-referred noise, 100 Hz to 1 MHz | 65.4 uV rms | 66.0 uV rms |
 | OTA current (block bench ea_ota_ac) | 552 uA | 393 uA |
 
-The resize runs the input pair at 80 uA a side instead of 120 uA. The
-input-referred noise is set mostly by the 40 kOhm input and feedback
-resistors, so it rises by about 1%.
+The resized amplifier is not in this release (design review R28 in
+signoff/pending). The input-referred noise is set mostly by the 40 kOhm
+input and feedback resistors, so the resize would raise it by about 1%.
 
 ## Electrical characteristics
 
@@ -347,7 +347,7 @@ cell).
 
 | cell | area | own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| ea | 82,740 um2 | auxiliary to main transconductance, 0.027 to 0.041 | 0.0334 | 0.0298 | 0.0378 |
+| ea | 83,128 um2 | auxiliary to main transconductance, 0.027 to 0.041 | 0.0337 | 0.0305 | 0.0375 |
 | ost | 48,441 um2 | Gm, 3.4 to 4.6 uS | 3.98 uS | 3.67 uS | 4.35 uS |
 | hold_switch | 1,365 um2 | both hold nodes' leakage, at most 1.48 pA | 0.039 pA | 0.003 pA | 0.89 pA |
 | hold_cap | 34,705 um2 | each node against four schematic units, within 2% | 0.64% | 0.58% | 0.71% |
@@ -382,7 +382,7 @@ is turned into a smooth state between 0 and 1 around half of vlogic.
 
 | part | model | parameters |
 |---|---|---|
-| ea_ota | transconductance of the summing nodes plus aux_ratio times the crossed hold pair, a second pole, output current limited by tanh to the tail current, output conductance and capacitance to vcm, a soft differential output limit, outputs pulled low in power-down (the circuit now leaves them free, which the model does not follow yet) | gm, aux_ratio, fp2, isat, gout, cout, vlim |
+| ea_ota | transconductance of the summing nodes plus aux_ratio times the crossed hold pair, a second pole, output current limited by tanh to the tail current, output conductance and capacitance to vcm, a soft differential output limit, outputs pulled low in power-down | gm, aux_ratio, fp2, isat, gout, cout, vlim |
 | ea_network | Rin and Rfb onto the opposite summing node, Rf, Cf behind its connect and discharge switches | rin, rfb, rf, cf, r_cfon, r_cfsh |
 | ost | transconductance of the OTA output with a tanh limit, output conductance and capacitance, a soft output limit, parked at vcm when disabled | gm_ost, isat_ost, gout_ost, c_ost, vlim_ost, r_park_ost |
 | hold_switch, hold_cap | sampling switch, precharge to vcm, power-down short, hold capacitors, leakage to vcm | r_switch, r_precharge, r_short, c_hold, g_leak |

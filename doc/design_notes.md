@@ -565,9 +565,10 @@ Three findings are kept here because they hold at the locked corners too:
   charge towards the baseband's common mode through Rf with a time
   constant of about 10 us, which drew 0.42 uA a baseband pin in the
   window 4 to 7 us after the supplies came up, and 0.65 uA before it. A
-  long sleep leaves the outputs at that level, so a bench switch now holds
-  them there for the first 2 us and lets go. The same run then read
-  0.130 uA, 0.002 uA of it from the baseband pins.
+  long sleep leaves the outputs at that level, so a bench switch held them
+  there for the first 2 us and let go. The same run then read 0.130 uA,
+  0.002 uA of it from the baseband pins. With the outputs parked again the
+  bench switch is gone.
 - **The active supply deck stopped at 1.69 us with pd released at
   1.5 us,** on a time step too small. The same release at 2 us, as in the
   wakeup bench, runs clean.
@@ -579,9 +580,7 @@ Three findings are kept here because they hold at the locked corners too:
   point at ss_cold still ran past 10 minutes, against about 1 minute in
   the release. The same point converged in seconds with the switch
   removed, and a switch in the middle of Rf or of one device type alone
-  failed like the first. The switch is gone, and the OTA outputs are no
-  longer parked at vss in power-down, so Rf carries no current from the
-  pins while the macro sleeps.
+  failed like the first. The switch is gone.
 - **Nodesets on the hold pair did not shorten the loop bench's SAMPLE
   points** (tt, extracted core). With the supplies ramped from zero, the
   pair at vdd/2 discharged through the switch's junctions, and 40 us left
@@ -610,11 +609,12 @@ operating points.
   reported at the pd level shifter. The same tt point with the release's
   feedback amplifier converged in 45 s.
 
-The OTA outputs stay free, so Rf carries no current, and the strings are
-not switched. The path from inp through Rin, Rfb and the feedback
-amplifier's string to fbp remains, about 1.5 uA a pin side at ff_hot, and
-the power-down row stays in signoff/pending until a switch is found that
-the closed core's operating point tolerates.
+With the strings no longer switched, the free outputs and the resized OTA
+still failed one CLOSE point at tt in the next clean-clone run (6.29 uA in
+power-down). Both were taken out, and the core is the release's error
+amplifier and feedback amplifier with the transconductor's common-mode
+repair. The power-down row stays in signoff/pending until a cut is found
+that the closed core's operating point tolerates.
 
 ### Key-up
 
@@ -656,7 +656,7 @@ the end of SAMPLE, and the row stays in signoff/pending until then.
 
 ### Error amplifier current
 
-The OTA's input pair now runs at 80 uA a side, and its current falls from
+With its input pair at 80 uA a side the OTA's current fell from
 552 uA to 393 uA at tt (block bench ea_ota_ac, schematic). The bandwidth
 with Cf out stays at 85 to 95 MHz instead of the 42 MHz aimed at, because
 the open-loop gain of 66 dB against the 2 MOhm Rf load needs a main
@@ -665,5 +665,6 @@ transconductance of about 1.2 mS. Smaller steps were tried on the schematic:
 OTA's margin to 67.6 degrees with 66.2 dB at tt only, and a 3 um NMOS
 cascode gave 65.2 dB at ff_hot. The PMOS cascodes are 0.6 um long, because
 0.45 um gave 65.9 dB at ff_hot on the extracted cell. The degeneration is
-55 um instead of 38 um, which keeps k at 0.0298 to 0.0378 on the extracted
-cell.
+55 um instead of 38 um, which kept k at 0.0298 to 0.0378 on the extracted
+cell. The resize was taken out with the power-down repairs (Power-down
+through the pins) and is listed in signoff/pending.
