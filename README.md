@@ -28,7 +28,10 @@ One macro is one channel. The Q channel is a second copy.
 ## Results
 
 Every figure below but the power-down current is from `signoff run
-signoff/emmloop.toml`, the run that `make test` makes, in ngspice. The drawn
+signoff/emmloop.toml` on a clean clone of the previous release (02705f5),
+in ngspice. The table has not been rerun for the transconductor's
+common-mode repair and the new benches of this release, whose open rows are
+listed in `signoff/pending`. The drawn
 cells (ea with its network, ost, hold_switch and hold_cap) are simulated
 from their extracted layouts, capacitance only. bias, fbamp, level_shift and
 the kit cells around the sequencer stay schematic, with junction areas and
