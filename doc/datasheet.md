@@ -121,8 +121,8 @@ the synthesized cells, which is not a bench of the project.
 
 | figure | limit | result | corner | source |
 |---|---|---|---|---|
-| active supply current | 2 mA | 1.10 mA | tt | sign-off run, supply bench, extracted core |
-| power-down current, both supplies | 1 uA | 0.087 uA | ff_hot | sign-off run, supply bench, extracted core, sequencer as kit cells |
+| active supply current | 2 mA | 1.10 mA | tt | previous release's sign-off run, supply bench, extracted core |
+| power-down current, both supplies and every pin | 1 uA | 7.15 uA, not met | ff_hot | `signoff sim signoff/emmloop.toml supply --corner ff_hot` on this release, extracted core, sequencer as kit cells |
 
 The power-down figure is taken from a macro that stays powered down from
 its power-up, with the clock running. After a wake-up the current from vdd
@@ -261,7 +261,8 @@ level at the OTA output. The design notes give each attempt.
 
 | figure | limit | result | corner | source |
 |---|---|---|---|---|
-| key-up peak after ready, input-referred | 1 mV | KEYUP_WORST | KEYUP_CORNER | sign-off run, wakeup bench (keyup_peak_mv), extracted core |
+| key-up peak after ready, input-referred | 1 mV | 3.93 mV, not met | tt | `signoff sim signoff/emmloop.toml wakeup --corner tt` on this release, extracted core |
+| key-up peak after ready, input-referred | 1 mV | 4.29 mV, not met | ss_cold | previous release's sign-off run (same Cf network), extracted core |
 
 The bench loop's modulator follows ready with a 0.5 us ramp, and the figure
 above is taken with it.
