@@ -312,7 +312,13 @@ The review cases at the slow and fast corners are listed under R15.
        of the extracted blocks at the same corner.
      - ``wakeup`` prints ``hold_cm_mv`` at every corner (row ``hold_cm``,
        10 mV). ``drift`` at ff_hot (row ``drift``) prints the common mode,
-       k, the hold capacitance and each node's leakage.
+       k, the hold capacitance and each node's leakage. The extracted
+       hold_switch gives its shorted PMOS dummies as = 0 and ps = 0. The
+       kit's sg13_hv_pmos wrapper (sg13g2_moshv_mod.lib) then computes
+       both diffusions from w, ng and its z1 and z2, which for the 0.8 um
+       dummies gives 0.272 um2 and 2.28 um each, the schematic's
+       values, so no diffusion is left out of the leakage (checked by
+       reading the wrapper and the netlist that signoff extracts).
    * - R25
      - high
      - In power-down the OTA outputs sit at vss and Rf joins them to the
