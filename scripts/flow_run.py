@@ -19,16 +19,30 @@ PLATFORM = "ihp-sg13g2"
 DESIGN = "sequencer"
 CORES = 2
 DERATE = {"early": 0.95, "late": 1.05}
-SETUP_CORNER = "slow"
-HOLD_CORNER = "fast"
 
-# The stages run in order. make lvs is left out: the platform names no LVS
-# deck, so the target only writes a placeholder and compares nothing.
-STAGES = ["synth", "floorplan", "place", "cts", "route", "finish", "drc"]
+# figure names of the four slacks by path type and corner
+SLACKS = {
+    "setup_slack_ns": ("max", "slow"),
+    "setup_slack_fast_ns": ("max", "fast"),
+    "hold_slack_slow_ns": ("min", "slow"),
+    "hold_slack_ns": ("min", "fast"),
+}
 
-# Density and coverage rules of the DRC deck apply to the whole chip after
-# fill, so they are reported but not counted on this block.
-CHIP_RULES = re.compile(r"density|coverage", re.IGNORECASE)
+# The stages run in order. make drc is left out, because the platform points
+# it at its minimal deck, and the kit's own DRC runs after finish instead.
+# make lvs is left out too: the platform names no LVS deck, so the target
+# writes only a placeholder line and compares nothing.
+STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
+
+KIT_DRC = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py")
+DRC_DIR = "kit_drc"
+
+# The global density rules are met by fill on the whole chip, so they are
+# printed but not counted on this block.
+CHIP_RULES = {"AFil.g", "GFil.g", "M1.j", "M2.j", "M3.j", "M4.j", "M5.j", "TM1.c", "TM2.c"}
+
+# one rule of each deck that the kit's runner merges into its report
+DECK_RULES = {"main": "M1.a", "extra": "LU.a", "antenna": "Ant.a", "density": "M1.j"}
 
 SLACK_LINE = re.compile(r"^\s*(\S+)\s+slack\s+\((MET|VIOLATED)\)\s*$")
 
@@ -111,7 +125,7 @@ def route_metrics(metrics_text):
 
 
 def drc_items(lyrdb_text):
-    """Counted and chip-level items of a KLayout DRC report."""
+    """Counted and chip-level items of the kit's merged KLayout DRC report."""
     try:
         database = ElementTree.fromstring(lyrdb_text)
     except ElementTree.ParseError as error:
@@ -121,17 +135,18 @@ def drc_items(lyrdb_text):
     if database.tag != "report-database" or categories is None or items is None:
         raise FlowError("DRC report: no categories or items")
 
-    descriptions = {}
-    for category in categories.iter("category"):
-        descriptions[category.findtext("name", "").strip()] = category.findtext("description", "")
+    rules = {category.findtext("name", "").strip().strip("'") for category in categories.iter("category")}
+    for deck, rule in DECK_RULES.items():
+        if rule not in rules:
+            raise FlowError(f"DRC report: no rule {rule}, so the kit's {deck} rules did not run")
 
     counted = 0
     chip = 0
     for item in items.findall("item"):
         name = item.findtext("category", "").strip().strip("'")
-        if name not in descriptions:
+        if name not in rules:
             raise FlowError(f"DRC report: item of unknown rule {name!r}")
-        if CHIP_RULES.search(descriptions[name]):
+        if name in CHIP_RULES:
             chip += 1
         else:
             counted += 1
@@ -150,17 +165,16 @@ def figures(reports, logs, results):
 
     # count violations
     route = route_metrics(read_text(logs / "5_2_route.json"))
-    drc, chip = drc_items(read_text(reports / "6_drc.lyrdb"))
+    drc, chip = drc_items(read_text(reports / DRC_DIR / f"6_final_{DESIGN}_full.lyrdb"))
     print(f"routing DRC {route['routing']}, antenna nets {route['antenna']}, "
-          f"DRC {drc} (chip-level density rules not counted: {chip})", file=sys.stderr)
+          f"kit DRC {drc} (global density markers not counted: {chip})", file=sys.stderr)
 
     # read the corner slacks
     paths = read_text(reports / "6_corner_slack.rpt")
-    return {
-        "violations": route["routing"] + route["antenna"] + drc,
-        "setup_slack_ns": worst_slack(paths, "max", SETUP_CORNER),
-        "hold_slack_ns": worst_slack(paths, "min", HOLD_CORNER),
-    }
+    values = {"violations": route["routing"] + route["antenna"] + drc, "drc_violations": drc}
+    for name, (path_type, corner) in SLACKS.items():
+        values[name] = worst_slack(paths, path_type, corner)
+    return values
 
 
 # Flow
@@ -200,7 +214,31 @@ def run_flow(run_dir, cores):
     print(f"flow: done in {time.monotonic() - started:.0f} s", file=sys.stderr)
 
     tail = Path(PLATFORM) / DESIGN / "base"
-    return work / "reports" / tail, work / "logs" / tail, work / "results" / tail
+    reports, logs, results = work / "reports" / tail, work / "logs" / tail, work / "results" / tail
+    run_drc(results / "6_final.gds", reports / DRC_DIR, run_dir / "drc.log")
+    return reports, logs, results
+
+
+def run_drc(gds, drc_dir, log_path):
+    """The kit's main, extra, antenna and density rules on the final GDS, on one core."""
+    runner = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_DRC
+    if not runner.is_file():
+        raise FlowError(f"no DRC runner at {runner}")
+    if drc_dir.exists():
+        shutil.rmtree(drc_dir)
+    drc_dir.mkdir(parents=True)
+    command = [sys.executable, str(runner), f"--path={gds}", f"--run_dir={drc_dir}",
+               f"--topcell={DESIGN}", "--antenna", "--density_thr=1"]
+
+    started = time.monotonic()
+    print("flow: kit DRC", file=sys.stderr, flush=True)
+    with open(log_path, "w") as log:
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+
+    # The runner exits with 1 when it finds markers, which the report counts.
+    if result.returncode not in (0, 1):
+        raise FlowError(f"kit DRC exited with {result.returncode}, see {log_path}")
+    print(f"flow: kit DRC done in {time.monotonic() - started:.0f} s", file=sys.stderr)
 
 
 def main(argv=None):
