@@ -26,8 +26,9 @@ XMin_n fold_p inn tail vss sg13_hv_nmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=2
 XMtail tail vbn vss vss sg13_hv_nmos w=96u l=1u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u ; 24 units, 240 uA
 
 * auxiliary pair at 1/30 of the main transconductance
-* Rdeg sets the ratio, so the transconductance tracks the constant-gm bias over the corners.
-XMaux_p fold_n auxp aux_sp vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; gm 0.24 mS, small next to 1/Rdeg
+* Each side gives 1/(Rdeg + 1/gm), about 62 uS at tt. 1/gm is about a third of Rdeg, so Rdeg
+* makes up three quarters of the pair's 1/Gm and the device's own gm the rest.
+XMaux_p fold_n auxp aux_sp vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; gm 0.24 mS, about three times 1/Rdeg (85 uS)
 XMaux_n fold_p auxn aux_sn vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; matches XMaux_p
 XRdeg_p aux_sp aux_mid vss rppd w=1u l=38u ; 2 x 12 kOhm, 1/30 ratio at tt
 XRdeg_n aux_mid aux_sn vss rppd w=1u l=38u ; matches XRdeg_p
