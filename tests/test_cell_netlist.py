@@ -17,7 +17,7 @@ EXPECTED = [
     ".subckt small_cells clk reset_n enable q_0 q_1 VDD VSS",
     "x1 q_0 clk n8 reset_n VDD VSS sg13g2_dfrbpq_1",
     "x2 q_1 clk VSS reset_n VDD VSS sg13g2_dfrbpq_1",
-    "x3 n8 enable n7 VDD VSS sg13g2_nand2_1",
+    "x3 n8 enable n7 VDD VSS demo_nand2",
     "x4 n7 VDD VSS sg13g2_tiehi",
     ".ends small_cells",
 ]
@@ -43,7 +43,7 @@ def cells(netlist):
 
 def test_library_order_across_lines(library):
     assert library["sg13g2_dfrbpq_1"] == ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]
-    assert library["sg13g2_nand2_1"] == ["Y", "A", "B", "VDD", "VSS"]
+    assert library["demo_nand2"] == ["Y", "A", "B", "VDD", "VSS"]
 
 
 def test_known_netlist(netlist, library):
@@ -57,7 +57,7 @@ def test_pins_by_name_not_position(netlist, library):
 
 
 def test_missing_cell_fails(netlist, library):
-    cells(netlist)["gate"]["type"] = "sg13g2_nand2_4"
+    cells(netlist)["gate"]["type"] = "demo_nand3"
     with pytest.raises(cell_netlist.NetlistError, match="not in the library"):
         convert(netlist, library)
 

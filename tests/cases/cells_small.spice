@@ -1,10 +1,10 @@
-* three kit-like cells in the kit's own pin order
+* a made-up gate and two port lists in the kit's pin order
 
-.subckt sg13g2_nand2_1 Y A B VDD VSS
-XN0 net1 B VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
-XN1 Y A net1 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
-XP0 Y B VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1
-XP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1
+.subckt demo_nand2 Y A B VDD VSS
+* resistor-loaded stack, for the parser only
+RL Y VDD 100k
+MNA Y A stack VSS nch_demo w=2u l=0.5u
+MNB stack B VSS VSS nch_demo w=2u l=0.5u
 .ends
 
 .subckt sg13g2_dfrbpq_1 Q CLK D
