@@ -6,7 +6,7 @@ specification and the locked limits, with each failing case worked by hand
 from the plan's own numbers. A second reading of the plan added the cases S1
 to S3, a review of the first cut added R11 to R16, and a review of the
 revised plan added R17 to R19. A review of the sequencer's switched supply
-added R20 to R23, of which R20 to R22 are open. A review of the release added R24 to R29,
+added R20 to R23, of which R20 to R22 are open. A review of the release added R24 to R40,
 and a review of the second release's plan added R43 and R44, which this table
 also holds. The table gives each case, the fix taken and the test or run that
 covers it now, by bench name.
@@ -369,6 +369,46 @@ The review cases at the slow and fast corners are listed under R15.
        range, in which every row holds, and the wider range of the null.
      - ``make offset-range`` outside CI. The sampling loop's crossover at
        each corner is printed by ``loop`` as ``sample_crossover_khz``.
+   * - R35
+     - medium
+     - The flow judged setup at the slow corner and hold at the fast corner
+       only, and counted violations with the platform's minimal DRC deck
+       (79 rule outputs against 493 in the maximal one) without saying so.
+     - The flow script reports and judges setup and hold at both corners,
+       and checks the routed layout with the kit's DRC runner (main and
+       extra rules, antenna and density rules), of which only the nine
+       global density rules are left out of the count. The README and the
+       datasheet name the deck and these exclusions.
+     - ``flow`` prints ``setup_slack_ns``, ``setup_slack_fast_ns``,
+       ``hold_slack_slow_ns``, ``hold_slack_ns`` and ``drc_violations``
+       (rows ``setup_slack``, ``setup_slack_fast``, ``hold_slack_slow``,
+       ``hold_slack``, ``flow_drc`` and ``flow_violations``).
+       ``signoff sim signoff/emmloop.toml flow`` at f410512 gave 78.77,
+       79.34, 0.363 and 0.115 ns and no marker, in 4.2 minutes. Unit tests
+       in ``tests/test_flow_run.py``.
+   * - R37
+     - low
+     - The design notes said their figures were from schematic runs, but
+       many are extracted or from the flow, and the README's results table
+       gave no view per row.
+     - Each figure of the design notes gives its view and run, beside it or
+       at the head of its section, and says so where the repository does
+       not record the run. The README's table has a view column and names
+       the run of each group of rows.
+     - Reading the documents.
+   * - R38
+     - low
+     - The error amplifier's netlist called the auxiliary pair's gm of
+       0.24 mS small next to 1/Rdeg, which is about 85 uS.
+     - The comment now gives each side as 1/(Rdeg + 1/gm), about 62 uS at
+       tt, with Rdeg three quarters of it. No device changed.
+     - Reading ``spice/ea_ota.spice``.
+   * - R39
+     - low
+     - A unit test case held a trimmed copy of a kit cell.
+     - The case holds a made-up gate, demo_nand2, and the test checks the
+       same conversion with it.
+     - Reading ``tests/cases/cells_small.spice``; ``tests/test_cell_netlist.py``.
    * - R43
      - high
      - Holding only Cf's summing-node plate would leave the OTA driving

@@ -27,47 +27,55 @@ One macro is one channel. The Q channel is a second copy.
 
 ## Results
 
-Every figure below but the power-down current is from `signoff run
-signoff/emmloop.toml` on a clean clone of the previous release (02705f5),
-in ngspice. The table has not been rerun for the transconductor's
-common-mode repair and the new benches of this release, whose open rows are
-listed in `signoff/pending`. The drawn
-cells (ea with its network, ost, hold_switch and hold_cap) are simulated
-from their extracted layouts, capacitance only. bias, fbamp, level_shift and
-the kit cells around the sequencer stay schematic, with junction areas and
-estimated wire loads, and the sequencer is co-simulated. The power-down row
-is described below the table. The corners are tt (3.3 V, 27 C), ss_cold
-(3.0 V, -40 C) and ff_hot (3.6 V, 85 C). Each row gives the worst corner and
-the bench that made it.
+Every figure below is from `signoff run signoff/emmloop.toml` on a clean
+clone of the previous release (02705f5), in ngspice, except two groups. The
+power-down current is from the supply bench at ff_hot recorded at d14a6cc,
+as described below the table, and the flow rows are from `signoff sim
+signoff/emmloop.toml flow` at f410512, which added the kit's DRC and the
+slacks at both corners. The table has not been rerun for the
+transconductor's common-mode repair and the new benches of this release,
+whose open rows are listed in `signoff/pending`. The view column says how
+each figure was simulated. Extracted core means that the drawn cells (ea
+with its network, ost, hold_switch and hold_cap) are simulated from their
+extracted layouts, capacitance only, while bias, fbamp, level_shift and the
+kit cells around the sequencer stay schematic, with junction areas and
+estimated wire loads, and the sequencer is co-simulated. Extracted ea has
+only ea drawn in its bench, schematic has no drawn cell, model is the
+behavioural model, RTL is the sequencer in Icarus, and flow is the
+OpenROAD layout. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C)
+and ff_hot (3.6 V, 85 C). Each row gives the worst corner and the bench
+that made it.
 
-| figure | limit | result | worst at | bench |
-|---|---|---|---|---|
-| input-referred offset after wake-up | 1000 uV | 33.4 uV | ss_cold | wakeup |
-| wake-up time, pd to offset within 1 mV | 20 us | 15.6 us | ss_cold | wakeup |
-| key-up peak after ready, input-referred (reported) | | 4.29 mV | ss_cold | wakeup |
-| offset after cancellation, 10 mismatch samples a corner | 1000 uV | 304 uV | ss_cold | offset |
-| offset before cancellation (reported) | | 15.3 mV | ss_cold | offset |
-| offset after cancellation, 15 mV more source offset | 1000 uV | 274 uV | ss_cold | offset |
-| drift in hold over 100 ms | 500 uV | 321 uV | ff_hot | drift |
-| error amplifier phase margin, full load | 55 deg | 75.3 deg | ss_cold | loop |
-| error amplifier unity-gain bandwidth, full load | 10 MHz | 72.9 MHz | ss_cold | loop |
-| Cartesian loop phase margin, every step | 55 deg | 71.8 deg | ff_hot | loop |
-| sampling loop phase margin | 55 deg | 88.8 deg | tt | loop |
-| common-mode loops' phase margin | 55 deg | 85.0 deg | ff_hot | loop |
-| feedback amplifier phase margin, every step | 55 deg | 83.4 deg | ff_hot | fbamp |
-| bias start-up after pd | 2 us | 0.12 us | ss_cold | bias |
-| active supply current | 2 mA | 1.10 mA | tt | supply |
-| power-down current, sequencer as kit cells | 1 uA | 0.087 uA | ff_hot | supply |
-| full-scale 1 kHz tone, tracking error | 1% | 0.50% | ss_cold, step 0 | tone |
-| wake-up from a hold pair parked at a rail | 1000 uV | 31.0 uV | ss_cold | precharge |
-| model wake time against the transistors, same corner | 10% | 0.31% | tt | model |
-| two-tone IMD3 improvement, model alone (stretch) | 30 dB | 35.7 dB | ss_cold | model |
-| gain step error, model alone (stretch) | 0.1 dB | 0.042 dB | ss_cold | model |
-| sequencer testbench failures | 0 | 0 | | sequencer |
-| sequencer outputs unknown after reset | 0 | 0 | | sequencer |
-| routing, antenna and DRC violations after the flow | 0 | 0 | | flow |
-| setup slack, slow corner, 5% derate | 0 ns | 78.8 ns | | flow |
-| hold slack, fast corner, 5% derate | 0 ns | 0.115 ns | | flow |
+| figure | limit | result | worst at | bench | view |
+|---|---|---|---|---|---|
+| input-referred offset after wake-up | 1000 uV | 33.4 uV | ss_cold | wakeup | extracted core |
+| wake-up time, pd to offset within 1 mV | 20 us | 15.6 us | ss_cold | wakeup | extracted core |
+| key-up peak after ready, input-referred (reported) |  | 4.29 mV | ss_cold | wakeup | extracted core |
+| offset after cancellation, 10 mismatch samples a corner | 1000 uV | 304 uV | ss_cold | offset | extracted core |
+| offset before cancellation (reported) |  | 15.3 mV | ss_cold | offset | extracted core |
+| offset after cancellation, 15 mV more source offset | 1000 uV | 274 uV | ss_cold | offset | extracted core |
+| drift in hold over 100 ms | 500 uV | 321 uV | ff_hot | drift | extracted core |
+| error amplifier phase margin, full load | 55 deg | 75.3 deg | ss_cold | loop | extracted core |
+| error amplifier unity-gain bandwidth, full load | 10 MHz | 72.9 MHz | ss_cold | loop | extracted core |
+| Cartesian loop phase margin, every step | 55 deg | 71.8 deg | ff_hot | loop | extracted core |
+| sampling loop phase margin | 55 deg | 88.8 deg | tt | loop | extracted core |
+| common-mode loops' phase margin | 55 deg | 85.0 deg | ff_hot | loop | extracted core |
+| feedback amplifier phase margin, every step | 55 deg | 83.4 deg | ff_hot | fbamp | extracted ea |
+| bias start-up after pd | 2 us | 0.12 us | ss_cold | bias | schematic |
+| active supply current | 2 mA | 1.10 mA | tt | supply | extracted core |
+| power-down current, sequencer as kit cells | 1 uA | 0.087 uA | ff_hot | supply | extracted core, sequencer as kit cells |
+| full-scale 1 kHz tone, tracking error | 1% | 0.50% | ss_cold, step 0 | tone | extracted core |
+| wake-up from a hold pair parked at a rail | 1000 uV | 31.0 uV | ss_cold | precharge | extracted core |
+| model wake time against the transistors, same corner | 10% | 0.31% | tt | model | model against extracted core |
+| two-tone IMD3 improvement, model alone (stretch) | 30 dB | 35.7 dB | ss_cold | model | model |
+| gain step error, model alone (stretch) | 0.1 dB | 0.042 dB | ss_cold | model | model |
+| sequencer testbench failures | 0 | 0 |  | sequencer | RTL |
+| sequencer outputs unknown after reset | 0 | 0 |  | sequencer | RTL |
+| routing, antenna and kit DRC violations after the flow | 0 | 0 | | flow | flow |
+| setup slack, slow corner, 5% derate | 0 ns | 78.8 ns | | flow | flow |
+| setup slack, fast corner, 5% derate | 0 ns | 79.3 ns | | flow | flow |
+| hold slack, slow corner, 5% derate | 0 ns | 0.363 ns | | flow | flow |
+| hold slack, fast corner, 5% derate | 0 ns | 0.115 ns | | flow | flow |
 
 Each drawn cell also passes its own configuration in `signoff/`: zero DRC
 errors in the kit's deck, an LVS match, and one row simulated on the
@@ -129,16 +137,28 @@ redraw the picture of the core in `doc/plots/core_layout.png`:
     make layout-plot
 
 Place and route the sequencer through the stock OpenROAD flow on ihp-sg13g2
-on two cores. The run takes about 2 minutes in a temporary folder and prints
-the count of routing, antenna and DRC violations and the worst setup slack at
-the slow corner and hold slack at the fast corner, both with a 5% derate:
+on two cores, and check the routed layout with the kit's DRC on one core.
+The run takes about 4 minutes in a temporary folder (2 for the flow and 2
+for the DRC). It prints the count of routing, antenna and DRC violations,
+the DRC count alone, and the worst setup and hold slack at both the slow
+and the fast corner, all with a 5% derate:
 
     python3 scripts/flow_run.py
 
-Note that the count leaves out the DRC deck's density and coverage rules,
-because they are checked on the whole chip after fill. The block alone misses
-all 15 of them. LVS is not run, because the platform gives the flow no LVS
-deck.
+The DRC is the kit's own runner, `libs.tech/klayout/tech/drc/run_drc.py`
+under `$PDK_ROOT/ihp-sg13g2`, with every table of the main rule set
+(`ihp-sg13g2.drc`), the extra rules (`rule_decks/sg13g2_maximal.drc`), the
+antenna rules (`antenna.drc`) and the density rules (`density.drc`). It
+takes the place of the platform's minimal deck (`sg13g2_minimal.lydrc`),
+which the flow's `make drc` would run. The count leaves out nine rules, the
+global minimum densities AFil.g, GFil.g, M1.j to M5.j, TM1.c and TM2.c,
+because fill is added on the whole chip and the block alone, with filler
+cells only, misses all nine. The script prints them apart. Every other rule
+is counted, the slit density rules (Slt.i) included, with every switch of
+the runner on (front end, back end, pins, forbidden layers, off-grid and
+angle checks, recommended rules, filler and latch-up rules). LVS is not run, because the
+platform gives the flow no LVS deck and `make lvs` writes only a line
+saying so.
 
 Compile the behavioural model of one channel (`model/emmloop.va`) with
 OpenVAF into `build/model/emmloop.osdi`, which `make test` also does. The

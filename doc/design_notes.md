@@ -1,9 +1,20 @@
 # Design notes
 
 Each entry is a failure met while designing, with its cause and the fix.
-Figures are from schematic runs at the corner named.
+Each figure gives its view (schematic, extracted, model or flow) and the run
+that made it, either beside it or once at the head of its section. A run is
+named by its bench (a block bench of `benches/blocks/blocks.toml`, a bench
+of `signoff/emmloop.toml`, or a deck written for the note) and, where the
+text or the history tells it, by the commit that recorded it. The run
+folders themselves were not kept. Where neither the text nor the repository
+tells which run made a figure, the text says so.
 
 ## Error amplifier OTA
+
+Every figure in this section is schematic, from runs made before the first
+cut was recorded (52c9624). The text does not name the runs. At that commit
+the block bench ea_ota_ac prints A0, the CMFB margin, the output common mode
+and the auxiliary ratio, and ea_loop prints the swing.
 
 - **A0 was 64.7 dB (tt).** The 2 MOhm Rf load and a low output resistance,
   with the folding sources and sinks at about 0.3 V of Vds. The input pair
@@ -23,13 +34,18 @@ Figures are from schematic runs at the corner named.
 - **The replica cascodes sat at the edge of saturation at ff_hot.** They were
   widened for a lower Vdsat.
 - **The auxiliary ratio came out at 0.0297.** rppd measures about 308 Ohm per
-  square with its heads at this width, not 260. The degeneration is now
+  square with its heads at this width, not 260 (the run that measured the
+  sheet resistance is not recorded). The degeneration is now
   2 x 38 um, which gives 0.0335 at tt.
 - **The first swing figure failed under mismatch (0.25 V).** The measurement
   counted the OTA's own offset against the 1 mV error limit. The error is now
   taken from its value at zero input.
 
 ## Sequencer co-simulation
+
+These were met in the whole-macro benches on the schematic, before the core
+was drawn (recorded at 52c9624, c08937d and 722f9a5). The text does not
+name the bench or corner of each run.
 
 - **The sequencer never saw its reset.** d_cosim hands Icarus an input only
   when it changes, so a pd pin held high from the operating point reached
@@ -64,19 +80,33 @@ Figures are from schematic runs at the corner named.
   hierarchical parameter in a constant expression, so the model holds 25,
   110 and 5 cycles and the testbench fails at time zero if the RTL's
   parameters differ.
-- **The flow's DRC deck reports 15 density and coverage violations on the
-  placed sequencer,** one for each layer over the whole block. Those rules
-  are judged on the whole chip after fill, so the flow script prints them
-  but leaves them out of flow.violations. The platform names no LVS deck,
-  so `make lvs` only writes a placeholder, and the script does not run it.
-- **Hold slack is 0.11 ns at the fast corner** (bench flow), just above the
-  flow's repair margin of 0.1 ns. Setup slack at 10 MHz is 79 ns.
+- **The platform's minimal DRC deck reported 15 density and coverage
+  violations on the placed sequencer** (bench flow at ce06680, flow), one
+  for each layer over the whole block. That deck holds 79 rule outputs
+  against 493 in the platform's maximal one. The flow script now runs the
+  kit's own DRC instead, with its main, extra and antenna rules and its
+  density rules, of which the nine global ones are printed but not counted,
+  as the README describes. The platform's sg13g2_maximal.lydrc, run once on
+  the flow's layout at eeb48b5 (flow, a KLayout run outside the script),
+  gave 15 markers, every one of them a density rule. The platform names no
+  LVS deck, so `make lvs` writes only the line "LVS not supported on this
+  platform", and the script does not run it.
+- **Hold slack was 0.11 ns at the fast corner** (bench flow at ce06680,
+  flow), just above the flow's repair margin of 0.1 ns, and setup slack at
+  10 MHz was 79 ns. The script then judged setup at the slow corner and
+  hold at the fast one only. It now judges both at both corners, and
+  `signoff sim signoff/emmloop.toml flow` at f410512 (flow) gave a setup
+  slack of 78.77 ns (slow) and 79.34 ns (fast), a hold slack of 0.363 ns
+  (slow) and 0.115 ns (fast), and no marker in the kit's DRC. The run took
+  4.2 minutes, 125 s for the flow on two cores and 126 s for the DRC on
+  one.
 
 ## Power-down current
 
-Figures in this section are from ff_hot unless another corner is named.
-Where a run holds the core, it is extracted as in CI and the rest is
-schematic.
+Figures in this section are from ff_hot unless another corner is named,
+from runs recorded at d14a6cc and corrected at f40563d. Where a run holds
+the core, it is extracted as in CI and the rest is schematic. The kit
+cells are always the kit's schematic netlist.
 
 - **The clock pin's buffer drew 0.73 uA of the 0.82 uA taken from
   vdd_digital in power-down.** The clock runs on at 10 MHz, and its 2 ns edges
@@ -88,44 +118,45 @@ schematic.
   pull-up and pull-down stacks pd cuts, so the toggling pin meets only
   gates, and the sequencer's clock stays high in power-down.
 - **The synthesized sequencer leaked 0.78 uA with pd high and its clock
-  stopped,** from the operating point of its 100 kit cells alone on 1.32 V.
-  The 24 flops took 0.45 uA of it (18.6 nA each), and the clock gate with
-  its clock running added 0.5 uA. With the rest of the macro that left only
-  a few percent of the 1 uA. The sequencer now has a supply of its own
-  (vdd_seq), which a 100 um thick-oxide switch takes from vdd_digital and
-  a clamp holds at vss while pd is high. Always-on gates hold its outputs
-  at their OFF levels in power-down (cf_short high, the others low), and
-  32 kit decoupling cells sit on vdd_seq. The flops take their reset from
-  pd alone, so a buffer and a delay cell on vdd_seq keep the reset on
-  until the supply is up again. The block bench sequencer_supply (`make
-  block BENCH=sequencer_supply`), which leaves out the cells' own load on
-  the rail, gives the rise to 90% in 2.7 ns at
-  ss_cold and 1.1 ns at ff_hot, the end of the reset with vdd_seq at 85%
-  and 87% of vdd_digital, a dip of 121 mV (ss_cold) and 80 mV (ff_hot)
-  under a 1 mA, 0.25 pC load at every clock edge, and 30 nA from
+  stopped,** from the operating point of its 100 kit cells alone on 1.32 V
+  (a deck written for the note, schematic). The 24 flops took 0.45 uA of it
+  (18.6 nA each), and the clock gate with its clock running added 0.5 uA.
+  With the rest of the macro that left only a few percent of the 1 uA. The
+  sequencer now has a supply of its own (vdd_seq), which a 100 um
+  thick-oxide switch takes from vdd_digital and a clamp holds at vss while
+  pd is high. Always-on gates hold its outputs at their OFF levels in
+  power-down (cf_short high, the others low), and 32 kit decoupling cells
+  sit on vdd_seq. The flops take their reset from pd alone, so a buffer and
+  a delay cell on vdd_seq keep the reset on until the supply is up again.
+  The block bench sequencer_supply (`make block BENCH=sequencer_supply`),
+  which leaves out the cells' own load on the rail, gives the rise to 90% in
+  2.7 ns at ss_cold and 1.1 ns at ff_hot, the end of the reset with vdd_seq
+  at 85% and 87% of vdd_digital, a dip of 121 mV (ss_cold) and 80 mV
+  (ff_hot) under a 1 mA, 0.25 pC load at every clock edge, and 30 nA from
   vdd_digital in power-down at ff_hot for the switch, the reset cells and
-  the pd buffer. That edge load is the largest that a clocked run of the
-  kit cells alone drew from a fixed 1.08 V at ss_cold (0.24 pC at the
-  clock's falling edge, 4.6 uA on average).
+  the pd buffer (schematic). That edge load is the largest that a clocked
+  run of the kit cells alone (a deck written for the note) drew from a fixed
+  1.08 V at ss_cold (0.24 pC at the clock's falling edge, 4.6 uA on
+  average).
 - **ngspice stops on the kit cells whenever they switch,** with a time step
-  too small, and `set ngdebug` shows every node turning NaN at that step,
-  so the kit's transistor model returns NaN there. It happened at clock
-  edges, at the release of the reset and during supply ramps, at tt, ss_cold
-  and ff_hot. gmin, abstol, itl4 and rshunt leave the stop where it is.
-  Tighter reltol, a larger trtol or chgtol, the trapezoidal rule, backward
-  Euler and wire loads only move it to another edge. The kit cells are
-  therefore simulated only where they stay still. The supply bench runs a
-  second macro, with the synthesized cells as its sequencer, that stays
-  powered down from its power-up, beside the co-simulated macro that wakes
-  up for the active current. The wake-up of the switched sequencer runs
-  with the co-simulated logic only, so the reset of the real flops at a
-  wake-up is shown by the block bench's supply and reset timing, not on
-  the flops themselves. A later review deck of the digital part alone (pd
+  too small, and `set ngdebug` shows every node turning NaN at that step, so
+  the kit's transistor model returns NaN there. It happened at clock edges,
+  at the release of the reset and during supply ramps, at tt, ss_cold and
+  ff_hot. gmin, abstol, itl4 and rshunt leave the stop where it is. Tighter
+  reltol, a larger trtol or chgtol, the trapezoidal rule, backward Euler and
+  wire loads only move it to another edge. The kit cells are therefore
+  simulated only where they stay still. The supply bench runs a second
+  macro, with the synthesized cells as its sequencer, that stays powered
+  down from its power-up, beside the co-simulated macro that wakes up for
+  the active current. The wake-up of the switched sequencer runs with the
+  co-simulated logic only, so the reset of the real flops at a wake-up is
+  shown by the block bench's supply and reset timing, not on the flops
+  themselves. A later review deck of the digital part alone (schematic, pd
   buffer, clock gate, switch, the synthesized cells with their reset,
-  isolation gates and level shifters) ran through the supply ramp, the
-  reset release and a rising clock edge at ss_cold without stopping, in
-  8.8 minutes for 395 ns, so a block-level wake-up on the kit cells is
-  possible. That deck found the faults R20 to R23 of the design review.
+  isolation gates and level shifters) ran through the supply ramp, the reset
+  release and a rising clock edge at ss_cold without stopping, in 8.8
+  minutes for 395 ns, so a block-level wake-up on the kit cells is possible.
+  That deck found the faults R20 to R23 of the design review.
 - **The power-down current after a wake-up falls for tens of
   microseconds.** The co-simulated macro of the supply bench, run on into
   power-down in a longer copy of the deck, drew from vdd 88 nA 6.5 to
@@ -137,6 +168,12 @@ schematic.
   the 3 us before its window to show that it has settled.
 
 ## Bias, level shifters and feedback amplifier
+
+Every figure in this section is schematic, from the first cut (recorded at
+c08937d). The text does not name the runs. The benches that print these
+figures are bias (vcm and the bias current), the block bench level_shift
+(the leakage) and the block bench fbamp_ac (the margin). A figure without a
+corner has none recorded.
 
 - **The vcm buffer had no headroom for its sink.** With its bulk at vdd, the
   replica PMOS's body effect pushed its gate to about 0.15 V. The replica
@@ -161,6 +198,12 @@ schematic.
   impedance. Its block bench sets nodesets near the operating point.
 
 ## Offset sampling
+
+Every figure in this section is schematic, from the first cut (recorded at
+c08937d). The text does not name the runs. The block bench ost prints the
+transconductor's Gm and common-mode error, and the block bench hold_switch
+the hold-node leakage. The runs behind the offset sigmas (bench and sample
+count) and the common-mode kick are not recorded.
 
 - **Hold-node leakage was 12 pA at ff_hot.** PMOS drains on the hold node leak
   0.2 to 11 pA at 85 C (gate-induced leakage and the n-well junction). Every
@@ -187,32 +230,41 @@ schematic.
 
 ## Benches
 
+Entries recorded at c08937d, 9244749, 5e8de6d and d277a4f were met before
+the core was drawn, so their benches ran the schematic. Those recorded at
+3c2c44b came after the drawn core was simulated extracted in the macro's
+benches (0ac56e2), and the text does not say whether they ran extracted or
+with `--schematic`.
+
 - **The Cartesian loop was open in every operating point.** The bench's 50 ns
   delay was an ideal transmission line, which ngspice leaves open at DC, so
   the ac loop bench saw a loop gain far below the real one. The delay is now
   a four-section LC line of 50 Ohm, which passes DC.
 - **The loop bench found a false operating point in SAMPLE,** with the hold
-  pair near 0.4 V where the wake-up transient holds it at 1.66 V. The hold
+  pair near 0.4 V where the wake-up transient holds it at 1.66 V (loop and
+  wakeup benches, schematic, corner not recorded). The hold
   pair rests on the transconductor's weak common-mode loop, whose range is
   small. Nodesets alone made the operating point fail. The first cut
   anchored each hold node to vcm through 1 GOhm. The anchors are gone now:
   the point was the transient fallback's unfinished ramp (see Operating
   points below).
 - **The wake-up run stopped with a time step too small at 22.7 us** at
-  reltol = 1e-4. At reltol = 1e-3 it completes, in 2 minutes instead of 8.
+  reltol = 1e-4 (wakeup bench, schematic, corner not recorded). At reltol =
+  1e-3 it completes, in 2 minutes instead of 8.
 - **The second run of a deck lost its sequencer.** After `alterparam` and
   `reset`, d_cosim came back with no inputs or outputs. The offset bench now
   makes both of its wake-ups in one transient, with a power-down between
   them, and the precharge bench takes its start level from the row's `at`
   list instead of a second run.
-- **The loop bench found no sampling-loop gain at ss_cold.** Even
-  with the anchors and with nodesets at vcm, the SAMPLE operating point puts
-  the transconductor's outputs and the hold pair at 0.25 V, with the
-  common-mode trims off, while the wake-up transient at ss_cold holds the
-  hold pair at 1.51 V all through SAMPLE. A common-mode catch (an NMOS
-  follower from vcm on each output) only moved the collapsed point to
-  0.59 V, so it was taken out again. The collapsed point turned out to be
-  the fallback's unfinished ramp, not a second state (see Operating points
+- **The loop bench found no sampling-loop gain at ss_cold** (loop and wakeup
+  benches, schematic, recorded at 9244749). Even with the anchors and with
+  nodesets at vcm, the SAMPLE operating point puts the transconductor's
+  outputs and the hold pair at 0.25 V, with the common-mode trims off, while
+  the wake-up transient at ss_cold holds the hold pair at 1.51 V all through
+  SAMPLE. A common-mode catch (an NMOS follower from vcm on each output)
+  only moved the collapsed point to 0.59 V (view not recorded, 3c2c44b), so
+  it was taken out again. The collapsed point turned out to be the
+  fallback's unfinished ramp, not a second state (see Operating points
   below), and the transconductor is unchanged.
 - **Some offset runs were voided by a time reversal in the co-simulation.**
   pd reached the logic while vdd was still ramping, and when ngspice
@@ -221,19 +273,21 @@ schematic.
   comes while the analog is still dark.
 - **The loop bench lost an operating point with the level shifters in.** The
   drift and tone benches drive the core's controls through the real level
-  shifters from static logic levels. In the loop bench that made one of its
-  twelve ac operating points fail, so the first cut gave the shifters'
-  outputs as rails. With the ramped transient points below, every point
-  converges with the shifters in, and the loop bench uses them.
+  shifters from static logic levels. In the loop bench (schematic, 5e8de6d)
+  that made one of its twelve ac operating points fail, so the first cut
+  gave the shifters' outputs as rails. With the ramped transient points
+  below, every point converges with the shifters in, and the loop bench uses
+  them.
 - **The first drift figure was exactly zero.** It took the slope of each hold
   node over 10 us of the whole wake-up, but at 0.1 pA the node moves by tens
   of nV, below what the solver resolves, so both windows read the same. A
   zero would have passed the row. The drift bench now holds each hold node
   with a bench source in CLOSE and reads the source's current.
-- **The held sources then read 10 pA per hold node.** That was ngspice's gmin
-  of 1e-12 S across every junction, at 1.8 V. With gmin at 1e-15 S the
-  leakage is 0.11 to 0.13 pA at ff_hot. Tighter settings move it by a few
-  hundredths of a pA, which is the floor of this estimate.
+- **The held sources then read 10 pA per hold node.** That was ngspice's
+  gmin of 1e-12 S across every junction, at 1.8 V. With gmin at 1e-15 S the
+  leakage is 0.11 to 0.13 pA at ff_hot (drift bench, schematic, d277a4f).
+  Tighter settings move it by a few hundredths of a pA, which is the floor
+  of this estimate.
 - **The OTA's unity-gain frequency was never found at first.** It was taken
   as the OTA output over the summing node in the voltage-injection run,
   where the injected source sits at the output, so the ratio never fell to
@@ -241,20 +295,26 @@ schematic.
   output to the summing node.
 - **A wider common-mode trim in the transconductor left its false operating
   point as it was.** Trims of 0 to 1.33 uA with a smaller fixed tail left
-  the loop bench's SAMPLE point at 0.4 V (tt), now with the trims fully off.
+  the loop bench's SAMPLE point at 0.4 V (tt, schematic, d277a4f), now with
+  the trims fully off.
   The change was taken out.
 
 ## Operating points
 
+The entries of this section were recorded at e7c83ea, 3c2c44b and ad846af,
+after the drawn core was simulated extracted in the macro's benches. The
+text names the bench of most figures but not whether the run was extracted
+or schematic, except where it says so.
+
 - **The operating points of the whole core fell back to a transient one.**
   gmin stepping stopped on singular nodes inside the rppd segments (the
-  r3_cmc model's internal nodes, and mid-nodes such as rin_p3 and
-  aux_mid), and source stepping then failed too. The simulator options now
-  add 1e-15 S from every node to ground (rshunt). With it the feedback
-  amplifier's bench converges at tt through source stepping. The extra
-  current on a hold node at 1.8 V is under 2 fA, against 0.1 to 0.9 pA of
-  junction leakage. The loop, drift and tone benches still did not
-  converge by Newton.
+  r3_cmc model's internal nodes, and mid-nodes such as rin_p3 and aux_mid),
+  and source stepping then failed too. The simulator options now add 1e-15 S
+  from every node to ground (rshunt). With it the feedback amplifier's bench
+  converges at tt through source stepping. The extra current on a hold node
+  at 1.8 V is under 2 fA (worked from 1e-15 S), against 0.1 to 0.9 pA of
+  junction leakage (run not recorded). The loop, drift and tone benches
+  still did not converge by Newton.
 - **Nodesets did not bring Newton through.** With every node's settled
   value from one corner, Newton converged in about a second at that corner
   (CLOSE at tt, SAMPLE at ss_cold), and failed at the others. Partial or
@@ -264,15 +324,17 @@ schematic.
 - **The transient fallback's default point was unfinished.** It runs 10 us
   from a supply step. The transconductor's common-mode loop recharges the
   hold pair from 0 V at about 13 mV/us, so SAMPLE at ss_cold stopped with
-  the pair at 0.245 V, and at tt at 0.33 V. This was the collapsed point of
-  the first cut. A 300 us transient gives 1.460 and 1.562 V (common mode
-  1.511 V, as in the wake-up), and Newton started there stays within 1 uV,
-  so that is the true point. The block bench ost now shows both starts,
+  the pair at 0.245 V, and at tt at 0.33 V (loop bench). This was the
+  collapsed point of the first cut. A 300 us transient gives 1.460 and
+  1.562 V (common mode 1.511 V, as in the wake-up), and Newton started
+  there stays within 1 uV, so that is the true point (the run of the
+  300 us transient is not recorded). The block bench ost now shows both starts,
   from 0 V and from vdd, ending within 0.04 mV of each other at every
   corner. The loop bench takes each point from a transient with the
   supplies ramped in 5 us (`optran`, 15 us in CLOSE and 250 us in SAMPLE)
   and prints how far the main nodes still move (settle_close_mv,
-  settle_sample_mv, at most 0.012 mV): first in a short transient from the
+  settle_sample_mv, at most 0.012 mV in a loop bench run recorded at
+  3c2c44b, view not recorded): first in a short transient from the
   point, now between two points of the same state 10 us apart (see Run
   time).
 - **The fallback without a ramp stopped on a time step too small,** in
@@ -293,17 +355,20 @@ schematic.
   ss_cold.** Newton failed there (its first iterate from the all-off start
   is NaN at -40 C, and gmin and source stepping restart from the same
   point), and the transient fallback could not settle the 1 GH and 1 F pair
-  that broke each loop, so the input pair's gate sat at 1.6 mV. The loops
+  that broke each loop, so the input pair's gate sat at 1.6 mV (fbamp bench,
+  ad846af, view not recorded). The loops
   are now broken by voltage and current injection, which leave the
   operating point alone, and the differential and common-mode injections
-  run together (within 0.01 degrees of separate runs).
-- **With Cf in, each point of that bench took about 12 minutes at
-  ss_cold,** because the fallback must run 300 us past Rf and Cf (40 us)
-  for the error amplifier's output to settle. The bench now holds the
-  error amplifier with Cf out and shorted, as in SAMPLE, where the
-  amplifier carries the demodulator's offset into the null, and each point
-  comes from a short transient with ramped supplies (see Run time). Its load,
-  Rfb into the summing node, is the same in both states.
+  run together (within 0.01 degrees of separate runs, fbamp bench, view not
+  recorded).
+- **With Cf in, each point of that bench took about 12 minutes at ss_cold**
+  (fbamp bench, ad846af, view not recorded), because the fallback must run
+  300 us past Rf and Cf (40 us) for the error amplifier's output to settle.
+  The bench now holds the error amplifier with Cf out and shorted, as in
+  SAMPLE, where the amplifier carries the demodulator's offset into the
+  null, and each point comes from a short transient with ramped supplies
+  (see Run time). Its load, Rfb into the summing node, is the same in both
+  states.
 - **That transient stopped at its first time point at some gain steps**
   (tt step 1, ff_hot step 3) on the pd level shifter's thin-oxide node,
   with steps of 50 ns, a longer ramp, or trapezoidal integration. Steps of
@@ -311,21 +376,26 @@ schematic.
 
 ## Hold switch as a transmission gate
 
-- **Hold-node leakage rose to 0.67 pA per node at ff_hot (schematic).** The
+- **Hold-node leakage rose to 0.67 pA per node at ff_hot** (block bench
+  hold_switch, schematic, e7c83ea). The
   PMOS of the transmission gate sits in an n-well tied to vcm, so on the
   node held 0.15 V above vcm its drain junction is 0.15 V forward-biased
   at 85 C. The plan's 0.3 pA per node is missed, but the drift row counts
   the sum of both nodes against 500 uV, which allows 1.48 pA. The
   hold_switch configuration holds that sum on the extracted cell (0.89 pA
-  at ff_hot).
+  at ff_hot, `signoff run signoff/hold_switch.toml`, extracted).
 
 ## Layout
 
+The rule names are from the kit's DRC run by each drawn cell's own
+configuration (`signoff run signoff/ea.toml` and so on), and the LVS and
+capacitance figures from its LVS and extraction, recorded at e7c83ea.
+
 - **Magic gave a shorted dummy its node's whole Metal1 area as junction
-  area** (as = 7.57 um2 and ps = 94.5 um on a 0.4 um dummy), which
-  raised the extracted hold-node leakage from 0.67 to 0.95 pA. Every strip
-  on a hold node now climbs to Metal2 right at its end, which leaves
-  0.81 pA on the worst node.
+  area** (as = 7.57 um2 and ps = 94.5 um on a 0.4 um dummy), which raised
+  the extracted hold-node leakage from 0.67 to 0.95 pA (extracted
+  hold_switch at ff_hot, bench not recorded). Every strip on a hold node now
+  climbs to Metal2 right at its end, which leaves 0.81 pA on the worst node.
 - **NBL.a failed where an ntap1 partly overlapped a wide n-well.** The DRC
   deck grows its own buried layer under wide wells, and the union with the
   tap's left notches. The tap strip now runs along a whole side of the
@@ -343,11 +413,12 @@ schematic.
   ntap strip.
 - **ea's LVS saw 46 nets against 44.** The Cf top plates were drawn on
   nets of their own names. They were renamed to the switch nets.
-- **ea's LVS failed on the schematic's wire-estimate capacitors,** which
-  the checker refuses as ideal elements. A drawn cell gets its wiring from
-  extraction, so the estimates left ea and ea_ota. The extraction gives
-  far more than they estimated: 116 to 133 fF on the summing nodes and
-  114 to 151 fF on the folding nodes and tail, against 10 to 20 fF.
+- **ea's LVS failed on the schematic's wire-estimate capacitors,** which the
+  checker refuses as ideal elements. A drawn cell gets its wiring from
+  extraction, so the estimates left ea and ea_ota. The extraction (ea,
+  extracted) gives far more than they estimated: 116 to 133 fF on the
+  summing nodes and 114 to 151 fF on the folding nodes and tail, against 10
+  to 20 fF.
 - **One 20 pF Cf plate exceeds the kit's largest MIM (MIM.g).** Each Cf is
   four 5 pF units, in common centroid with the other side's.
 
@@ -358,9 +429,10 @@ schematic.
   magnitude of a negative base, so the compression term had the sign of an
   even function. The model's two-tone test showed it: second-order products
   at f2 - f1 and f1 + f2 at -26 dBc and third-order products near -73 dBc,
-  with the loop open. The cube is now `x` times `x**2`, and the open-loop
-  IMD3 is -31 dBc at tt, as a cubic with its 1 dB point at full scale
-  gives. Every bench with the bench loop changed with it. The operating
+  with the loop open (model bench's two-tone deck, model, 9b93e95). The
+  cube is now `x` times `x**2`, and the open-loop IMD3 is -31 dBc at tt
+  (same deck, model), as a cubic with its 1 dB point at full scale gives.
+  Every bench with the bench loop changed with it. The operating
   points and the small-signal figures did not, since the slope at zero is
   the same, but the tone bench's full-scale figures were taken again in the
   sign-off run.
@@ -371,13 +443,13 @@ schematic.
   run. The row now takes its figure from a bench of its own, loop_sign,
   which runs only that point (the same 15 us ramped transient and ac sweep),
   and the fault reruns only that bench.
-- **The error amplifier's characterisation deck took 3 minutes 45 seconds
-  at tt.** Six copies of the extracted ea in one deck needed dynamic gmin
-  stepping for their operating point (54 s), and each of three ac sweeps
-  repeated it. The overdriven copies (tail current, output range) now run
-  in their own deck with one operating point (11 s), and the balanced
-  copies in one sweep of one point a decade plus one sweep around the
-  crossing (26 s).
+- **The error amplifier's characterisation deck took 3 minutes 45 seconds at
+  tt** (model bench, extracted ea, 9b93e95). Six copies of the extracted ea
+  in one deck needed dynamic gmin stepping for their operating point (54 s),
+  and each of three ac sweeps repeated it. The overdriven copies (tail
+  current, output range) now run in their own deck with one operating point
+  (11 s), and the balanced copies in one sweep of one point a decade plus
+  one sweep around the crossing (26 s).
 - **The transistor wake-up in the model bench found no kit buffers.** The
   netlist that signoff hands a command holds only the listed cells, while a
   deck bench also gets the kit cells that it uses. The model bench includes
@@ -388,14 +460,16 @@ schematic.
 ## Run time
 
 - **Precharge and offset runs at ss_cold stopped on a time reversal in the
-  co-simulation** (at 29 and 30 ns). cal_en and pd were high from the
+  co-simulation** (at 29 and 30 ns, precharge and offset benches at
+  ss_cold, 94525cc, view not recorded). cal_en and pd were high from the
   start, so their input buffers switched while vdd_digital ramped, and
   ngspice rejected a step there after Icarus had moved on. Both pins now
   rise as clean edges (cal_en at 100 ns, pd at 150 ns) after vdd_digital
   has settled and before vdd ramps from 200 ns, and the clock starts at
   1.3 us, after vdd has settled.
 
-- **The extracted wake-up at ss_cold took 13.4 minutes.** With the
+- **The extracted wake-up at ss_cold took 13.4 minutes** (wakeup bench,
+  extracted core, e7c83ea). With the
   sequencer's d_cosim in the circuit, ngspice cuts trtol from 7 to 1 for
   every device, and the time step follows. `set xtrtol=7` in the
   simulator's start-up keeps the default, and the same run took 5.3
@@ -403,7 +477,8 @@ schematic.
   digits (15.564 us, 33.4 uV, 4.29 mV).
 
 - **The whole run of `make test` on a clean clone passed an hour, against
-  the 30 minutes aimed at.** Its longest single runs are the loop
+  the 30 minutes aimed at** (extracted core, recorded at ce06680; the commit
+  of the clone is not recorded). Its longest single runs are the loop
   bench at ss_cold (over 45 minutes on one core, four SAMPLE points of
   250 us transients) and the feedback amplifier's bench at ss_cold (about
   50 minutes, sixteen points of 20 us transients in 10 ns steps). Both take
@@ -411,37 +486,38 @@ schematic.
   core. The 31 co-simulated offset runs took about 20 minutes on 8 cores.
 
 - **The run on the clean clone failed after 7122 s, and the part of its
-  log that was kept does not name the failing check.** Rerun alone, the
+  log that was kept does not name the failing check** (recorded at
+  ce06680; the commit of the clone is not recorded). Rerun alone, the
   planted fault's loop bench at tt (the Cartesian loop made positive) was
-  still on its first CLOSE point after 17 minutes. With the trapezoidal
+  still on its first CLOSE point after 17 minutes (loop bench with the
+  planted fault, view not recorded). With the trapezoidal
   rule the core rang at the rails. With Gear integration the same point
   took 17 s, and the whole faulted bench 4 minutes. The loop bench now
   uses Gear. The points of the correct loop moved by less than 10 uV.
 - **The loop bench took 29 minutes at ss_cold beside three other runs**
-  (signoff sim, extracted core),
-  of which the SAMPLE state took 22 (four 250 us points at 3.4 minutes
-  each, and a settling check of 8.5 minutes that ran its own point in
-  50 ns steps and a transient after it). The sampling loop and the
-  transconductor's common mode are now injected in the same two runs, and
-  the settling check compares two points of each state that are already
-  taken, one 10 us longer than the other. The bench now takes 13.5 minutes
-  at ss_cold and 4.5 minutes at ff_hot beside other runs, with ea_pm_deg, ugb_mhz, the
-  Cartesian margins and sample_pm_deg within 0.05 degree or 0.1% of the
-  earlier run. The joint injection moves ost_cm_pm_deg by 1.0 to 1.9
-  degrees (87.7 against 89.6 degrees at ss_cold), and the check gives the
-  same 0.011 mV at ss_cold as the transient did.
+  (signoff sim, extracted core), of which the SAMPLE state took 22 (four 250
+  us points at 3.4 minutes each, and a settling check of 8.5 minutes that
+  ran its own point in 50 ns steps and a transient after it). The sampling
+  loop and the transconductor's common mode are now injected in the same two
+  runs, and the settling check compares two points of each state that are
+  already taken, one 10 us longer than the other. The bench now takes 13.5
+  minutes at ss_cold and 4.5 minutes at ff_hot beside other runs, with
+  ea_pm_deg, ugb_mhz, the Cartesian margins and sample_pm_deg within 0.05
+  degree or 0.1% of the earlier run. The joint injection moves ost_cm_pm_deg
+  by 1.0 to 1.9 degrees (87.7 against 89.6 degrees at ss_cold), and the
+  check gives the same 0.011 mV at ss_cold as the transient did.
 - **Each point of the feedback amplifier's bench took 126 s at ss_cold**
-  (extracted ea, one point run alone). A
+  (fbamp bench, extracted ea, one point run alone, ce06680). A
   ramp of 3 us and 3 us to settle gives the same point within 1 nV in
   45 s, where 2 us and 2 us left 0.7 mV. The whole bench took 14 minutes
   at ss_cold beside other runs, with the same smallest margin as before
   (88.9 degrees), and passed every step at tt and ff_hot.
 
 - **After these cuts, `.ci/run` on a clean clone took 28.2 minutes on 8
-  cores,** with the macro's spec group at 1454 s and its planted faults at
-  220 s, beside the four cell configurations. The loop and feedback
-  amplifier benches at ss_cold still start only after the first offset
-  runs, so they end the spec group.
+  cores** (extracted core, recorded at 4aacca0), with the macro's spec group
+  at 1454 s and its planted faults at 220 s, beside the four cell
+  configurations. The loop and feedback amplifier benches at ss_cold still
+  start only after the first offset runs, so they end the spec group.
 
 - **The supply bench takes 12 to 14 minutes a corner, against about 4
   before.** The second macro brings 1,192 kit-cell transistors and a second
@@ -449,7 +525,8 @@ schematic.
   co-simulated macro alone, and ngspice evaluates every one of them at
   every step of the 18.5 us run, although the kit cells sit unpowered.
   `signoff sim` of the bench alone took 12.3 minutes at tt, and 13.9
-  minutes at ff_hot in a clean clone. The bench now comes right after the
+  minutes at ff_hot in a clean clone (supply bench, extracted core,
+  e0150b5). The bench now comes right after the
   model bench in the configuration, so that both of its runs start early in
   CI. The kit cells cannot share a
   shorter transient of their own, because the co-simulated sequencer allows
@@ -468,7 +545,8 @@ schematic.
   it in the macro's spec check.
 
 `make offset-range` swept the baseband source's offset on the whole macro's
-wake-up at tt, with the drawn core extracted as in CI. It made 24 runs in
+wake-up at tt, with the drawn core extracted as in CI, on the circuit of
+1b69bd3, where this sweep was recorded. It made 24 runs in
 13 rounds and took 43 minutes on 2 cores. No run failed to simulate. The
 page that it writes gives every point. The wakeup bench takes the offset as
 its parameter added_offset, which is zero in CI, and its run at tt with the
@@ -493,12 +571,14 @@ parameter in place gave the CI figures again (15.364 uV and 15.42 us).
 ## Crossed corners
 
 The block benches ran once at six crossings of the specification's ranges
-(`make crossed`, every block from its schematic, because the crossed
-configuration names no layout):
+(`make crossed`, recorded at 2959627, every block from its schematic,
+because the crossed configuration names no layout):
 slow and cold at 3.6 V with 1.08 V logic, fast and hot at 3.0 V, slow
 transistors with fast passives and the reverse, and both skewed corners. No
 block stopped working, and no block figure crossed what its budget needs
-at a crossing where it held at the locked corners.
+at a crossing where it held at the locked corners. The last column is from
+the same block benches at tt, ss_cold and ff_hot (schematic), in runs that
+are not recorded otherwise.
 
 | bench | figure | worst at a crossing | locked corners |
 |---|---|---|---|
@@ -522,10 +602,12 @@ Three findings are kept here because they hold at the locked corners too:
   met, but the leakage grows about tenfold for each 70 mV beyond it.
 - **The block bench's precharge from a rail takes 2.8 us at ss_cold,**
   past the 2.5 us of BIAS, behind the bench's 10 kOhm reference. The
-  macro's reference buffer measures 2.8 to 3.5 kOhm, and the precharge row
+  macro's reference buffer measures 2.8 to 3.5 kOhm (bias bench,
+  schematic), and the precharge row
   of the whole macro is met at every corner from both rails.
 - **The sampling time constant reaches 1.8 us at ss_cold and
-  slow_cold_high** (Gm 3.66 to 3.70 uS, ratio 0.0294 to 0.0301), against
+  slow_cold_high** (worked from the block benches' Gm 3.66 to 3.70 uS and
+  ratio 0.0294 to 0.0301, schematic), against
   1.25 to 1.75 us planned. SAMPLE still holds about 6 time constants, and
   the wakeup and offset rows are met at ss_cold.
 
@@ -547,19 +629,20 @@ Three findings are kept here because they hold at the locked corners too:
   The trims now carry 1.5 uA of each 3.5 uA tail, every copy of the
   reference is built from the same 3 um unit finger, and the output
   capacitors are 2 pF. The loop crosses at 51 to 54 kHz with about 80
-  degrees of margin with the switch open, and the wake-up leaves the pair
-  0.9 mV (tt) to 3.2 mV (ss_cold, ff_hot) from vcm. A first cut with
-  1.5 um fingers at 30 um length doubled the cell's area. The hold pair
-  now charges from 0 V at 45 to 96 mV/us, against 13 mV/us before.
+  degrees of margin with the switch open (run not recorded), and the
+  wake-up leaves the pair 0.9 mV (tt) to 3.2 mV (ss_cold, ff_hot) from vcm
+  (wakeup, extracted core). A first cut with 1.5 um fingers at 30 um
+  length doubled the cell's area. The hold pair now charges from 0 V at
+  45 to 96 mV/us, against 13 mV/us before (run not recorded).
 - **The feedback amplifier's string carried 1.54 uA a side into the
-  demodulator pins in power-down** (supply bench at ff_hot, baseband
-  common mode 0.2 V above the demodulator's, with Rf already opened).
-  A transmission gate at each end of each string, open in power-down, was
-  tried. The switches' 140 Ohm moved step 3 by 0.007 dB, which end
-  segments 0.54 um shorter took back to 0.002 dB or less. The switches are
-  not in, because of the operating points (Power-down through the pins). The power-down
-  current with every pin counted fell from 6.27 uA to 0.092 uA, with Rf
-  switched at the time.
+  demodulator pins in power-down** (supply bench at ff_hot, baseband common
+  mode 0.2 V above the demodulator's, with Rf already opened). A
+  transmission gate at each end of each string, open in power-down, was
+  tried. The switches' 140 Ohm moved step 3 by 0.007 dB, which end segments
+  0.54 um shorter took back to 0.002 dB or less (run not recorded). The
+  switches are not in, because of the operating points (Power-down through
+  the pins). The power-down current with every pin counted fell from 6.27 uA
+  to 0.092 uA, with Rf switched at the time.
 - **With the OTA outputs left free, the power-down bench read 0.97 uA**
   (supply at ff_hot, baseband 0.2 V above the demodulator). The outputs
   charge towards the baseband's common mode through Rf with a time
@@ -570,7 +653,8 @@ Three findings are kept here because they hold at the locked corners too:
   0.002 uA of it from the baseband pins. With the outputs parked again the
   bench switch is gone.
 - **The active supply deck stopped at 1.69 us with pd released at
-  1.5 us,** on a time step too small. The same release at 2 us, as in the
+  1.5 us,** on a time step too small (supply bench at tt, view not
+  recorded). The same release at 2 us, as in the
   wakeup bench, runs clean.
 - **Rf's power-down switch made the closed core's transient operating
   points fail** (loop bench, CLOSE points). A transmission gate of 4 um and
@@ -645,14 +729,15 @@ it says otherwise.
   at ss_cold, wakeup, extracted core).
 
 What the followers left is the sampling loop's own error at ready. At HOLD
-entry the OTA output still carries -1.0 mV (tt), -2.3 mV (ss_cold) and
--0.6 mV (ff_hot), and the modulator's gain of 4 over the closed-loop gain
-of 2 carries it to the key-up at about twice that level, before the
-Cartesian loop takes it down to the residual. The sampling loop settles
-with a time constant of about 2.3 us against the 1.5 us planned. Meeting
-1 mV needs Cf's plates held without upsetting the closed core's operating
-point and the sampling loop settled to about 0.5 mV at the OTA output by
-the end of SAMPLE, and the row stays in signoff/pending until then.
+entry the OTA output still carries -1.0 mV (tt), -2.3 mV (ss_cold) and -0.6
+mV (ff_hot) (run not recorded), and the modulator's gain of 4 over the
+closed-loop gain of 2 carries it to the key-up at about twice that level,
+before the Cartesian loop takes it down to the residual. The sampling loop
+settles with a time constant of about 2.3 us against the 1.5 us planned (run
+not recorded). Meeting 1 mV needs Cf's plates held without upsetting the
+closed core's operating point and the sampling loop settled to about 0.5 mV
+at the OTA output by the end of SAMPLE, and the row stays in signoff/pending
+until then.
 
 ### Error amplifier current
 
