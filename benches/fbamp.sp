@@ -45,7 +45,7 @@ rdemod_n demod_n fbn 1k
 
 * feedback amplifier, both loops broken at a gate
 xcore vdd 0 gate_p gate_n gate_cm vcm fba_p fba_n ib_fbamp pd_h pd_hb fbamp_core
-xnetwork vdd 0 fbp fbn fba_p fba_n ret_p ret_n ret_cm g0_h g0_hb g1_h g1_hb fbamp_network
+xnetwork vdd 0 fbp fbn fba_p fba_n ret_p ret_n ret_cm g0_h g0_hb g1_h g1_hb pd_h pd_hb fbamp_feedback
 vbreak_p gate_p ret_p dc 0 ac {v_dm / 2}
 vbreak_n gate_n ret_n dc 0 ac {-v_dm / 2}
 ibreak_p 0 ret_p dc 0 ac {i_dm}

@@ -42,6 +42,16 @@ rfbn fbn_src fbn 1k
 * outputs into the muted modulator's load
 cmod_p outp 0 2p
 cmod_n outn 0 2p
+
+* The OTA outputs are left free in power-down and settle at the baseband's
+* common mode through Rf, with a time constant of about 10 us. A bench switch
+* holds them at that level for the first 2 us, as a long sleep leaves them,
+* and then lets go, so that both windows below see the settled sleep.
+epark park 0 inp_src 0 1
+bpark_on park_on 0 v = time < 2u ? 1 : 0
+spark_p outp park park_on 0 park_switch
+spark_n outn park park_on 0 park_switch
+.model park_switch sw(vt=0.5 vh=0 ron=100 roff=1e14)
 cready ready 0 50f
 
 xsleep vdd 0 vdd_digital inp inn fbp fbn outp outn pd clk cal_en gain1 gain0 ready emmloop_cells

@@ -321,17 +321,20 @@ The review cases at the slow and fast corners are listed under R15.
        reading the wrapper and the netlist that signoff extracts).
    * - R25
      - high
-     - In power-down the OTA outputs sit at vss and Rf joins them to the
+     - In power-down the OTA outputs sat at vss and Rf joined them to the
        summing nodes, so a baseband source and a demodulator that hold
-       their common mode push current into the macro, which the supply
+       their common mode pushed current into the macro, which the supply
        bench did not count.
-     - Open. Rf switched at its output end, and the OTA outputs left free
-       instead, each cut the path, but each made the closed core's
-       transient operating points fail in the loop bench (design notes,
-       Power-down through the pins).
+     - Nothing parks the OTA outputs in power-down. Every device on them is
+       then cut off, and Rf carries no current once they have settled at
+       the inputs' common mode. A switch in series with Rf was tried first
+       and made the closed core's transient operating points fail (design
+       notes, Power-down through the pins).
      - ``supply`` at ff_hot runs the kit-cell macro asleep with every input
        pin driven through 1 kOhm, and counts both supplies and every pin
-       source by its magnitude (row ``pd_current``).
+       source by its magnitude (row ``pd_current``). ``loop`` at every
+       corner shows that the closed core's operating points converge with
+       the outputs free.
    * - R26
      - medium
      - Cf was connected at ready holding 0 V instead of the
@@ -430,10 +433,10 @@ The review cases at the slow and fast corners are listed under R15.
      - With Rf opened, inp still reached fbp in power-down through Rin,
        Rfb and the feedback amplifier's string, about 1.5 uA a side at
        ff_hot with the baseband common mode at vdd/2 + 0.2 V.
-     - Open. A thick-oxide transmission gate at each end of each string,
-       open in power-down, gave 0.13 uA with every pin counted, but made
-       the loop bench's transient operating points fail at tt and ff_hot,
-       so it is not in (design notes, Power-down through the pins).
+     - A thick-oxide transmission gate at the input end of each string,
+       open in power-down, with the input segments shortened by its
+       140 Ohm. A matching gate at the output end made the loop bench's
+       operating point at step 3 stall at ff_hot and was left out.
      - ``supply`` at ff_hot with the baseband common mode at vdd/2 + 0.2 V
-       and at vdd/2 - 0.2 V against the demodulator at vdd/2. Row
-       ``pd_current`` is listed in signoff/pending.
+       and at vdd/2 - 0.2 V against the demodulator at vdd/2 (row
+       ``pd_current``), and ``loop`` at every corner.

@@ -371,8 +371,8 @@ def placement(devices):
              ("Mcm_tb", 2, 4.0), ("Maux_tn", 2, 4.0), tail, ("dummy", 1, 4.0, 1.0)]
 
     # put both input pairs in common centroid, inside the ring with the switches
-    switches = [("Mon_pn", 2), ("Msh_pn", 1), ("Mpd_outp", 1), ("Mpd_bn", 1),
-                ("Mpd_bs", 1), ("Mpd_bnc", 1), ("Mpd_cmfb", 1), ("Mpd_outn", 1),
+    switches = [("Mon_pn", 2), ("Msh_pn", 1), ("Mpd_bn", 1),
+                ("Mpd_bs", 1), ("Mpd_bnc", 1), ("Mpd_cmfb", 1),
                 ("Msh_nn", 1), ("Mon_nn", 2)]
     inputs = [("dummy", 2, 10.0, 1.0), main_p, main_n, main_n, main_p,
               aux_p, aux_n, aux_n, aux_p,

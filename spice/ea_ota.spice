@@ -75,8 +75,9 @@ XMpd_bs vbs pd_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.6
 XMpd_bnc vbnc pd_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; minimum switch, static gate
 XMpd_cmfb vcmfb pd_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; minimum switch, static gate
 
-* outputs parked low in power-down
-XMpd_outp outp pd_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, adds little output capacitance
-XMpd_outn outn pd_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, adds little output capacitance
+* outputs left free in power-down
+* Nothing parks the outputs, so that Rf, which joins them to the summing nodes, carries no current
+* from the baseband source or the demodulator while the macro sleeps. Every device on the outputs is
+* then cut off, and they settle near the inputs' common mode.
 
 .ends ea_ota

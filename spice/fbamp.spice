@@ -52,13 +52,14 @@ Cw_sumn sumn vss 5f
 * strings, inp to outp and inn to outn
 * Taps 3 to 0 set the gain from the pins to 1.1885, 1.1220, 1.0593 and 1. Lengths allow 70 Ohm
 * for the two heads of each segment; the short step segments keep each step within about 0.01 dB
-* when the head resistance moves by a third.
-XRP1 inp tp3 vss rppd w=1u l=106.45u ; 27.42 kOhm
+* when the head resistance moves by a third. The input segments are shorter by the 140 Ohm of the
+* power-down switch at tt, which fbamp_feedback puts in series with each input.
+XRP1 inp tp3 vss rppd w=1u l=105.91u ; 27.28 kOhm
 XRP2 tp3 tp2 vss rppd w=1u l=3.07u ; 0.859 kOhm
 XRP3 tp2 tp1 vss rppd w=1u l=3.08u ; 0.861 kOhm
 XRP4 tp1 tp0 vss rppd w=1u l=3.09u ; 0.863 kOhm
 XRP5 tp0 outp vss rppd w=1u l=116.5u ; 30 kOhm
-XRN1 inn tn3 vss rppd w=1u l=106.45u ; 27.42 kOhm
+XRN1 inn tn3 vss rppd w=1u l=105.91u ; 27.28 kOhm
 XRN2 tn3 tn2 vss rppd w=1u l=3.07u ; 0.859 kOhm
 XRN3 tn2 tn1 vss rppd w=1u l=3.08u ; 0.861 kOhm
 XRN4 tn1 tn0 vss rppd w=1u l=3.09u ; 0.863 kOhm
@@ -97,8 +98,25 @@ XCM1 outp cms cap_cmim w=11.5u l=11.5u ; 0.2 pF, sense bypass
 XCM2 outn cms cap_cmim w=11.5u l=11.5u ; 0.2 pF, sense bypass
 .ends fbamp_network
 
+* network behind its power-down switches
+* Each string is opened at its input end in power-down, because it would
+* otherwise carry current from the baseband pins through Rin and Rfb to the
+* demodulator. The output end has no switch, because a matching one there
+* made the loop bench's transient operating point at step 3 stall at ff_hot.
+.subckt fbamp_feedback vdd vss inp inn outp outn sump sumn cms g0_h g0_hb g1_h g1_hb pd_h pd_hb
+Xinp inp sinp vdd vss pd_h pd_hb fbamp_switch
+Xinn inn sinn vdd vss pd_h pd_hb fbamp_switch
+Xnetwork vdd vss sinp sinn outp outn sump sumn cms g0_h g0_hb g1_h g1_hb fbamp_network
+.ends fbamp_feedback
+
+* power-down switch, open while pd_h is high
+.subckt fbamp_switch a b vdd vss pd_h pd_hb
+XMN a pd_hb b vss sg13_hv_nmos w=20u l=0.45u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u ; about 140 Ohm with XMP at vdd/2, tt
+XMP a pd_h b vdd sg13_hv_pmos w=40u l=0.45u ng=8 as=8.35p ad=8.35p ps=48.34u pd=48.34u ; twice XMN for the lower hole mobility
+.ends fbamp_switch
+
 * amplifier as placed
 .subckt fbamp vdd vss inp inn outp outn vcm ib pd_h pd_hb g0_h g0_hb g1_h g1_hb
 Xcore vdd vss sump sumn cms vcm outp outn ib pd_h pd_hb fbamp_core
-Xnetwork vdd vss inp inn outp outn sump sumn cms g0_h g0_hb g1_h g1_hb fbamp_network
+Xfeedback vdd vss inp inn outp outn sump sumn cms g0_h g0_hb g1_h g1_hb pd_h pd_hb fbamp_feedback
 .ends fbamp

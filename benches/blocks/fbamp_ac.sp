@@ -16,7 +16,7 @@ feedback amplifier, gain steps and loop phase margins
 .subckt dmrun vdd gp gn rp rn g0=0 g1=0
 Xs vdd inp inn outp outn vcm ib pd_h pd_hb g0_h g0_hb g1_h g1_hb surround g0={g0} g1={g1}
 Xcore vdd 0 gp gn cms vcm outp outn ib pd_h pd_hb fbamp_core
-Xnet vdd 0 inp inn outp outn rp rn cms g0_h g0_hb g1_h g1_hb fbamp_network
+Xnet vdd 0 inp inn outp outn rp rn cms g0_h g0_hb g1_h g1_hb pd_h pd_hb fbamp_feedback
 Lp rp gp 1g
 Ln rn gn 1g
 Cp gp injp 1
@@ -31,7 +31,7 @@ Vinjn injn 0 dc 0 ac 0.5 180
 .subckt cmrun vdd gc rc g0=0 g1=0
 Xs vdd inp inn outp outn vcm ib pd_h pd_hb g0_h g0_hb g1_h g1_hb surround g0={g0} g1={g1}
 Xcore vdd 0 sump sumn gc vcm outp outn ib pd_h pd_hb fbamp_core
-Xnet vdd 0 inp inn outp outn sump sumn rc g0_h g0_hb g1_h g1_hb fbamp_network
+Xnet vdd 0 inp inn outp outn sump sumn rc g0_h g0_hb g1_h g1_hb pd_h pd_hb fbamp_feedback
 Lc rc gc 1g
 Cc gc inj 1
 Vinj inj 0 dc 0 ac 1

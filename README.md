@@ -250,10 +250,9 @@ demodulator's offset at the step in force.
 | HOLD | 5 | on in the first cycle, then parked | open | out | 0 |
 | CLOSE | until pd | parked | open | in | 1 |
 
-In OFF the baseband and demodulator pins still drive current through Rf
-into the parked OTA outputs and through the feedback amplifier's string,
-and the power-down row is listed in `signoff/pending` with the repairs
-tried.
+In OFF the OTA outputs are left free and the feedback amplifier's strings
+are opened at their inputs, so no DC current flows between the baseband and
+demodulator pins.
 
 With cal_en low the sequencer goes from BIAS to CLOSE and the hold nodes stay
 at the reference.

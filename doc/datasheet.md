@@ -65,7 +65,7 @@ vdd/2 and the bias_ok flag, and the sequencer steps the wake-up at 10 MHz.
 | vdd_digital | supply | 1.08 to 1.32 V | sequencer, input and output buffers, low side of the level shifters |
 | inp, inn | in | analog | baseband input, 40 kOhm per side to the summing node, common mode vdd/2 +- 0.2 V, 2 Vpp differential full scale |
 | fbp, fbn | in | analog | demodulator output |
-| outp, outn | out | analog | to the modulator, which may load 2 pF per side, pulled low in power-down |
+| outp, outn | out | analog | to the modulator, which may load 2 pF per side, free in power-down |
 | pd | in | vdd_digital | power-down, active high, asynchronous |
 | clk | in | vdd_digital | 10 MHz reference clock |
 | cal_en | in | vdd_digital | offset calibration during wake-up |
@@ -88,12 +88,12 @@ started, which happens near 2 V, so a wake-up during a supply ramp would take
 its null with the amplifier out of its range.
 
 In power-down every current source has a series switch, every bias gate is
-pulled to its rail and the reference divider is cut. Two DC paths from the
-signal pins remain: from inp and inn through Rin and Rf into the error
-amplifier's outputs, which are parked at vss, and from inp through Rin, Rfb
-and the feedback amplifier's string to fbp. With the baseband's common mode
-0.2 V away from the demodulator's they carry several uA at ff_hot, over the
-power-down limit, and are open (design review R25 and R44). The clock may keep
+pulled to its rail and the reference divider is cut. No DC path joins the
+signal pins. The error amplifier's outputs are left free, so Rf carries no
+current once they have settled at the baseband's common mode, and a
+thick-oxide switch at the input end of each of the feedback amplifier's
+strings opens the path from inp through Rin and Rfb to fbp. The baseband's
+common mode may then sit 0.2 V away from the demodulator's. The clock may keep
 running, because pd holds the sequencer's clock high at the pin's OR gate.
 The sequencer's supply is switched off and clamped to vss, and always-on
 gates hold its outputs at their OFF levels. pd high returns every state to
@@ -104,9 +104,9 @@ The pins in power-down:
 
 | pin | state in power-down |
 |---|---|
-| inp, inn | through Rin and Rf into the parked OTA outputs, and through Rfb and the feedback amplifier's string to fbp and fbn |
-| fbp, fbn | the feedback amplifier's string, to the path above |
-| outp, outn | parked at vss |
+| inp, inn | through Rin to the summing nodes, which reach only Rf, Rfb and gates, so no DC current flows |
+| fbp, fbn | open, behind the feedback amplifier's power-down switches |
+| outp, outn | free, settling at the baseband's common mode through Rf in about 10 us |
 | ready | low |
 | pd, clk, cal_en, gain[1:0] | gate inputs on vdd_digital, and clk may keep running |
 
@@ -122,7 +122,7 @@ the synthesized cells, which is not a bench of the project.
 | figure | limit | result | corner | source |
 |---|---|---|---|---|
 | active supply current | 2 mA | 1.10 mA | tt | previous release's sign-off run, supply bench, extracted core |
-| power-down current, both supplies and every pin | 1 uA | 7.15 uA, not met | ff_hot | `signoff sim signoff/emmloop.toml supply --corner ff_hot` on this release, extracted core, sequencer as kit cells |
+| power-down current, both supplies and every pin | 1 uA | 0.130 uA | ff_hot | `signoff sim signoff/emmloop.toml supply --corner ff_hot` on this release, extracted core, sequencer as kit cells |
 
 The power-down figure is taken from a macro that stays powered down from
 its power-up, with the clock running. After a wake-up the current from vdd

@@ -640,9 +640,10 @@ Three findings are kept here because they hold at the locked corners too:
   transmission gate at each end of each string, open in power-down, was
   tried. The switches' 140 Ohm moved step 3 by 0.007 dB, which end segments
   0.54 um shorter took back to 0.002 dB or less (run not recorded). The
-  switches are not in, because of the operating points (Power-down through
-  the pins). The power-down current with every pin counted fell from 6.27 uA
-  to 0.092 uA, with Rf switched at the time.
+  power-down current with every pin counted fell from 6.27 uA to 0.092 uA,
+  with Rf switched at the time. Only the switch at the input end is in now,
+  with the input segment shortened by its 140 Ohm (Power-down through the
+  pins).
 - **With the OTA outputs left free, the power-down bench read 0.97 uA**
   (supply at ff_hot, baseband 0.2 V above the demodulator). The outputs
   charge towards the baseband's common mode through Rf with a time
@@ -650,8 +651,8 @@ Three findings are kept here because they hold at the locked corners too:
   window 4 to 7 us after the supplies came up, and 0.65 uA before it. A
   long sleep leaves the outputs at that level, so a bench switch held them
   there for the first 2 us and let go. The same run then read 0.130 uA,
-  0.002 uA of it from the baseband pins. With the outputs parked again the
-  bench switch is gone.
+  0.002 uA of it from the baseband pins. The outputs are free in the
+  final core, and the bench switch is in the power-down deck.
 - **The active supply deck stopped at 1.69 us with pd released at
   1.5 us,** on a time step too small (supply bench at tt, view not
   recorded). The same release at 2 us, as in the
@@ -676,9 +677,9 @@ Three findings are kept here because they hold at the locked corners too:
 
 The supply bench counts both supplies and every pin source in power-down,
 each pin through 1 kOhm, with the baseband common mode 0.2 V above and below
-the demodulator's vdd/2 (supply at ff_hot, extracted core). Each attempt to
-open every DC path from the signal pins broke the loop bench's transient
-operating points.
+the demodulator's vdd/2 (supply at ff_hot, extracted core). The first four
+attempts to open every DC path from the signal pins broke the loop bench's
+transient operating points.
 
 - **Attempt 1, Rf switched at its output end (4 um and 8 um) and the
   feedback amplifier's strings switched at both ends:** 0.092 uA, but the
@@ -691,14 +692,26 @@ operating points.
   and the CLOSE points passed at ss_cold, but in the clean-clone run the
   first CLOSE point at tt and one of eight at ff_hot failed, with trouble
   reported at the pd level shifter. The same tt point with the release's
-  feedback amplifier converged in 45 s.
+  feedback amplifier converged in 45 s. This attempt also had the resized
+  OTA of Error amplifier current in.
+- **Attempt 4, OTA outputs left free and the strings switched, with the
+  release's OTA sizes:** the first CLOSE point converged at tt, ss_cold and
+  ff_hot in 44 s to 2.2 minutes, and the whole loop bench at tt, but the
+  Cartesian point at step 3 stalled at ff_hot (no progress in 8 minutes,
+  against about 1 minute for each other point). At ss_cold the same point
+  had run 3.5 minutes, against about 1.5 minutes for the others, when it
+  was stopped (loop, extracted core, runs not kept).
+- **Attempt 5, as attempt 4 with the switch at the output end of each
+  string left out:** the step 3 point converged at ff_hot in 53 s, and the
+  power-down current is met (supply at ff_hot and loop at every corner, in
+  the clean-clone run that the datasheet names). The input segments are
+  shortened by the switch's 140 Ohm at tt, so that the gain steps keep
+  their ratios.
 
-With the strings no longer switched, the free outputs and the resized OTA
-still failed one CLOSE point at tt in the next clean-clone run (6.29 uA in
-power-down). Both were taken out, and the core is the release's error
-amplifier and feedback amplifier with the transconductor's common-mode
-repair. The power-down row stays in signoff/pending until a cut is found
-that the closed core's operating point tolerates.
+The output-end switch had been there only to keep the 0 dB step exactly 1.
+Without it the step moves with the switch's resistance over the corners,
+by about 0.02 dB if that resistance moves by 60 Ohm (an estimate, not a
+run).
 
 ### Key-up
 
