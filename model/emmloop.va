@@ -148,8 +148,9 @@ module emmloop_model(vdd, vss, inp, inn, fbp, fbn, outp, outn,
         I(ostn, vss) <+ (1 - on_ost) / r_park_ost * (V(ostn, vss) - vcm);
 
         // hold switch, precharge to the reference, short in power-down
-        I(ostp, holdp) <+ (on_samp / r_switch + g_off) * V(ostp, holdp);
-        I(ostn, holdn) <+ (on_samp / r_switch + g_off) * V(ostn, holdn);
+        // The open switch's leakage is part of g_leak, which the hold switch's own bench measures.
+        I(ostp, holdp) <+ on_samp / r_switch * V(ostp, holdp);
+        I(ostn, holdn) <+ on_samp / r_switch * V(ostn, holdn);
         I(holdp, vss) <+ (on_pre / r_precharge + g_leak) * (V(holdp, vss) - vcm);
         I(holdn, vss) <+ (on_pre / r_precharge + g_leak) * (V(holdn, vss) - vcm);
         I(holdp, holdn) <+ on_pd / r_short * V(holdp, holdn);

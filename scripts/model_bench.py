@@ -9,11 +9,21 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from wake_measure import MeasureError, measure, read_table  # noqa: E402
+from wake_measure import MeasureError, column, crossings, measure, read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 VVP = ROOT / "build" / "rtl" / "sequencer.vvp"
+MODEL = ROOT / "model" / "emmloop.va"
+LEAK_DECK = ROOT / "benches" / "cells" / "hold_switch.sp"
+
+# hold pair and sample control in the two wake-up waveforms
+MODEL_HOLD = ("v(ndut#holdp)", "v(ndut#holdn)", "v(samp)")
+TRANSISTOR_HOLD = ("v(xdut.xcore.hold_p)", "v(xdut.xcore.hold_n)", "v(xdut.samp)")
+
+# smallest references that a percent error is taken against
+HOLD_FLOOR_MV = 1.0
+TIME_FLOOR_US = 0.01
 
 # control edges after a clock edge, and their ramp
 EDGE_DELAY = 1e-9
@@ -31,6 +41,41 @@ CLOSED_LOOP_GAIN = 2.0
 MODULATOR_GAIN = 4.0
 
 STEP_TARGETS_DB = [0.0, 0.5, 1.0, 1.5]
+
+# block run behind each parameter of the model card
+CARD_SOURCES = {
+    **dict.fromkeys(["gm", "aux_ratio"], "ea.sp, short-circuit output current at 10 Hz"),
+    **dict.fromkeys(["rin", "rfb", "rf"], "ea.sp, network currents at 10 Hz, Cf connected"),
+    **dict.fromkeys(["cf", "r_cfon"], "ea.sp, network admittance at 1 MHz, Cf connected"),
+    "r_cfsh": "ea.sp, output to Cf's plate at 10 Hz with Cf connected and shorted",
+    **dict.fromkeys(["gout", "cout", "fp2"], "ea.sp, open-loop gain at 10 Hz and its crossing, 2.3 pF load"),
+    **dict.fromkeys(["isat", "vlim"], "ea_range.sp, input overdriven"),
+    **dict.fromkeys(["gm_ost", "gout_ost", "c_ost", "r_park_ost"], "ost.sp, ac at 10 Hz and 1 MHz"),
+    **dict.fromkeys(["isat_ost", "vlim_ost"], "ost_range.sp, input overdriven"),
+    **dict.fromkeys(["r_switch", "r_precharge", "r_short", "c_hold"], "hold.sp, ac at 10 Hz and 1 MHz"),
+    "g_leak": "benches/cells/hold_switch.sp, both hold nodes' leakage over the split",
+    "t_bias": "bias.sp, the bias block's 1% start-up time over ln(100)",
+    **{f"gain{step}": "fbamp.sp, gain at 10 Hz" for step in range(4)},
+    **{f"rin_fb{step}": "fbamp.sp, input resistance at 10 Hz" for step in range(4)},
+    "f_fb": "fbamp.sp, lowest -3 dB frequency of the four steps",
+    "vlogic": "the corner's vdd_digital",
+}
+
+# model parameters that no block run gives, with the reason
+FIXED = {
+    "vslope": "width of each control's switching threshold; the bench drives 5 ns ramps, "
+              "and the level shifters' own edges are not modelled",
+    "g_park": "the OTA outputs' pull-down in power-down, where no compared figure is taken",
+    "r_fb_out": "the feedback amplifier's closed-loop output resistance, negligible against "
+                "the 40 kOhm of Rfb that it drives",
+    "g_limit": "slope beyond the soft output limits, a numerical shape; the limits come from the range decks",
+    "v_corner": "corner width of the soft output limits, a numerical shape",
+    "g_off": "conductance of the open Cf switches, which keeps their plates from floating",
+}
+
+# Verilog-A scale factors
+SCALES = {"T": 1e12, "G": 1e9, "M": 1e6, "K": 1e3, "k": 1e3, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 def figures(text, required, source):
@@ -142,6 +187,66 @@ def step_error_db(gains_db, targets=STEP_TARGETS_DB):
     return max(abs((gains_db[0] - gain) - target) for gain, target in zip(gains_db, targets))
 
 
+def model_defaults(path=MODEL):
+    """Each real parameter of the Verilog-A model with its default value."""
+    found = {}
+    for match in re.finditer(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([^\s;]+)", Path(path).read_text(), re.M):
+        name, text = match.groups()
+        number = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([TGMKkmunpfa]?)", text)
+        if not number:
+            raise MeasureError(f"{path}: default of {name} is not a number: {text!r}")
+        found[name] = float(number.group(1)) * SCALES.get(number.group(2), 1.0)
+    if not found:
+        raise MeasureError(f"{path}: no parameters")
+    return found
+
+
+def parameter_table(card, defaults, sources=CARD_SOURCES, fixed=FIXED):
+    """Name, value and source of every model parameter, from the card or fixed with a reason."""
+    unknown = sorted(set(card) - set(defaults))
+    if unknown:
+        raise MeasureError(f"the model has no parameter {', '.join(unknown)}")
+    rows = []
+    for name, default in defaults.items():
+        if name in card:
+            if name not in sources:
+                raise MeasureError(f"no source given for parameter {name}")
+            rows.append((name, card[name], sources[name]))
+        elif name in fixed:
+            rows.append((name, default, f"fixed in the model: {fixed[name]}"))
+        else:
+            raise MeasureError(f"parameter {name} is neither measured nor fixed with a reason")
+    return rows
+
+
+def bias_time_constant(start_us):
+    """The model's single bias time constant that reaches 1% of final when the block does."""
+    if not start_us > 0:
+        raise MeasureError(f"bias start-up time {start_us} us is not positive")
+    return start_us * 1e-6 / math.log(100)
+
+
+def leak_conductance(leak_sum_pa, split):
+    """Conductance to vcm per hold node that gives both nodes' leakage at the split.
+
+    The bench holds the nodes split/2 either side of vcm and sums the two
+    magnitudes, so that each node carries half the sum at split/2.
+    """
+    if not split > 0:
+        raise MeasureError(f"hold split {split} V is not positive")
+    if not leak_sum_pa > 0:
+        raise MeasureError(f"hold-node leakage {leak_sum_pa} pA is not positive")
+    return leak_sum_pa * 1e-12 / split
+
+
+def deck_split(path=LEAK_DECK):
+    """The hold-pair split that the hold switch's leakage deck applies."""
+    match = re.search(r"^\.param\s+split\s*=\s*([\d.]+)\s*$", Path(path).read_text(), re.M)
+    if not match:
+        raise MeasureError(f"{path}: no .param split")
+    return float(match.group(1))
+
+
 def model_parameters(ea, ea_range, ost, ost_range, hold, fbamp, open_load=2.3e-12):
     """Model card values from the block runs."""
     # OTA poles from the open-loop gain: one dominant pole and fp2 from the phase at the crossing
@@ -158,6 +263,7 @@ def model_parameters(ea, ea_range, ost, ost_range, hold, fbamp, open_load=2.3e-1
         "gm": ea["gm"], "aux_ratio": ea["aux_ratio"], "gout": gout, "cout": total - open_load,
         "fp2": fp2, "isat": ea_range["isat"], "vlim": ea_range["vlim"],
         "rin": ea["rin"], "rfb": ea["rfb"], "rf": ea["rf"], "cf": ea["cf"], "r_cfon": ea["r_cfon"],
+        "r_cfsh": ea["r_cfsh"],
         "gm_ost": ost["gm_ost"], "gout_ost": ost["gout_ost"], "c_ost": ost["c_ost"],
         "r_park_ost": ost["r_park_ost"], "isat_ost": ost_range["isat_ost"], "vlim_ost": ost_range["vlim_ost"],
         "r_switch": hold["r_switch"], "r_precharge": hold["r_precharge"], "r_short": hold["r_short"],
@@ -171,6 +277,99 @@ def model_parameters(ea, ea_range, ost, ost_range, hold, fbamp, open_load=2.3e-1
         if not value > 0:
             raise MeasureError(f"model parameter {name} = {value} is not positive")
     return card
+
+
+def value_at(time, values, instant):
+    """Linear interpolation of values at instant."""
+    if not time[0] <= instant <= time[-1]:
+        raise MeasureError(f"{instant} is outside the waveform")
+    for index in range(1, len(time)):
+        if time[index] >= instant:
+            step = time[index] - time[index - 1]
+            fraction = (instant - time[index - 1]) / step if step > 0 else 1.0
+            return values[index - 1] + fraction * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def sample_figures(table, positive, negative, sample):
+    """Hold pair's differential at HOLD entry (mV) and its time from SAMPLE entry to 90% of it (us)."""
+    time = column(table, "time")
+    control = column(table, sample)
+    difference = [p - n for p, n in zip(column(table, positive), column(table, negative))]
+
+    threshold = max(control) / 2
+    if threshold <= 0:
+        raise MeasureError(f"{sample} never rises")
+    rises = crossings(time, control, threshold, +1)
+    if not rises:
+        raise MeasureError(f"{sample} never rises")
+    start = rises[0]
+    falls = [edge for edge in crossings(time, control, threshold, -1) if edge > start]
+    if not falls:
+        raise MeasureError(f"{sample} never falls after SAMPLE entry")
+    entry = value_at(time, difference, falls[0])
+    if entry == 0:
+        raise MeasureError("the hold pair has no differential at HOLD entry")
+
+    # first crossing of 90% of the entry value, in its direction
+    direction = 1 if entry > 0 else -1
+    reached = [edge for edge in crossings(time, difference, 0.9 * entry, direction) if start <= edge <= falls[0]]
+    if not reached:
+        raise MeasureError("the hold pair never reaches 90% of its HOLD-entry value during SAMPLE")
+    return {"hold_mv": entry * 1e3, "hold_rise_us": (reached[0] - start) * 1e6}
+
+
+def wake_figures(table, hold):
+    """Wake-up figures, the hold pair's and the settling time from ready to the 1 mV band."""
+    figures = measure(table)
+    figures.update(sample_figures(table, *hold))
+    figures["settle_us"] = figures["wake_us"] - figures["ready_us"]
+    return figures
+
+
+def percent_error(value, reference, floor, name):
+    """Error of value against reference in % of the reference, which must reach floor."""
+    if not (math.isfinite(value) and math.isfinite(reference)):
+        raise MeasureError(f"{name}: {value} against {reference}")
+    if abs(reference) < floor:
+        raise MeasureError(f"{name}: reference {reference:g} is below {floor:g}, too small for a percent error")
+    return 100 * abs(value - reference) / abs(reference)
+
+
+def wake_error_pct(model_us, transistor_us):
+    """Wake time of the model against the transistors', in %."""
+    return percent_error(model_us, transistor_us, TIME_FLOOR_US, "wake time")
+
+
+def comparison(model, transistor):
+    """Percent errors of the model's wake-up figures against the transistors'."""
+    return {
+        "wake_error_pct": wake_error_pct(model["wake_us"], transistor["wake_us"]),
+        "hold_error_pct": percent_error(model["hold_mv"], transistor["hold_mv"], HOLD_FLOOR_MV, "hold pair"),
+        "hold_rise_error_pct": percent_error(model["hold_rise_us"], transistor["hold_rise_us"],
+                                             TIME_FLOOR_US, "hold pair's rise"),
+        "settle_error_pct": percent_error(model["settle_us"], transistor["settle_us"],
+                                          TIME_FLOOR_US, "settling after ready"),
+    }
+
+
+def plate_net(netlist):
+    """Cf's switched plate inside ea, as the extracted or the schematic netlist names it."""
+    text = Path(netlist).read_text()
+    body = re.search(r"^\.subckt\s+ea\s.*?^\.ends", text, re.M | re.S | re.I)
+    if body and re.search(r"\sxnetwork_cf_p\s", body.group(0)):
+        return "xnetwork_cf_p"
+    if re.search(r"^\.subckt\s+ea_network\s", text, re.M | re.I) and re.search(r"\scf_p\s", text):
+        return "xnetwork.cf_p"
+    raise MeasureError(f"{netlist}: no net for Cf's switched plate in ea")
+
+
+def ea_deck(netlist):
+    """The ea characterisation deck with the plate's net filled in."""
+    text = (DECKS / "ea.sp").read_text()
+    if "{plate}" not in text:
+        raise MeasureError("ea.sp has no {plate} in its probe")
+    return text.replace("{plate}", plate_net(netlist))
 
 
 def two_tone_deck():
@@ -261,10 +460,18 @@ def transistor_wakeup_deck(runner, stop=None):
     return body
 
 
+def with_sample_column(body):
+    """The wake-up deck with the sequencer's sample control added to its waveform file."""
+    lines = re.findall(r"^wrdata wakeup\.txt .*$", body, re.M)
+    if len(lines) != 1:
+        raise MeasureError(f"{len(lines)} wrdata lines for wakeup.txt in the wake-up deck, expected one")
+    return body.replace(lines[0], lines[0] + " v(xdut.samp)")
+
+
 def transistor_wakeup(runner):
     """The wake-up bench on the transistors."""
-    runner.run("transistor_wakeup", transistor_wakeup_deck(runner), [])
-    return measure(read_table(runner.folder / "wakeup.txt"))
+    runner.run("transistor_wakeup", with_sample_column(transistor_wakeup_deck(runner)), [])
+    return wake_figures(read_table(runner.folder / "wakeup.txt"), TRANSISTOR_HOLD)
 
 
 def main():
@@ -275,22 +482,36 @@ def main():
     print(f"model: corner {os.environ.get('SIGNOFF_CORNER')}, vdd {vdd} V", file=sys.stderr)
 
     # block runs
-    ea = runner.run("ea", (DECKS / "ea.sp").read_text(),
-                    ["gm", "aux_ratio", "rin", "rfb", "rf", "cf", "r_cfon", "a0_db", "ugb", "phase_ugb"])
+    ea = runner.run("ea", ea_deck(runner.netlist),
+                    ["gm", "aux_ratio", "rin", "rfb", "rf", "cf", "r_cfon", "r_cfsh", "a0_db", "ugb", "phase_ugb",
+                     "bias_ea_ua"])
     ea_range = runner.run("ea_range", (DECKS / "ea_range.sp").read_text(), ["isat", "vlim"])
     ost = runner.run("ost", (DECKS / "ost.sp").read_text(), ["gm_ost", "gout_ost", "c_ost", "r_park_ost"])
     ost_range = runner.run("ost_range", (DECKS / "ost_range.sp").read_text(), ["isat_ost", "vlim_ost"])
     hold = runner.run("hold", (DECKS / "hold.sp").read_text(), ["r_switch", "r_precharge", "r_short", "c_hold"])
     fbamp = runner.run("fbamp", (DECKS / "fbamp.sp").read_text(),
                        [f"{name}{step}" for step in range(4) for name in ("gain", "f_fb", "rin_fb")])
+    bias = runner.run("bias", (DECKS / "bias.sp").read_text(), ["bias_start_us", "bias_final_ua"])
+    leak = runner.run("hold_leak", LEAK_DECK.read_text(), ["leak_sum_pa"])
 
     # model card
     card = model_parameters(ea, ea_range, ost, ost_range, hold, fbamp)
+    card["t_bias"] = bias_time_constant(bias["bias_start_us"])
+    card["g_leak"] = leak_conductance(leak["leak_sum_pa"], deck_split())
     card["vlogic"] = vlogic
-    for name, value in card.items():
-        print(f"param_{name} = {value:.6g}")
     words = " ".join(f"{name}={value:.6g}" for name, value in card.items())
     (folder / "model_card.spice").write_text(f".model emmloop_channel emmloop_model {words}\n")
+
+    # every parameter with its source
+    rows = parameter_table(card, model_defaults())
+    table = ["| parameter | value | source |", "|---|---|---|"]
+    for name, value, source in rows:
+        print(f"param_{name} = {value:.6g}")
+        print(f"  source of {name}: {source}")
+        table.append(f"| {name} | {value:.6g} | {source} |")
+    (folder / "model_parameters.md").write_text("\n".join(table) + "\n")
+    print(f"bias_ea_ua = {ea['bias_ea_ua']:.6g}")
+    print(f"bias_block_ua = {bias['bias_final_ua']:.6g}")
 
     # model wake-up in the sequencer's timing
     release, clock_delay = bench_timing(ROOT / "benches" / "wakeup.sp")
@@ -299,17 +520,15 @@ def main():
     sources += ["vg0 g0 0 0", "vg1 g1 0 0"]
     (folder / "controls.spice").write_text("\n".join(sources) + "\n")
     runner.run("model_wakeup", (DECKS / "wakeup_model.sp").read_text(), [], with_netlist=False)
-    model = measure(read_table(folder / "model_wakeup.txt"))
+    model = wake_figures(read_table(folder / "model_wakeup.txt"), MODEL_HOLD)
 
     # transistor wake-up of the same corner
     transistor = transistor_wakeup(runner)
-    error = 100 * abs(model["wake_us"] - transistor["wake_us"]) / transistor["wake_us"]
-    print(f"model_wake_us = {model['wake_us']:.6g}")
-    print(f"model_residual_uv = {model['residual_uv']:.6g}")
-    print(f"model_keyup_peak_mv = {model['keyup_peak_mv']:.6g}")
-    print(f"transistor_wake_us = {transistor['wake_us']:.6g}")
-    print(f"transistor_residual_uv = {transistor['residual_uv']:.6g}")
-    print(f"wake_error_pct = {error:.6g}")
+    for view, figures_of_view in (("model", model), ("transistor", transistor)):
+        for name in ("wake_us", "ready_us", "settle_us", "hold_mv", "hold_rise_us", "residual_uv", "keyup_peak_mv"):
+            print(f"{view}_{name} = {figures_of_view[name]:.6g}")
+    for name, value in comparison(model, transistor).items():
+        print(f"{name} = {value:.6g}")
 
     # gain steps, model alone
     steps = runner.run("steps", (DECKS / "steps.sp").read_text(),

@@ -131,7 +131,7 @@ def test_step_error_wrong_count_fails():
 
 def block_figures(phase=-106.0):
     ea = {"gm": 1.8e-3, "aux_ratio": 0.0337, "rin": 40e3, "rfb": 40e3, "rf": 2e6, "cf": 20e-12,
-          "r_cfon": 1.5e3, "a0_db": 20 * math.log10(2700), "ugb": 100e6, "phase_ugb": phase}
+          "r_cfon": 1.5e3, "r_cfsh": 1.4e3, "a0_db": 20 * math.log10(2700), "ugb": 100e6, "phase_ugb": phase}
     ea_range = {"isat": 167e-6, "vlim": 3.2}
     ost = {"gm_ost": 4e-6, "gout_ost": 10e-9, "c_ost": 1.25e-12, "r_park_ost": 3.2e3}
     ost_range = {"isat_ost": 2e-6, "vlim_ost": 1.6}
@@ -164,3 +164,259 @@ def test_model_parameters_negative_value_fails():
     figures[4]["c_hold"] = -1e-12
     with pytest.raises(MeasureError):
         model_bench.model_parameters(*figures)
+
+
+def test_percent_error_known_answer_and_reference():
+    assert model_bench.percent_error(10.5, 10.0, 0.01, "x") == pytest.approx(5.0)
+    assert model_bench.percent_error(9.5, 10.0, 0.01, "x") == pytest.approx(5.0)
+    # the reference is the denominator
+    assert model_bench.percent_error(20.0, 10.0, 0.01, "x") == pytest.approx(100.0)
+    assert model_bench.percent_error(10.0, 20.0, 0.01, "x") == pytest.approx(50.0)
+
+
+def test_percent_error_signed_values():
+    assert model_bench.percent_error(-90.0, -100.0, 1.0, "hold") == pytest.approx(10.0)
+    assert model_bench.percent_error(90.0, -100.0, 1.0, "hold") == pytest.approx(190.0)
+
+
+def test_percent_error_tiny_reference_fails():
+    with pytest.raises(MeasureError):
+        model_bench.percent_error(0.5, 0.2, 1.0, "hold")
+    with pytest.raises(MeasureError):
+        model_bench.percent_error(0.5, 0.0, 1.0, "hold")
+
+
+def test_percent_error_not_a_number_fails():
+    with pytest.raises(MeasureError):
+        model_bench.percent_error(float("nan"), 10.0, 0.01, "x")
+    with pytest.raises(MeasureError):
+        model_bench.percent_error(10.0, float("inf"), 0.01, "x")
+
+
+def test_wake_error_known_answer():
+    assert model_bench.wake_error_pct(15.4693, 15.4208) == pytest.approx(0.3145, abs=1e-3)
+    assert model_bench.wake_error_pct(15.0, 16.0) == pytest.approx(6.25)
+    assert model_bench.wake_error_pct(17.0, 16.0) == pytest.approx(6.25)
+
+
+def test_wake_error_factor_two_and_roles():
+    assert model_bench.wake_error_pct(30.8416, 15.4208) == pytest.approx(100.0)
+    assert model_bench.wake_error_pct(15.4208, 30.8416) == pytest.approx(50.0)
+
+
+def sample_table(level=-0.1, tau=1.8e-6, start=4.9e-6, stop=15.9e-6, overshoot=0.0, end=20e-6, points=4000):
+    """Hold pair rising exponentially through SAMPLE, held after it."""
+    time = [end * index / points for index in range(points + 1)]
+    samp, hold_p, hold_n = [], [], []
+    for t in time:
+        samp.append(1.2 if start + 1e-9 <= t <= stop else 0.0)
+        x = min(max(t - start, 0.0), stop - start)
+        value = level * (1 - math.exp(-x / tau)) + overshoot * x / tau * math.exp(-x / tau)
+        hold_p.append(1.65 + value / 2)
+        hold_n.append(1.65 - value / 2)
+    return {"time": time, "v(samp)": samp, "v(ndut#holdp)": hold_p, "v(ndut#holdn)": hold_n}
+
+
+def test_sample_figures_known_answer():
+    figures = model_bench.sample_figures(sample_table(), *model_bench.MODEL_HOLD)
+    assert figures["hold_mv"] == pytest.approx(-100 * (1 - math.exp(-11 / 1.8)), rel=1e-4)
+    entry = 1 - math.exp(-11 / 1.8)
+    assert figures["hold_rise_us"] == pytest.approx(-1.8 * math.log(1 - 0.9 * entry), abs=0.01)
+
+
+def test_sample_figures_positive_level_and_slower_loop():
+    fast = model_bench.sample_figures(sample_table(level=0.1, tau=1e-6), *model_bench.MODEL_HOLD)
+    slow = model_bench.sample_figures(sample_table(level=0.1, tau=2e-6), *model_bench.MODEL_HOLD)
+    assert fast["hold_mv"] == pytest.approx(100, rel=1e-3)
+    assert fast["hold_rise_us"] == pytest.approx(math.log(10), abs=0.01)
+    entry = 1 - math.exp(-5.5)
+    assert slow["hold_mv"] == pytest.approx(100 * entry, rel=1e-3)
+    assert slow["hold_rise_us"] == pytest.approx(-2 * math.log(1 - 0.9 * entry), abs=0.01)
+
+
+def test_sample_figures_first_crossing_with_overshoot():
+    # the overshoot crosses 90% early and comes back; the first crossing counts
+    plain = model_bench.sample_figures(sample_table(level=0.1, tau=1e-6), *model_bench.MODEL_HOLD)
+    ringing = model_bench.sample_figures(sample_table(level=0.1, tau=1e-6, overshoot=0.05), *model_bench.MODEL_HOLD)
+    assert ringing["hold_rise_us"] < plain["hold_rise_us"]
+
+
+def test_sample_figures_never_reaching_fails():
+    table = sample_table(level=0.1, tau=1e-6)
+    difference_zero = [1.65] * len(table["time"])
+    table["v(ndut#holdp)"] = difference_zero
+    table["v(ndut#holdn)"] = difference_zero
+    with pytest.raises(MeasureError):
+        model_bench.sample_figures(table, *model_bench.MODEL_HOLD)
+
+
+def test_sample_figures_sample_not_ending_fails():
+    with pytest.raises(MeasureError):
+        model_bench.sample_figures(sample_table(stop=25e-6), *model_bench.MODEL_HOLD)
+
+
+def test_sample_figures_missing_column_fails():
+    table = sample_table()
+    del table["v(samp)"]
+    with pytest.raises(MeasureError):
+        model_bench.sample_figures(table, *model_bench.MODEL_HOLD)
+
+
+def test_sample_figures_from_the_garbled_file_fails():
+    with pytest.raises(MeasureError):
+        model_bench.read_table(ROOT / "tests" / "cases" / "wakeup_garbled.txt")
+
+
+def wake_table(tau=0.5e-6, peak=4e-3, released=2e-6, ready=16.4e-6, end=20e-6, points=8000):
+    """pd released, ready later, then an input-referred error decaying from peak."""
+    table = sample_table(end=end, points=points)
+    time = table["time"]
+    table["v(pd)"] = [1.2 if t < released else 0.0 for t in time]
+    table["v(ready)"] = [1.2 if t >= ready else 0.0 for t in time]
+    table["v(pa)"] = [2 * peak * math.exp(-(t - ready) / tau) if t >= ready else 0.0 for t in time]
+    return table
+
+
+def test_wake_figures_settling_after_ready():
+    figures = model_bench.wake_figures(wake_table(), model_bench.MODEL_HOLD)
+    assert figures["settle_us"] == pytest.approx(0.5 * math.log(4), abs=0.005)
+    assert figures["settle_us"] == pytest.approx(figures["wake_us"] - figures["ready_us"])
+    slow = model_bench.wake_figures(wake_table(tau=1e-6), model_bench.MODEL_HOLD)
+    assert slow["settle_us"] == pytest.approx(math.log(4), abs=0.005)
+
+
+def wake(settle, hold_mv=-100.0, rise=3.8, wake_us=15.4):
+    return {"wake_us": wake_us, "settle_us": settle, "hold_mv": hold_mv, "hold_rise_us": rise}
+
+
+def test_comparison_known_answers():
+    errors = model_bench.comparison(wake(1.1, -101.0, 4.18, 15.5), wake(1.0, -100.0, 3.8, 15.5))
+    assert errors["settle_error_pct"] == pytest.approx(10.0)
+    assert errors["hold_error_pct"] == pytest.approx(1.0)
+    assert errors["hold_rise_error_pct"] == pytest.approx(10.0)
+    assert errors["wake_error_pct"] == pytest.approx(0.0)
+
+
+def test_comparison_hold_sign_swapped():
+    errors = model_bench.comparison(wake(1.0, 100.0), wake(1.0, -100.0))
+    assert errors["hold_error_pct"] == pytest.approx(200.0)
+
+
+def test_comparison_tiny_references_fail():
+    with pytest.raises(MeasureError):
+        model_bench.comparison(wake(1.0), wake(0.001))
+    with pytest.raises(MeasureError):
+        model_bench.comparison(wake(1.0), wake(1.0, hold_mv=0.2))
+
+
+def test_model_defaults_from_the_model():
+    defaults = model_bench.model_defaults()
+    assert defaults["t_bias"] == pytest.approx(50e-9)
+    assert defaults["fp2"] == pytest.approx(200e6)
+    assert defaults["gm"] == pytest.approx(1.8e-3)
+    assert defaults["g_leak"] == pytest.approx(1e-12)
+    assert defaults["r_fb_out"] == pytest.approx(10.0)
+
+
+def test_model_defaults_garbled_fails(tmp_path):
+    path = tmp_path / "broken.va"
+    path.write_text("module m;\n    parameter real gm = 1.8q from (0:inf);\nendmodule\n")
+    with pytest.raises(MeasureError):
+        model_bench.model_defaults(path)
+    path.write_text("module m;\nendmodule\n")
+    with pytest.raises(MeasureError):
+        model_bench.model_defaults(path)
+
+
+def full_card():
+    card = model_bench.model_parameters(*block_figures())
+    card.update({"t_bias": 25e-9, "g_leak": 1.4e-13, "vlogic": 1.2})
+    return card
+
+
+def test_parameter_table_covers_every_parameter():
+    defaults = model_bench.model_defaults()
+    rows = model_bench.parameter_table(full_card(), defaults)
+    assert [name for name, _, _ in rows] == list(defaults)
+    sources = {name: source for name, _, source in rows}
+    values = {name: value for name, value, _ in rows}
+    assert sources["g_leak"].startswith("benches/cells/hold_switch.sp")
+    assert sources["t_bias"].startswith("bias.sp")
+    assert sources["vslope"].startswith("fixed in the model")
+    assert values["g_leak"] == pytest.approx(1.4e-13)
+    assert values["g_off"] == pytest.approx(1e-12)
+    fixed = [name for name, _, source in rows if source.startswith("fixed")]
+    assert sorted(fixed) == sorted(model_bench.FIXED)
+
+
+def test_parameter_table_unlisted_parameter_fails():
+    card = full_card()
+    del card["g_leak"]
+    with pytest.raises(MeasureError):
+        model_bench.parameter_table(card, model_bench.model_defaults())
+
+
+def test_parameter_table_unknown_or_sourceless_fails():
+    card = full_card()
+    card["g_leek"] = 1e-13
+    with pytest.raises(MeasureError):
+        model_bench.parameter_table(card, model_bench.model_defaults())
+    sources = dict(model_bench.CARD_SOURCES)
+    del sources["t_bias"]
+    with pytest.raises(MeasureError):
+        model_bench.parameter_table(full_card(), model_bench.model_defaults(), sources=sources)
+
+
+def test_bias_time_constant():
+    assert model_bench.bias_time_constant(0.117417) == pytest.approx(25.497e-9, rel=1e-4)
+    with pytest.raises(MeasureError):
+        model_bench.bias_time_constant(0.0)
+    with pytest.raises(MeasureError):
+        model_bench.bias_time_constant(-0.1)
+
+
+def test_leak_conductance():
+    # 0.3 V split: each node sits 0.15 V from vcm and carries half the sum
+    assert model_bench.leak_conductance(0.0427429, 0.3) == pytest.approx(1.42476e-13, rel=1e-4)
+    assert model_bench.leak_conductance(0.9, 0.3) == pytest.approx(3e-12)
+    with pytest.raises(MeasureError):
+        model_bench.leak_conductance(0.0, 0.3)
+    with pytest.raises(MeasureError):
+        model_bench.leak_conductance(0.04, -0.3)
+
+
+def test_deck_split(tmp_path):
+    assert model_bench.deck_split() == pytest.approx(0.3)
+    path = tmp_path / "leak.sp"
+    path.write_text("title\n.param spread = 0.3\n.end\n")
+    with pytest.raises(MeasureError):
+        model_bench.deck_split(path)
+
+
+def test_plate_net_extracted_and_schematic(tmp_path):
+    extracted = tmp_path / "cells.spice"
+    extracted.write_text(".subckt ea vdd vss\nX1 xnetwork_cf_p outp vss rppd l=1u w=1u\n.ends\n")
+    assert model_bench.plate_net(extracted) == "xnetwork_cf_p"
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt ea_network vdd cf_p\nXM1 cf_p g outp vss sg13_hv_nmos\n.ends\n"
+                         ".subckt ea vdd vss\nXnetwork vdd ea_network\n.ends\n")
+    assert model_bench.plate_net(schematic) == "xnetwork.cf_p"
+    neither = tmp_path / "other.spice"
+    neither.write_text(".subckt ea vdd vss\nX1 a b vss rppd\n.ends\n")
+    with pytest.raises(MeasureError):
+        model_bench.plate_net(neither)
+
+
+def test_ea_deck_fills_the_plate(tmp_path):
+    extracted = tmp_path / "cells.spice"
+    extracted.write_text(".subckt ea vdd vss\nX1 xnetwork_cf_p outp vss rppd l=1u w=1u\n.ends\n")
+    deck = model_bench.ea_deck(extracted)
+    assert "{plate}" not in deck
+    assert "v(xsh.xea.xnetwork_cf_p)" in deck
+
+
+def test_with_sample_column():
+    body = "title\nwrdata wakeup.txt v(pd) v(ready)\n.end\n"
+    assert "wrdata wakeup.txt v(pd) v(ready) v(xdut.samp)\n" in model_bench.with_sample_column(body)
+    with pytest.raises(MeasureError):
+        model_bench.with_sample_column("title\nwrdata other.txt v(pd)\n.end\n")

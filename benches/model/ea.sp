@@ -17,12 +17,24 @@ Xcf vdd drive_p drive_n channel cf=1
 Vdrive_p drive_p 0 dc {vcm_level} ac 0.5
 Vdrive_n drive_n 0 dc {vcm_level} ac 0.5 180
 
+* Cf's short, outputs driven with Cf connected and shorted
+Xsh vdd sh_p sh_n channel cf=1 short=1
+Vsh_p sh_p 0 dc {vcm_level} ac 0.5
+Vsh_n sh_n 0 dc {vcm_level} ac 0.5 180
+
 * open-loop gain, outputs free with the modulator and wiring load
 Xopen vdd open_p open_n channel in_ac=1
 Copen_p open_p 0 2.3p
 Copen_n open_n 0 2.3p
 
+.csparam rib = {rib_value}
+
 .control
+* current that the harness's resistor draws from the ib pin
+op
+let bias_ea_ua = v(xgm_in.ib) / rib * 1e6
+echo "bias_ea_ua = $&bias_ea_ua"
+
 * 10 Hz and 1 MHz
 ac dec 1 10 1e6
 
@@ -55,6 +67,14 @@ let cf = -1/(2*pi*1e6*imag(z_c))
 let r_cfon = real(z_c)
 echo "cf = $&cf"
 echo "r_cfon = $&r_cfon"
+
+* Cf's short at 10 Hz, from the output to Cf's switched plate
+* The script names the plate's net as the netlist spells it.
+let i_sh = (v(xsh.in_p) - v(xsh.in_src_p))/1k + (v(xsh.fb_p) - v(xsh.fb_src_p))/1k
+let i_branch = i_sh - (v(sh_p) - v(xsh.xea.sumn))/rf
+let r_sh_all = real((v(sh_p) - v(xsh.xea.{plate}))/i_branch)
+let r_cfsh = r_sh_all[0]
+echo "r_cfsh = $&r_cfsh"
 
 * open-loop gain from the summing nodes
 let a_low = (v(open_p) - v(open_n))/(v(xopen.xea.sump) - v(xopen.xea.sumn))

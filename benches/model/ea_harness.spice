@@ -4,12 +4,14 @@
 * The ib sinks and the 10 kOhm reference stand for the bias block's outputs,
 * as in the error amplifier's own bench.
 .param vcm_level = {vdd/2}
+.param rib_value = {(vdd-0.85)/10u}
 
 * one error amplifier with its harness
 * Inputs, feedback and auxiliary inputs come through 1 kOhm from the reference.
-* Cf is out and shorted (cf=0) or connected (cf=1).
-.subckt channel vdd outp outn in_ac=0 fb_ac=0 aux_ac=0 in_dc=0 cf=0
-Rib ib 0 {(vdd-0.85)/10u}
+* Cf is out and shorted (cf=0) or connected (cf=1), and short=1 keeps the
+* short on with Cf connected.
+.subckt channel vdd outp outn in_ac=0 fb_ac=0 aux_ac=0 in_dc=0 cf=0 short=0
+Rib ib 0 {rib_value}
 Rvcm_top vdd vcm 20k
 Rvcm_bot vcm 0 20k
 Cvcm vcm 0 10p
@@ -27,6 +29,8 @@ Raux_p aux_src_p aux_p 1k
 Raux_n aux_src_n aux_n 1k
 Vcfon cfon 0 {cf*vdd}
 Vcfonb cfonb 0 {(1-cf)*vdd}
+Vcfsh cfsh 0 {max(1-cf, short)*vdd}
+Vcfshb cfshb 0 {(1-max(1-cf, short))*vdd}
 Xea vdd 0 in_p in_n fb_p fb_n outp outn outp outn aux_p aux_n vcm ib 0 vdd
-+ cfon cfonb cfonb cfon cmfb cmfb ea
++ cfon cfonb cfsh cfshb cmfb cmfb ea
 .ends channel

@@ -17,12 +17,12 @@ xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
 
 .option method=gear
 .control
-save v(pd) v(ready) v(pa) v(outp) v(outn)
+save v(pd) v(ready) v(pa) v(outp) v(outn) v(samp) v(ndut#holdp) v(ndut#holdn)
 tran 5n 20u
 
 * hand the waveform to the wake-up measurement
 set wr_singlescale
 set wr_vecnames
-wrdata model_wakeup.txt v(pd) v(ready) v(pa) v(outp) v(outn)
+wrdata model_wakeup.txt v(pd) v(ready) v(pa) v(outp) v(outn) v(samp) v(ndut#holdp) v(ndut#holdn)
 .endc
 .end
