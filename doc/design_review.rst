@@ -369,6 +369,56 @@ The review cases at the slow and fast corners are listed under R15.
        range, in which every row holds, and the wider range of the null.
      - ``make offset-range`` outside CI. The sampling loop's crossover at
        each corner is printed by ``loop`` as ``sample_crossover_khz``.
+   * - R34
+     - high
+     - model_wake compares wake times in which ready comes from the same
+       sequencer counts in both views (14.40 us), so only about 1 us of
+       15.4 us is analog, and a wrong hold capacitance or transconductor
+       Gm in the model moved it by less than 0.1%.
+     - Three rows of the project's own compare what the model predicts,
+       taken from the same two wake-ups of each corner: the hold pair's
+       differential at HOLD entry (``model_hold``), its time from SAMPLE
+       entry to 90% of that value (``model_hold_rise``) and the time from
+       ready to the 1 mV band (``model_settle``), each within 10% of the
+       transistors. model_wake stays as the specification's row.
+     - ``model`` at 42a71a7 at tt, ss_cold and ff_hot: model_hold 1.05,
+       9.97 and 12.0%, model_hold_rise 3.67, 5.83 and 15.4%, model_settle
+       4.97, 4.00 and 5.13%. The ff_hot misses come from the
+       characterisation bias (R36) and are listed in signoff/pending. The
+       planted fault ``ost_gm_one_output`` reads the transconductor's Gm
+       from one output (gm_ost 1.99 uS instead of 3.98 uS at tt) and is
+       caught by ``model_hold_rise`` at tt (71.5%, model 6.77 us against
+       3.95 us), while model_wake (0.28%), model_hold (4.7%) and
+       model_settle (4.1%) pass with it.
+   * - R36
+     - medium
+     - The datasheet said that every model parameter came from block runs,
+       but t_bias, r_cfsh and g_leak were fixed, and the decks' bias was
+       described wrongly.
+     - t_bias comes from a bias deck (``benches/model/bias.sp``, the bias
+       block's 1% start-up over ln(100)), g_leak from the hold switch's
+       leakage bench at the corner, and r_cfsh from ea.sp, probed at Cf's
+       switched plate. The remaining fixed values are listed in the
+       datasheet with their reasons, and the bench fails on a model
+       parameter that has neither. The datasheet gives each deck's ib and
+       vcm as they are.
+     - ``model`` prints each ``param_NAME`` with its source and writes
+       ``model_parameters.md`` in its run folder. At 42a71a7 t_bias was
+       25.5, 26.9 and 24.2 ns and g_leak 0.142, 0.018 and 2.98 pS at tt,
+       ss_cold and ff_hot. It also prints ``bias_ea_ua`` (9.85, 9.39,
+       10.21 uA) against the bias block's ``bias_block_ua`` (10.04, 7.59,
+       13.38 uA), which shows that the decks' bias does not follow the
+       bias block across corners. Open: the decks should take their bias
+       from the bias block.
+   * - R40
+     - low
+     - The wake_error_pct formula had no unit test.
+     - The model bench computes every percent error in one function that
+       refuses a reference below its floor (1 mV, 10 ns).
+     - ``tests/test_model_bench.py``: known answers, a factor of 2 in
+       either figure, the reference as the denominator, a swapped sign of
+       the hold pair, and tiny or non-finite references. The sequencer's
+       reference model, the other half of R40, is the sequencer bench's.
    * - R43
      - high
      - Holding only Cf's summing-node plate would leave the OTA driving

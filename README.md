@@ -142,8 +142,15 @@ deck.
 
 Compile the behavioural model of one channel (`model/emmloop.va`) with
 OpenVAF into `build/model/emmloop.osdi`, which `make test` also does. The
-model bench takes its parameters from block runs at each corner and compares
-the model's wake-up with the transistors'. The datasheet describes the model:
+model bench takes its parameters from block runs at each corner, prints each
+with its source, and compares the model's wake-up with the transistors'.
+The specification's row model_wake compares the wake times, but ready comes
+from the same sequencer counts in both views, so it mostly checks the
+sequencer's timing. The rows model_hold, model_hold_rise and model_settle
+compare what the model predicts: the hold pair's differential at HOLD entry,
+its time to 90% of that value in SAMPLE, and the settling time from ready to
+the 1 mV band, each within 10% of the transistors at the same corner. The
+datasheet describes the model:
 
     make model
 

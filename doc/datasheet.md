@@ -390,16 +390,99 @@ is turned into a smooth state between 0 and 1 around half of vlogic.
 | fbamp | gain magnitude and input resistance at each step, one pole | gain0 to gain3, rin_fb0 to rin_fb3, f_fb |
 | bias | the blocks' currents follow pd with one time constant | t_bias |
 
-The model bench (`model` in `signoff/emmloop.toml`) takes every parameter
-in the last column from block runs at the corner in force, through the same
-device models and extracted netlists as the sign-off run, and prints each as
-`param_NAME`. r_cfsh, g_leak, t_bias and the limit shapes are fixed design
-values. The characterisation decks bias each block from a 10 uA sink and
-a vcm reference of their own, as the blocks' own benches do, and not from the
-bias block, so a shift of the bias current with the corner is not in the
-parameters. The bench then runs the model's wake-up and the transistor wake-up
-of the same corner in the bench loop, and compares their wake times (row
-model_wake, within 10%). The model has no mismatch, noise or offsets of its
-own, so the residual offset and the drift come from the transistor benches
-only.
+The model bench (`model` in `signoff/emmloop.toml`) runs the blocks'
+characterisation decks in `benches/model/` at the corner in force, through
+the same device models and extracted netlists as the sign-off run, and builds
+the model card from them. It prints every parameter as `param_NAME` with a
+line naming its source, and writes the same table to `model_parameters.md` in
+its run folder. The bench fails if a parameter of the model has neither a
+block run nor a fixed value with a reason.
+
+| deck | block and run | parameters |
+|---|---|---|
+| ea.sp | extracted ea, ac at 10 Hz and 1 MHz with the outputs held, driven or free | gm, aux_ratio, rin, rfb, rf, cf, r_cfon, r_cfsh, gout, cout, fp2 |
+| ea_range.sp | extracted ea, operating point with the input overdriven | isat, vlim |
+| ost.sp, ost_range.sp | extracted ost, ac with the outputs held or driven, then overdriven | gm_ost, gout_ost, c_ost, r_park_ost, isat_ost, vlim_ost |
+| hold.sp | extracted hold_switch and hold_cap, ac | r_switch, r_precharge, r_short, c_hold |
+| benches/cells/hold_switch.sp | extracted hold_switch, open, nodes 0.15 V either side of vcm | g_leak, the sum of both nodes' leakage over the 0.3 V split |
+| bias.sp | bias block started from zero current at pd's release | t_bias, the time to within 1% of the final current over ln(100) |
+| fbamp.sp | feedback amplifier (schematic), ac at each step | gain0 to gain3, rin_fb0 to rin_fb3, f_fb |
+
+vlogic is the corner's vdd_digital. The other parameters are fixed in the
+model, for these reasons.
+
+| parameter | value | reason |
+|---|---|---|
+| vslope | 0.03 V | width of each control's switching threshold; the bench drives 5 ns ramps, and the level shifters' edges are not modelled |
+| g_park | 10 uS | pull-down of the OTA outputs in power-down, where no compared figure is taken |
+| r_fb_out | 10 Ohm | closed-loop output resistance of the feedback amplifier, negligible against the 40 kOhm of Rfb |
+| g_limit, v_corner | 1 mS, 20 mV | shape of the soft output limits; the limits themselves come from the range decks |
+| g_off | 1 pS | conductance of the open Cf switches, which keeps Cf's plates from floating |
+
+The open hold switch has no conductance of its own in the model, because
+its leakage is part of g_leak.
+
+The characterisation decks do not use the bias block. Each biases its block
+as follows, so a shift of the bias block's current with the corner is not in
+the parameters.
+
+| decks | ib pin | vcm |
+|---|---|---|
+| ea.sp, ea_range.sp | a resistor of (vdd - 0.85 V)/10 uA from ib to ground (245 kOhm at 3.3 V), which draws 10 uA only when the error amplifier's ib diode drops 0.85 V; ea.sp prints the current as `bias_ea_ua` | a 20 kOhm to 20 kOhm divider from vdd with 10 pF; the held outputs sit at an ideal vdd/2 |
+| ost.sp, ost_range.sp | an NMOS mirror (10 um by 4 um, 1:1) fed from an ideal 10 uA source | a 20 kOhm to 20 kOhm divider from vdd with 2 pF; the held outputs sit at an ideal vdd/2 |
+| fbamp.sp | an ideal 10 uA sink | an ideal vdd/2 |
+| hold.sp, benches/cells/hold_switch.sp | none | an ideal vdd/2 |
+
+The bias block's own current into the error amplifier's load is printed as
+`bias_block_ua` by bias.sp, next to `bias_ea_ua`.
+
+The bench then runs the model's wake-up and the transistor wake-up of the
+same corner in the bench loop, and compares them in four rows, each within
+10% of the transistors.
+
+| row | figure | what it compares |
+|---|---|---|
+| model_wake | wake_error_pct | time from pd's release until the output stays within 1 mV |
+| model_hold | hold_error_pct | hold pair's differential at HOLD entry, the sample falling edge |
+| model_hold_rise | hold_rise_error_pct | time from SAMPLE entry until the hold pair first reaches 90% of its value at HOLD entry |
+| model_settle | settle_error_pct | time from ready until the output stays within the same 1 mV |
+
+Each is the magnitude of the model's figure less the transistors', in % of
+the transistors'. The bench fails instead of dividing when the transistors'
+hold pair is under 1 mV or a time is under 10 ns. model_wake is the
+specification's row, but ready comes from the same sequencer counts in both
+views (14.40 us after pd), so the row mostly checks the timing that the
+bench gives the model's controls. Only about 1 us of the 15.4 us is the
+analog settling, which model_settle compares alone. model_hold and
+model_hold_rise compare the sampling loop, which the wake time does not
+show.
+
+The model bench at commit 42a71a7 (`signoff sim signoff/emmloop.toml model
+--corner CORNER`, model against the extracted core, with bias, level_shift
+and fbamp from the schematic) gave these figures.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| hold pair at HOLD entry, model / transistors | -100.6 / -101.7 mV | -110.9 / -100.8 mV | -90.2 / -102.5 mV |
+| hold_error_pct (at most 10) | 1.05 | 9.97 | 12.0 (not met) |
+| time to 90% in SAMPLE, model / transistors | 3.80 / 3.95 us | 5.00 / 4.72 us | 2.75 / 3.25 us |
+| hold_rise_error_pct (at most 10) | 3.67 | 5.83 | 15.4 (not met) |
+| ready to the 1 mV band, model / transistors | 1.068 / 1.018 us | 1.204 / 1.158 us | 0.934 / 0.889 us |
+| settle_error_pct (at most 10) | 4.97 | 4.00 | 5.13 |
+| wake_error_pct (at most 10) | 0.315 | 0.281 | 0.289 |
+| bias_ea_ua, the ea decks' resistor | 9.85 uA | 9.39 uA | 10.21 uA |
+| bias_block_ua, the bias block | 10.04 uA | 7.59 uA | 13.38 uA |
+
+The transistors' hold pair stays near 101 mV at every corner, while the
+model's follows 1/aux_ratio as the decks measure it. The decks bias the
+error amplifier with about 10 uA at every corner, where the bias block gives
+7.6 uA at ss_cold and 13.4 uA at ff_hot, and the auxiliary ratio moves with
+the main pair's current. With an ideal 13.38 uA sink in place of the
+resistor, ea.sp gave aux_ratio 0.0331 at ff_hot instead of 0.0375, which
+puts the model's hold pair within 0.3% of the transistors'. Until the decks
+take their bias from the bias block, model_hold and model_hold_rise are not
+met at ff_hot and are listed in signoff/pending.
+
+The model has no mismatch, noise or offsets of its own, so the residual
+offset and the drift come from the transistor benches only.
 

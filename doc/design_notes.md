@@ -384,6 +384,20 @@ schematic.
   the kit's standard-cell netlist ahead of the top level.
 - **A one-point ac sweep gave scalars.** Indexing them failed in ngspice, so
   the step deck reads each gain without an index.
+- **The model's hold nodes leaked through the open sampling switch.** Each
+  open switch carried g_off (1 pS) besides a fixed g_leak of 1 pS, where
+  the extracted hold switch leaks 0.043 pA for both nodes at a 0.3 V split
+  at tt, that is 0.14 pS a node (benches/cells/hold_switch.sp in the model
+  bench). The open sampling switch now has no conductance in the model,
+  because the block bench's leakage already holds it, and g_leak comes from
+  that bench at each corner.
+- **r_cfsh from the network's admittance came out at 85 Ohm.** With Cf
+  connected and shorted, the branch impedance at 10 Hz less r_cfon gave
+  85 Ohm at tt, because r_cfon is the 1 MHz real part of the Cf branch
+  (1557 Ohm), not the connect switch alone. Probed at Cf's switched plate at
+  10 Hz, the connect switch is 282 Ohm and the short 1361 Ohm. ea.sp now
+  takes r_cfsh from the plate, and r_cfon stays the 1 MHz value that the
+  model's closed-loop figures have always used.
 
 ## Run time
 
