@@ -34,7 +34,6 @@ module emmloop_model(vdd, vss, inp, inn, fbp, fbn, outp, outn,
     parameter real fp2 = 200M from (0:inf);
     parameter real isat = 240u from (0:inf);
     parameter real vlim = 2.5 from (0:inf);
-    parameter real g_park = 10u from [0:inf);
 
     // ea_network
     parameter real rin = 40k from (0:inf);
@@ -124,10 +123,6 @@ module emmloop_model(vdd, vss, inp, inn, fbp, fbn, outp, outn,
         iota = powered * isat * tanh(gm * V(pole2) / isat);
         I(outp, vss) <+ -0.5 * iota + gout * (V(outp, vss) - vcm) + cout * ddt(V(outp, vss));
         I(outn, vss) <+ 0.5 * iota + gout * (V(outn, vss) - vcm) + cout * ddt(V(outn, vss));
-
-        // outputs parked low in power-down
-        I(outp, vss) <+ (1 - powered) * g_park * V(outp, vss);
-        I(outn, vss) <+ (1 - powered) * g_park * V(outn, vss);
 
         // differential output range
         vod = V(outp, outn);

@@ -65,7 +65,6 @@ CARD_SOURCES = {
 FIXED = {
     "vslope": "width of each control's switching threshold; the bench drives 5 ns ramps, "
               "and the level shifters' own edges are not modelled",
-    "g_park": "the OTA outputs' pull-down in power-down, where no compared figure is taken",
     "r_fb_out": "the feedback amplifier's closed-loop output resistance, negligible against "
                 "the 40 kOhm of Rfb that it drives",
     "g_limit": "slope beyond the soft output limits, a numerical shape; the limits come from the range decks",

@@ -414,7 +414,7 @@ is turned into a smooth state between 0 and 1 around half of vlogic.
 
 | part | model | parameters |
 |---|---|---|
-| ea_ota | transconductance of the summing nodes plus aux_ratio times the crossed hold pair, a second pole, output current limited by tanh to the tail current, output conductance and capacitance to vcm, a soft differential output limit, outputs pulled low in power-down | gm, aux_ratio, fp2, isat, gout, cout, vlim |
+| ea_ota | transconductance of the summing nodes plus aux_ratio times the crossed hold pair, a second pole, output current limited by tanh to the tail current, output conductance and capacitance to vcm, a soft differential output limit, outputs free in power-down | gm, aux_ratio, fp2, isat, gout, cout, vlim |
 | ea_network | Rin and Rfb onto the opposite summing node, Rf, Cf behind its connect and discharge switches | rin, rfb, rf, cf, r_cfon, r_cfsh |
 | ost | transconductance of the OTA output with a tanh limit, output conductance and capacitance, a soft output limit, parked at vcm when disabled | gm_ost, isat_ost, gout_ost, c_ost, vlim_ost, r_park_ost |
 | hold_switch, hold_cap | sampling switch, precharge to vcm, power-down short, hold capacitors, leakage to vcm | r_switch, r_precharge, r_short, c_hold, g_leak |
@@ -445,7 +445,6 @@ model, for these reasons.
 | parameter | value | reason |
 |---|---|---|
 | vslope | 0.03 V | width of each control's switching threshold; the bench drives 5 ns ramps, and the level shifters' edges are not modelled |
-| g_park | 10 uS | pull-down of the OTA outputs in power-down, where no compared figure is taken |
 | r_fb_out | 10 Ohm | closed-loop output resistance of the feedback amplifier, negligible against the 40 kOhm of Rfb |
 | g_limit, v_corner | 1 mS, 20 mV | shape of the soft output limits; the limits themselves come from the range decks |
 | g_off | 1 pS | conductance of the open Cf switches, which keeps Cf's plates from floating |
