@@ -99,10 +99,20 @@ plots:
 datasheet-table:
 	$(PYTHON) scripts/datasheet_table.py $(RUN) --config $(CONFIG) --datasheet doc/datasheet.md
 
-# source-offset sweep for the correction range at each corner, four cores
+# source-offset sweep for the correction range, the three corners side by side on six cores
+RANGE_CORNERS := tt ss_cold ff_hot
 offset-range: rtl model layout
-	$(PYTHON) scripts/offset_range.py --config $(CONFIG) --signoff $(SIGNOFF) --corners tt,ss_cold,ff_hot \
-	  --per-sign 2 --output doc/offset_range.md
+	@mkdir -p build/runs
+	for corner in $(RANGE_CORNERS); do \
+	  ( $(PYTHON) scripts/offset_range.py --config $(CONFIG) --signoff $(SIGNOFF) --corners $$corner \
+	      --per-sign 1 --output build/runs/offset_range_$$corner.md > build/runs/offset_range_$$corner.log 2>&1; \
+	    echo $$? > build/runs/offset_range_$$corner.status ) & \
+	done; wait; \
+	for corner in $(RANGE_CORNERS); do \
+	  test "$$(cat build/runs/offset_range_$$corner.status)" = 0 || { cat build/runs/offset_range_$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) scripts/offset_range.py --config $(CONFIG) --report-only --corners tt,ss_cold,ff_hot \
+	  --per-sign 1 --output doc/offset_range.md
 
 unit:
 	$(PYTHON) -m pytest -q tests
