@@ -39,11 +39,12 @@ xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
 .option method=gear
 .control
 save v(ready) v(pa) v(outp) v(outn) v(xdut.xcore.hold_p) v(xdut.xcore.hold_n) v(xdut.samp)
-tran 5n 18.5u uic
+* The window starts 1.6 us after ready (pd falls at t_pd, ready 14.6 us later).
+tran 5n 18.7u uic
 let hold_diff = v(xdut.xcore.hold_p) - v(xdut.xcore.hold_n)
 
 * with cancellation
-meas tran pa_cal avg v(pa) from=17.5u to=18.5u
+meas tran pa_cal avg v(pa) from=17.7u to=18.7u
 let residual_uv = abs(pa_cal) / 2 * 1e6
 
 * hold pair across HOLD entry

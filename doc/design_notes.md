@@ -50,10 +50,12 @@ Figures are from schematic runs at the corner named.
 ## Sequencer testbench and flow
 
 - **The Icarus testbench found no fault in the sequencer, and three limits
-  of what it can show.** cal_en and gain are taken at the third clock edge
-  after pd falls, when the reset synchroniser releases, so a change within
-  the first two edges still counts. The port table says so, and the
-  testbench changes them only from the fifth edge. The flops are reset by
+  of what it can show.** cal_en and gain are taken at the third edge of the
+  sequencer's own clock, when its reset synchroniser releases (the fifth
+  edge of the pin clock after pd falls, since the macro's reset waits two
+  edges for the switched supply), so a change within the first edges still
+  counts. The port table says so, and the testbench changes them only from
+  the fifth edge of the logic's clock. The flops are reset by
   the pd edge, so a pd high from time zero with no edge leaves every output
   unknown in Icarus until pd falls; both tests raise pd from unknown at
   10 ns. Icarus starts the flops unknown and they fall to OFF, so the
@@ -668,3 +670,73 @@ cascode gave 65.2 dB at ff_hot. The PMOS cascodes are 0.6 um long, because
 55 um instead of 38 um, which kept k at 0.0298 to 0.0378 on the extracted
 cell. The resize was taken out with the power-down repairs (Power-down
 through the pins) and is listed in signoff/pending.
+
+## Sequencer repairs (R20 to R22, R27, R40, R46)
+
+- **The macro's reset now ends at the second clock edge after the switched
+  supply is up** (sequencer_reset in spice/emmloop.spice). A buffer on
+  vdd_digital senses vdd_seq at about half of vdd_digital, and two flops on
+  vdd_digital, reset while pd is high or the supply is below that level,
+  release pd_seq one and two clock edges later. The reset therefore ends at
+  least a clock period after the supply passed half, where it was 4 to 5 ns
+  from 50% to 90% with the cells' load on it. The same pd_seq holds the
+  always-on gates on the sequencer's outputs, so they pass nothing until
+  the sequencer has sat in reset on a full supply (R20, R21), and pd still
+  sets it within a gate and a flop's reset path of the pin. The wake-up is
+  two clock cycles longer, 0.2 us.
+- **Both top levels now have the same surroundings of the sequencer**
+  (R22). The pin buffers, the reset, the input buffers on cal_en and gain
+  (always on), the output buffers on the switched supply and the gates are
+  lines of emmloop and emmloop_cells, and the sequencer subcircuits hold
+  only the logic: the bridges and d_cosim, or the synthesized cells. The
+  co-simulated logic takes its reset from pd_seq. tests/test_top_level.py
+  compares the sequencer bodies too, and fails on a buffer or gate inside
+  either.
+- **The block bench sequencer_supply carries the cells' own load** (R21):
+  the synthesized sequencer, clocked through its reset and into BIAS, with
+  the output buffers into the gates, in place of a current source. At
+  ss_cold the switched supply reaches 90% 4.70 ns after pd_b falls, the
+  reset ends 203 ns after pd with the supply at 99.9% of vdd_digital, the
+  rail dips 71.5 mV at the clock edges after that, and BIAS shows 604 ns
+  after pd (block bench, `make block BENCH=sequencer_supply CORNER=ss_cold`).
+  At ff_hot the supply reaches 90% in 1.87 ns, the first clock edge 1 ns
+  after pd_b fell already found it past the sense threshold, and the reset
+  ends 103 ns after pd at 99.8%; the rail dips 121 mV at the clock edges,
+  and the switch, the reset, the clock gate and the always-on gates draw
+  85 nA from vdd_digital in power-down.
+- **The sequencer stops its own clock once ready has risen** (R27, R46).
+  The kit clock-gate cell that already stopped the clock in power-down now
+  takes ~(pd | ready), with ready the registered output, so the edge that
+  raises ready passes and the gate's latch closes in the low phase after
+  it. pd clears ready at once and reopens the gate. A gate on state ==
+  CLOSE would block the edge that raises ready; the testbench's watch of
+  the flops' clock fails that design (ready never rises) and the release's
+  design (an edge reaches the flops after ready at every cycle of CLOSE).
+- **The testbench's reference model is written from the wake-up table**
+  (R40, sequencer part). It keeps the table's rows in order with their
+  lengths as a timeline of edge numbers, and takes each row's controls from
+  the table's columns. Planted changes to the RTL's decoding (precharge in
+  CLOSE with calibration), to BIAS's count (one cycle short) and to the
+  ost's first HOLD cycle (two cycles) each fail the bench with 45 to 4732
+  failures.
+- **The kit cells turn every node NaN when a long time step lands on them
+  while they switch, and a breakpoint every 0.25 ns through the 6 ns after
+  each clock and pd edge lets them run.** Six flops on a supply through
+  290 Ohm reproduce the stop in seconds: it comes 0.7 ns into a 2 ns input
+  edge with a largest step of 1 ns or 0.5 ns, moves with gmin, rshunt,
+  trtol or cshunt, and is gone there with a largest step of 0.2 ns or an
+  ideal supply; 0.5 ns input edges moved it to a later edge in the digital
+  part's deck. A largest step of 0.05 ns took
+  20 minutes for 1.6 us of the block bench; with the breakpoints and a
+  largest step of 2 ns it takes 2.5 minutes. ngspice's default sparse
+  solver also spent 70% of each iteration factoring the cells' matrix, so
+  both kit-cell benches ask for KLU.
+- **The glitch bench runs the kit-cell digital part through one wake-up**
+  (scripts/glitch_bench.py, rows sequencer_glitches and
+  sequencer_clock_in_close at ss_cold and ff_hot). It takes emmloop_cells
+  less its analog core, with a 50 fF gate load on each level-shifted
+  control, and the same RTL synthesized with BIAS 3, SAMPLE 4 and HOLD 3
+  cycles (build/sequencer/sequencer_cells_short.spice), because the cells
+  take about 15 s a clock cycle and the full counts would take most of an
+  hour a corner. GLITCH_FIGURES
+
