@@ -262,7 +262,12 @@ The review cases at the slow and fast corners are listed under R15.
      - ``glitch`` at ss_cold and ff_hot (row ``sequencer_glitches``, 0, and
        ``cfsh_wake_min_v``): the kit-cell digital part of the macro
        through one wake-up into CLOSE and back, every control on both
-       sides of the level shifters. GLITCH_ROW
+       sides of the level shifters: 0 glitches at both corners, cf_short
+       no lower than 1.080 V (ss_cold) and 1.320 V (ff_hot) from pd falling
+       to HOLD. The same bench on the release's circuit gave 9 glitches at
+       ss_cold (cf_short, cfsh_h and cfsh_hb each dropped for 2.2 to 3.5 ns
+       as pd fell) and 6 at ff_hot (cf_short for 1.0 ns, cfsh_hb for
+       1.5 ns, cfsh_h down to 2.3 V).
    * - R21
      - low
      - With the cells' own load on the switched supply, it takes 3.7 to
@@ -277,7 +282,8 @@ The review cases at the slow and fast corners are listed under R15.
      - Block bench ``sequencer_supply`` (``make block BENCH=sequencer_supply``):
        the supply reaches 90% 4.70 ns (ss_cold) and 1.87 ns (ff_hot)
        after pd_b falls, and the reset ends 203 ns and 103 ns after pd with
-       the supply at 99.9% and 99.8% of vdd_digital; the rail then dips
+       the supply at 99.9% and 99.8% of vdd_digital (at ss_cold the clock
+       edge 1 ns after pd_b came before the supply was up); the rail then dips
        71.5 mV and 121 mV at the clock edges. The glitch bench runs the
        same reset on the kit cells through a whole wake-up.
    * - R22
@@ -294,7 +300,9 @@ The review cases at the slow and fast corners are listed under R15.
      - ``tests/test_top_level.py`` compares the two macros line for line
        but the sequencer's instance, and the two sequencer bodies, which
        must hold nothing but the logic. ``wakeup`` at tt runs the
-       qualified reset in the co-simulated macro (residual 15.7 uV, wake 15.62 us, hold common mode 1.30 mV).
+       qualified reset in the co-simulated macro (residual 15.7 uV, wake
+       15.62 us, hold common mode 1.30 mV), and ``supply`` at ff_hot keeps
+       the kit-cell macro asleep in OFF (pd_ua 7.19 uA, an open row).
    * - R23
      - low
      - The supply bench measures the sleeping macro's ready, cf_short, clock
@@ -365,7 +373,7 @@ The review cases at the slow and fast corners are listed under R15.
        clock fails on any edge after ready. ``glitch`` at ss_cold and
        ff_hot counts the kit-cell clock gate's output edges after ready
        (row ``sequencer_clock_in_close``, 0); on the release's circuit it
-       counted 2 in the same run at ss_cold.
+       counted 2 in the same run at ss_cold and at ff_hot.
    * - R28
      - low
      - The error amplifier reached 72.9 MHz at ss_cold against a 10 MHz
@@ -418,8 +426,8 @@ The review cases at the slow and fast corners are listed under R15.
      - ``benches/sequencer/sequencer_model.sv`` is written from the plan's
        wake-up table: the rows in order with their lengths as a timeline
        of clock edges, and each row's controls from the table's columns.
-       The model bench's wake_error_pct belongs to the model's part of
-       this case.
+       The wake_error_pct formula, the model's part of this case, is not
+       in this row.
      - ``sequencer`` (rows ``sequencer_bench`` and ``sequencer_reset``).
        Planted changes to the RTL's precharge decoding, BIAS's count and
        the ost's first HOLD cycle fail it with 4732, 94 and 45 failures.

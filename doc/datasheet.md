@@ -122,7 +122,7 @@ glitch, with the sequencer's counts shortened to keep the run short).
 | figure | limit | result | corner | source |
 |---|---|---|---|---|
 | active supply current | 2 mA | 1.10 mA | tt | previous release's sign-off run, supply bench, extracted core |
-| power-down current, both supplies and every pin | 1 uA | 7.15 uA, not met | ff_hot | `signoff sim signoff/emmloop.toml supply --corner ff_hot` on this release, extracted core, sequencer as kit cells |
+| power-down current, both supplies and every pin | 1 uA | 7.19 uA, not met | ff_hot | `signoff sim signoff/emmloop.toml supply --corner ff_hot` on this release, extracted core, sequencer as kit cells |
 
 The power-down figure is taken from a macro that stays powered down from
 its power-up, with the clock running. After a wake-up the current from vdd
@@ -166,6 +166,10 @@ its zero code until then.
 | wake-up time, pd to offset within 1 mV | 20 us | 15.6 us | ss_cold | sign-off run, wakeup bench, extracted core |
 | input-referred offset after wake-up | 1000 uV | 33.4 uV | ss_cold | sign-off run, wakeup bench, extracted core |
 | bias start-up after pd | 2 us | 0.12 us | ss_cold | sign-off run, bias bench, schematic bias block |
+
+The sign-off run above predates the macro's reset synchroniser (design
+review R21), which adds two clock cycles, 0.2 us, to every wake-up; at tt the
+wake-up bench now gives 15.62 us and 15.7 uV.
 
 ![Wake-up at three corners](plots/wakeup_corners.png)
 

@@ -738,5 +738,22 @@ through the pins) and is listed in signoff/pending.
   control, and the same RTL synthesized with BIAS 3, SAMPLE 4 and HOLD 3
   cycles (build/sequencer/sequencer_cells_short.spice), because the cells
   take about 15 s a clock cycle and the full counts would take most of an
-  hour a corner. GLITCH_FIGURES
+  hour a corner. It takes 4.2 minutes at ss_cold and 4.4 at ff_hot
+  (`signoff sim signoff/emmloop.toml glitch --corner ss_cold`, and
+  ff_hot), and gives 0 glitches and no edge of the sequencer's own clock
+  after ready at both; cf_short stays at its rail from pd falling to HOLD,
+  and the reset ends 111 to 112 ns after pd. On the release's circuit
+  (emmloop_cells and RTL of eeb48b5, the same short counts) it gave 9
+  glitches at ss_cold, cf_short, cfsh_h and cfsh_hb each dropping for 2.2
+  to 3.5 ns as pd fell, and 6 at ff_hot (cf_short for 1.0 ns, cfsh_hb for
+  1.5 ns), with 2 clock edges between ready and pd at both.
+- **After the repairs** the co-simulated wake-up at tt gives a residual of
+  15.7 uV, a wake time of 15.62 us and the hold pair's common mode 1.30 mV
+  from vcm (`signoff sim signoff/emmloop.toml wakeup --corner tt`,
+  extracted core), with ready 14.60 us after pd, and the supply bench at
+  ff_hot keeps the sleeping macro in OFF with pd_ua at 7.19 uA against
+  7.15 uA: vdd_digital draws 0.122 uA, the always-on input buffers and the
+  reset's flops included. The offset and precharge benches average the
+  amplifier output from 17.7 to 18.7 us, 0.2 us later than before, so that
+  their window still starts 1.6 us after ready.
 
