@@ -13,7 +13,17 @@
 .param v_cartesian = 0
 
 * supplies
-vsupply vdd 0 {vdd}
+* vdd reaches the core through two buffered RC sections of 0.7 us, so that
+* in the transient from zero behind each operating point the logic and its
+* 1.2 V supply are up before vdd rises, as in a wake-up. The sections carry
+* no current, so the operating point and the ac runs see vdd exactly.
+vsupply vdd_source 0 {vdd}
+rsoft_start_1 vdd_source soft_start_1 1k
+csoft_start_1 soft_start_1 0 0.7n
+esoft_start_1 soft_start_buffer 0 soft_start_1 0 1
+rsoft_start_2 soft_start_buffer soft_start_2 1k
+csoft_start_2 soft_start_2 0 0.7n
+esupply vdd 0 soft_start_2 0 1
 vdigital vdd_digital 0 {vdd_digital}
 
 * sequencer outputs as static logic levels

@@ -5,11 +5,11 @@ emmloop Cartesian loop sign at step 0
 .include benches/loop_core.spice
 
 .control
-* The point comes from the same 15 us ramped transient as the loop bench's
-* Cartesian points, which that bench shows settled to within a few nV.
+* The point comes from the same 15 us transient behind the soft start as the
+* loop bench's Cartesian points, which that bench shows settled.
 alterparam v_cartesian = 1
 reset
-optran 0 0 0 200n 15u 5u
+optran 0 0 0 200n 15u 0
 ac dec 20 10 1k
 
 * loop gain broken at the demodulator input, which draws no current

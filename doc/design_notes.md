@@ -374,6 +374,71 @@ or schematic, except where it says so.
   with steps of 50 ns, a longer ramp, or trapezoidal integration. Steps of
   20 ns pass. Nodesets, which the fallback cannot use, were removed.
 
+### Soft start of the loop benches
+
+The loop and loop_sign benches take every operating point from optran's
+transient from zero without its ramp. The supply sources start at their full
+values, and vdd reaches the core through a soft start in loop_core.spice: two
+RC sections of 0.7 us, each buffered by a unity-gain controlled source. The
+logic levels and vdd_digital are therefore up before vdd rises, as in a
+wake-up. The sections carry no current, so the operating point and the ac
+runs see vdd exactly, and after 15 us vdd is within 40 nV of its final value.
+
+With the OTA outputs left free and the feedback amplifier's strings opened at
+their inputs, optran's 5 us ramp stalled at Cartesian step 1 at tt (no result
+after 2.5 minutes of CPU, against 26 s for the same point with the soft
+start). The order in which the supplies come up decides it:
+
+- **Every source ramped together.** A plain transient of the step 1 point
+  with every independent source ramped in 5 us stopped on a time step too
+  small at 2.09 us, at xshift.xpd.inb. vdd was at 1.38 V there and
+  vdd_digital at 0.50 V, below the threshold of the shifters' thick-oxide
+  pull-downs. Earlier, with vdd at 0.96 V, pd_h had stood at 0.86 V, so the
+  pd shifter had come up in power-down.
+- **Every supply stepped.** optran without a ramp passed step 1, but the
+  whole bench then stalled at step 2 (no result after 9 minutes, against 10
+  to 15 s for each earlier point). A plain transient of step 2 from the same
+  step stopped at its first time point at the same node.
+- **Logic first.** With vdd_digital and the logic levels at full value from
+  the start and vdd ramped alone, the plain transients of steps 1 and 2 ran
+  in about 20 s and were settled by 6 us.
+
+Two other starts stalled at step 1 or 2 at tt. The first drove the logic
+from B-sources under optran's ramp. The second continued with optran from
+the end of a plain transient, but optran evaluates time-dependent sources at
+time 0, so a ramped supply read 0 V there, and after an `alter` to its final
+value the point did not finish within 2 minutes. The release's circuit lacks
+the feedback amplifier's power-down switches, whose gates load pd_h and
+pd_hb. That is the likely reason it converged with the ramp, but it was not
+tested.
+
+The table gives the loop bench with the soft start (`signoff sim` of loop at
+each corner, extracted core with the level shifters, bias and feedback
+amplifier as schematics, at the commit that brings the soft start). On the
+release's circuit (ea_ota, fbamp and the ea layout of 6637a69) the soft start
+gives every figure of the ramped bench to the printed digits at all three
+corners, and only the settling rows move (15 to 17 nV in CLOSE against about
+1 nV). On the present circuit every point converges at every corner, and its
+figures are the first three columns.
+
+| Figure | tt | ss_cold | ff_hot | tt, release | ss_cold, release | ff_hot, release |
+|---|---|---|---|---|---|---|
+| ea_pm_deg | 75.53 | 75.283 | 75.379 | 75.529 | 75.283 | 75.379 |
+| ugb_mhz | 80.755 | 73.288 | 89.823 | 80.292 | 72.856 | 89.304 |
+| cmfb_pm_deg | 86.066 | 86.656 | 84.7 | 86.066 | 86.656 | 85.025 |
+| sample_pm_deg | 88.885 | 88.832 | 88.951 | 88.874 | 88.822 | 88.939 |
+| loop_pm_deg | 74.597 | 76.782 | 71.783 | 74.623 | 76.795 | 71.817 |
+| loop_step3_khz | 442.87 | 370.92 | 537.59 | 442.9 | 371.14 | 537.57 |
+| settle_close_mv | 1.52e-05 | 1.64e-05 | 1.44e-05 | 1.51e-05 | 1.71e-05 | 1.47e-05 |
+| settle_sample_mv | 1.6e-06 | 1.752e-04 | 2e-07 | 3e-07 | 1.769e-04 | 3e-07 |
+| run time, minutes | 4.0 | 4.3 | 4.7 | 4.0 | 3.4 | 3.7 |
+
+The run times were taken beside other runs on the same machine. The ramped
+bench took 6.5, 24.4 and 7.5 minutes on the release's circuit in the same
+session. loop_sign reads -93.28 at tt with the soft start, and -3.2e-14
+with the planted fault that turns the Cartesian loop positive, so the fault
+still fails its row.
+
 ## Hold switch as a transmission gate
 
 - **Hold-node leakage rose to 0.67 pA per node at ff_hot** (block bench
