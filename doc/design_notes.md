@@ -433,6 +433,15 @@ figures are the first three columns.
 | settle_sample_mv | 1.6e-06 | 1.752e-04 | 2e-07 | 3e-07 | 1.769e-04 | 3e-07 |
 | run time, minutes | 4.0 | 4.3 | 4.7 | 4.0 | 3.4 | 3.7 |
 
+Two variants of the present circuit, which were not committed, also
+converged at all ten points at every corner with the soft start, in 3.2 to
+4.1 minutes a corner. The first adds the matching switch at the output end of
+each string (attempt 4 of Power-down through the pins, whose step 3 stalled
+at ff_hot with the ramp), and gives loop_pm_deg of 74.52, 76.704 and 71.692
+degrees at tt, ss_cold and ff_hot. The second lengthens the input segments
+XRP1 and XRN1 by 0.54 um to 106.45 um, and gives 74.677, 76.856 and 71.878
+degrees.
+
 The run times were taken beside other runs on the same machine. The ramped
 bench took 6.5, 24.4 and 7.5 minutes on the release's circuit in the same
 session. loop_sign reads -93.28 at tt with the soft start, and -3.2e-14
