@@ -346,9 +346,10 @@ The review cases at the slow and fast corners are listed under R15.
        bench did not count.
      - Nothing parks the OTA outputs in power-down. Every device on them is
        then cut off, and Rf carries no current once they have settled at
-       the inputs' common mode. A switch in series with Rf was tried first
-       and made the closed core's transient operating points fail (design
-       notes, Power-down through the pins).
+       the inputs' common mode. A switch in series with Rf was tried first.
+       Each cut stalled some of the loop bench's transient operating
+       points, until the bench brought vdd up behind a soft start after
+       the logic (design notes, Power-down through the pins).
      - ``supply`` at ff_hot runs the kit-cell macro asleep with every input
        pin driven through 1 kOhm, and counts both supplies and every pin
        source by its magnitude (row ``pd_current``). ``loop`` at every
@@ -520,8 +521,7 @@ The review cases at the slow and fast corners are listed under R15.
        ff_hot with the baseband common mode at vdd/2 + 0.2 V.
      - A thick-oxide transmission gate at the input end of each string,
        open in power-down, with the input segments shortened by its
-       140 Ohm. A matching gate at the output end made the loop bench's
-       operating point at step 3 stall at ff_hot and was left out.
+       140 Ohm. The output end has no gate.
      - ``supply`` at ff_hot with the baseband common mode at vdd/2 + 0.2 V
        and at vdd/2 - 0.2 V against the demodulator at vdd/2 (row
        ``pd_current``), and ``loop`` at every corner.

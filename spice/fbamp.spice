@@ -101,8 +101,8 @@ XCM2 outn cms cap_cmim w=11.5u l=11.5u ; 0.2 pF, sense bypass
 * network behind its power-down switches
 * Each string is opened at its input end in power-down, because it would
 * otherwise carry current from the baseband pins through Rin and Rfb to the
-* demodulator. The output end has no switch, because a matching one there
-* made the loop bench's transient operating point at step 3 stall at ff_hot.
+* demodulator. The output end needs no switch, because the input switch
+* alone opens that path.
 .subckt fbamp_feedback vdd vss inp inn outp outn sump sumn cms g0_h g0_hb g1_h g1_hb pd_h pd_hb
 Xinp inp sinp vdd vss pd_h pd_hb fbamp_switch
 Xinn inn sinn vdd vss pd_h pd_hb fbamp_switch

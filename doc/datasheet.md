@@ -122,7 +122,7 @@ glitch, with the sequencer's counts shortened to keep the run short).
 | figure | limit | result | corner | source |
 |---|---|---|---|---|
 | active supply current | 2 mA | 1.10 mA | tt | previous release's sign-off run, supply bench, extracted core |
-| power-down current, both supplies and every pin | 1 uA | 0.130 uA | ff_hot | `signoff sim signoff/emmloop.toml supply --corner ff_hot` on this release, extracted core, sequencer as kit cells |
+| power-down current, both supplies and every pin | 1 uA | 0.171 uA | ff_hot | `signoff sim signoff/emmloop.toml supply --corner ff_hot` on this release, extracted core, sequencer as kit cells |
 
 The power-down figure is taken from a macro that stays powered down from
 its power-up, with the clock running. After a wake-up the current from vdd

@@ -767,9 +767,9 @@ Three findings are kept here because they hold at the locked corners too:
 
 The supply bench counts both supplies and every pin source in power-down,
 each pin through 1 kOhm, with the baseband common mode 0.2 V above and below
-the demodulator's vdd/2 (supply at ff_hot, extracted core). The first four
-attempts to open every DC path from the signal pins broke the loop bench's
-transient operating points.
+the demodulator's vdd/2 (supply at ff_hot, extracted core). Every attempt to
+open the DC paths from the signal pins stalled some of the loop bench's
+transient operating points, until the bench's start-up was mended.
 
 - **Attempt 1, Rf switched at its output end (4 um and 8 um) and the
   feedback amplifier's strings switched at both ends:** 0.092 uA, but the
@@ -792,11 +792,21 @@ transient operating points.
   had run 3.5 minutes, against about 1.5 minutes for the others, when it
   was stopped (loop, extracted core, runs not kept).
 - **Attempt 5, as attempt 4 with the switch at the output end of each
-  string left out:** the step 3 point converged at ff_hot in 53 s, and the
-  power-down current is met (supply at ff_hot and loop at every corner, in
-  the clean-clone run that the datasheet names). The input segments are
-  shortened by the switch's 140 Ohm at tt, so that the gain steps keep
-  their ratios.
+  string left out:** the step 3 point converged at ff_hot in 53 s, but
+  Cartesian step 1 then stalled at tt (loop, extracted core, runs not
+  kept).
+
+The stalls came from the loop bench, not from the circuit. Its transient
+from zero ramped every source together, and the pd level shifter stalled
+while vdd was up and vdd_digital was still too low for its pull-downs
+(Soft start of the loop benches). With vdd brought up behind a soft start
+after the logic, every point of attempt 5 converges at every corner, and so
+does every point of attempt 4. Attempt 5 is in. The input segments are
+shortened by the switch's 140 Ohm at tt, so that the gain steps keep their
+ratios. The supply bench at ff_hot gives 0.171 uA with every pin counted
+(`signoff sim signoff/emmloop.toml supply --corner ff_hot`, extracted
+core, sequencer as kit cells, with the sequencer's always-on reset and
+input buffers).
 
 The output-end switch had been there only to keep the 0 dB step exactly 1.
 Without it the step moves with the switch's resistance over the corners,
@@ -939,7 +949,8 @@ through the pins) and is listed in signoff/pending.
   extracted core), with ready 14.60 us after pd, and the supply bench at
   ff_hot keeps the sleeping macro in OFF with pd_ua at 7.19 uA against
   7.15 uA: vdd_digital draws 0.122 uA, the always-on input buffers and the
-  reset's flops included. The offset and precharge benches average the
+  reset's flops included. These runs had the pins' power-down paths still
+  open, and with them closed the same bench gives 0.171 uA. The offset and precharge benches average the
   amplifier output from 17.7 to 18.7 us, 0.2 us later than before, so that
   their window still starts 1.6 us after ready.
 
