@@ -14,17 +14,7 @@ emmloop feedback amplifier margins and gain steps under its load
 .param v_dm = 0 i_dm = 0 v_cm = 0 i_cm = 0
 
 * supplies
-* vdd reaches the circuit through two buffered RC sections of 0.3 us, so that
-* in the transient from zero behind each operating point the logic and its
-* 1.2 V supply are up before vdd rises, as in a wake-up. The sections carry
-* no current, so the operating point and the ac runs see vdd exactly.
-vsupply vdd_source 0 {vdd}
-rsoft_start_1 vdd_source soft_start_1 1k
-csoft_start_1 soft_start_1 0 0.3n
-esoft_start_1 soft_start_buffer 0 soft_start_1 0 1
-rsoft_start_2 soft_start_buffer soft_start_2 1k
-csoft_start_2 soft_start_2 0 0.3n
-esupply vdd 0 soft_start_2 0 1
+vsupply vdd 0 {vdd}
 vdigital vdd_digital 0 {vdd_digital}
 
 * static logic with Cf out, at the gain step
@@ -76,11 +66,11 @@ cmod_n outn 0 2p
 * operating point from a transient
 * Newton fails here from the all-off start (its first iterate is NaN at
 * -40 C), and gmin and source stepping restart from that same point, so all
-* three are skipped. Every point comes from a 6 us transient from zero behind
-* the soft start, in steps of at most 10 ns, with optran's own ramp off.
-* Ramping every source together stalled the loop bench's transients at the
-* pd level shifter, whose pull-downs were still off while vdd rose. With Cf
-* in, Rf and Cf would need 300 us, about 12 minutes a point
+* three are skipped. Every point comes from a transient with the supplies
+* ramped in 3 us, then 3 us to settle, in steps of at most 10 ns. At ss_cold
+* that point equals the one after a 5 us ramp and 15 us to settle within
+* 1 nV, in 45 s instead of 126 s; a 2 us ramp and 2 us to settle left
+* 0.7 mV. With Cf in, Rf and Cf would need 300 us, about 12 minutes a point
 * at ss_cold. reset restores the defaults, so optran follows every reset.
 * Steps of 20 to 50 ns stopped at the first time point at some steps, on a
 * level-shifter node. The 5 us check below shows that the point it leaves
@@ -95,7 +85,7 @@ foreach k 0 1 2 3
 
   * operating point against the state that a transient from it settles to
   reset
-  optran 1 0 0 10n 6u 0
+  optran 1 0 0 10n 6u 3u
   tran 10n 5u
   let last = length(time) - 1
   let moved = unitvec(7) * 1e3
@@ -113,7 +103,7 @@ foreach k 0 1 2 3
   * closed loop gain from the demodulator
   alterparam gain_run = 1
   reset
-  optran 1 0 0 10n 6u 0
+  optran 1 0 0 10n 6u 3u
   ac dec 10 100 10k
   let g = db((v(fba_p) - v(fba_n)) / (v(demod_p) - v(demod_n)))
   meas ac gain_db find g at=1k
@@ -131,7 +121,7 @@ foreach k 0 1 2 3
   alterparam v_dm = 1
   alterparam v_cm = 1
   reset
-  optran 1 0 0 10n 6u 0
+  optran 1 0 0 10n 6u 3u
   ac dec 20 1k 1g
   let ratio_dm = -(v(ret_p) - v(ret_n)) / (v(gate_p) - v(gate_n))
   let ratio_cm = -v(ret_cm) / v(gate_cm)
@@ -141,7 +131,7 @@ foreach k 0 1 2 3
   alterparam i_dm = 1
   alterparam i_cm = 1
   reset
-  optran 1 0 0 10n 6u 0
+  optran 1 0 0 10n 6u 3u
   ac dec 20 1k 1g
   alterparam i_dm = 0
   alterparam i_cm = 0
