@@ -486,10 +486,12 @@ def main():
                      "bias_ea_ua"])
     ea_range = runner.run("ea_range", (DECKS / "ea_range.sp").read_text(), ["isat", "vlim"])
     ost = runner.run("ost", (DECKS / "ost.sp").read_text(), ["gm_ost", "gout_ost", "c_ost", "r_park_ost"])
-    ost_range = runner.run("ost_range", (DECKS / "ost_range.sp").read_text(), ["isat_ost", "vlim_ost"])
+    ost_range = runner.run("ost_range", (DECKS / "ost_range.sp").read_text(),
+                          ["isat_ost", "vlim_ost", "bias_ost_ua"])
     hold = runner.run("hold", (DECKS / "hold.sp").read_text(), ["r_switch", "r_precharge", "r_short", "c_hold"])
     fbamp = runner.run("fbamp", (DECKS / "fbamp.sp").read_text(),
-                       [f"{name}{step}" for step in range(4) for name in ("gain", "f_fb", "rin_fb")])
+                       [f"{name}{step}" for step in range(4) for name in ("gain", "f_fb", "rin_fb")]
+                       + ["bias_fbamp_ua"])
     bias = runner.run("bias", (DECKS / "bias.sp").read_text(), ["bias_start_us", "bias_final_ua"])
     leak = runner.run("hold_leak", LEAK_DECK.read_text(), ["leak_sum_pa"])
 
@@ -509,7 +511,11 @@ def main():
         print(f"  source of {name}: {source}")
         table.append(f"| {name} | {value:.6g} | {source} |")
     (folder / "model_parameters.md").write_text("\n".join(table) + "\n")
+
+    # bias block's current into each characterised block, and into bias.sp's load
     print(f"bias_ea_ua = {ea['bias_ea_ua']:.6g}")
+    print(f"bias_ost_ua = {ost_range['bias_ost_ua']:.6g}")
+    print(f"bias_fbamp_ua = {fbamp['bias_fbamp_ua']:.6g}")
     print(f"bias_block_ua = {bias['bias_final_ua']:.6g}")
 
     # model wake-up in the sequencer's timing

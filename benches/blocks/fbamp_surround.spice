@@ -1,9 +1,9 @@
 * feedback amplifier surround for its block and model benches
 
 * source, loads and bias around one amplifier
-.subckt surround vdd inp inn outp outn vcm ib pd_h pd_hb g0_h g0_hb g1_h g1_hb g0=0 g1=0
+.subckt surround vdd inp inn outp outn vcm ib pd_h pd_hb g0_h g0_hb g1_h g1_hb g0=0 g1=0 ib_ideal=10u
 Vcm vcm 0 {vsup / 2}
-Iib ib 0 10u
+Iib ib 0 {ib_ideal}
 Vpd pd_h 0 0
 Vpdb pd_hb 0 {vsup}
 Vg0 g0_h 0 {g0 * vsup}

@@ -1,5 +1,6 @@
 ea characterisation for the behavioural model
 
+.include benches/model/bias_harness.spice
 .include benches/model/ea_harness.spice
 
 Vdd vdd 0 {vdd}
@@ -27,12 +28,10 @@ Xopen vdd open_p open_n channel in_ac=1
 Copen_p open_p 0 2.3p
 Copen_n open_n 0 2.3p
 
-.csparam rib = {rib_value}
-
 .control
-* current that the harness's resistor draws from the ib pin
+* current that the bias block's sink draws from the ib pin
 op
-let bias_ea_ua = v(xgm_in.ib) / rib * 1e6
+let bias_ea_ua = i(v.xgm_in.vib) * 1e6
 echo "bias_ea_ua = $&bias_ea_ua"
 
 * 10 Hz and 1 MHz

@@ -1,17 +1,17 @@
 * error amplifier harness for the model's characterisation decks
 
-* bias and reference
-* The ib sinks and the 10 kOhm reference stand for the bias block's outputs,
-* as in the error amplifier's own bench.
+* reference
+* The divider's vcm and the held outputs sit at exactly vdd/2, so that the
+* common-mode loop sees no error with the outputs held.
 .param vcm_level = {vdd/2}
-.param rib_value = {(vdd-0.85)/10u}
 
 * one error amplifier with its harness
 * Inputs, feedback and auxiliary inputs come through 1 kOhm from the reference.
 * Cf is out and shorted (cf=0) or connected (cf=1), and short=1 keeps the
 * short on with Cf connected.
 .subckt channel vdd outp outn in_ac=0 fb_ac=0 aux_ac=0 in_dc=0 cf=0 short=0
-Rib ib 0 {rib_value}
+Xbias vdd vcm_bias ib_sink vdd vdd bias_on
+Vib ib ib_sink 0
 Rvcm_top vdd vcm 20k
 Rvcm_bot vcm 0 20k
 Cvcm vcm 0 10p

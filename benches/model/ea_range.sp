@@ -1,5 +1,6 @@
 ea output range and tail current for the behavioural model
 
+.include benches/model/bias_harness.spice
 .include benches/model/ea_harness.spice
 
 Vdd vdd 0 {vdd}

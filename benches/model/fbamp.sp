@@ -1,19 +1,36 @@
 fbamp characterisation for the behavioural model
 
-* The amplifier stays schematic. Newton needs the node sets near the operating
-* point at ss_cold with an ideal 10 uA sink on ib.
+* The amplifier stays schematic. Its ib comes from the bias block's fbamp sink
+* in place of the surround's ideal sink.
 .param vsup = {vdd}
 .csparam vsup = {vdd}
 
+.include benches/model/bias_harness.spice
 .include benches/blocks/fbamp_surround.spice
 
+* closed loop on the bias block
+* Newton needs the node sets near the operating point at ss_cold.
+.subckt biasedrun vdd inp inn outp outn g0=0 g1=0
+Xs vdd inp inn outp outn vcm ib pd_h pd_hb g0_h g0_hb g1_h g1_hb surround g0={g0} g1={g1} ib_ideal=0
+Xbias vdd vcm_bias vdd vdd ib_sink bias_on
+Vib ib ib_sink 0
+Xa vdd 0 inp inn outp outn vcm ib pd_h pd_hb g0_h g0_hb g1_h g1_hb fbamp
+.nodeset v(xa.xcore.o1a)={vsup-0.96} v(xa.xcore.o1b)={vsup-0.96} v(xa.xcore.cmc)={vsup-1.28} v(xa.xcore.cmr)={vsup-1.28}
++ v(xa.xcore.nbias)=0.95 v(ib)={vsup-1.0} v(xa.xcore.tail)=0.5 v(xa.xcore.ctail)=0.4 v(outp)={vsup/2} v(outn)={vsup/2}
+.ends biasedrun
+
 Vvdd vdd 0 {vsup}
-Xg0 vdd i0p i0n o0p o0n gainrun g0=0 g1=0
-Xg1 vdd i1p i1n o1p o1n gainrun g0=1 g1=0
-Xg2 vdd i2p i2n o2p o2n gainrun g0=0 g1=1
-Xg3 vdd i3p i3n o3p o3n gainrun g0=1 g1=1
+Xg0 vdd i0p i0n o0p o0n biasedrun g0=0 g1=0
+Xg1 vdd i1p i1n o1p o1n biasedrun g0=1 g1=0
+Xg2 vdd i2p i2n o2p o2n biasedrun g0=0 g1=1
+Xg3 vdd i3p i3n o3p o3n biasedrun g0=1 g1=1
 
 .control
+* current that the bias block's sink draws from the ib pin
+op
+let bias_fbamp_ua = i(v.xg0.vib) * 1e6
+echo "bias_fbamp_ua = $&bias_fbamp_ua"
+
 ac dec 20 10 1g
 
 * gain magnitude from the pins, closed-loop bandwidth and input resistance at each step

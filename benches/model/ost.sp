@@ -1,10 +1,11 @@
 ost characterisation for the behavioural model
 
+.include benches/model/bias_harness.spice
 .include benches/model/ost_harness.spice
 
 * one transconductor, outputs held at vcm by the sources at out_p and out_n
 .subckt stage vdd out_p out_n vcm in_ac=0 enable=1
-Xb ib 0 vdd ibsink
+Xb vdd ib ost_bias
 Ven_h en_h 0 {enable*vdd}
 Ven_hb en_hb 0 {(1-enable)*vdd}
 Vip inp vcm dc 0 ac {in_ac/2}

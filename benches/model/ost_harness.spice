@@ -1,8 +1,7 @@
 * transconductor bias for the model's characterisation decks
 
-* The ib sink stands for the bias block, as in the transconductor's own bench.
-.subckt ibsink ib vss vdd
-Iref vdd nref 10u
-XMR nref nref vss vss sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMS ib nref vss vss sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-.ends ibsink
+* bias block's ost sink on the ib pin
+.subckt ost_bias vdd ib
+Xbias vdd vcm_bias vdd ib_sink vdd bias_on
+Vib ib ib_sink 0
+.ends ost_bias

@@ -1,12 +1,13 @@
 ost tail current and output range for the behavioural model
 
+.include benches/model/bias_harness.spice
 .include benches/model/ost_harness.spice
 
 Vdd vdd 0 {vdd}
 R1 vdd vcm 20k
 R2 vcm 0 20k
 C1 vcm 0 2p
-Xb ib 0 vdd ibsink
+Xb vdd ib ost_bias
 Ven_h en_h 0 {vdd}
 Ven_hb en_hb 0 0
 
@@ -22,8 +23,10 @@ Vout_n out_n out_n_ref 0
 X1 vdd 0 inp inn out_p out_n vcm ib en_h en_hb ncm ncm ost
 
 .control
-* tail current with the outputs together
+* tail current with the outputs together, and the bias block's current into ib
 op
+let bias_ost_ua = i(v.xb.vib) * 1e6
+echo "bias_ost_ua = $&bias_ost_ua"
 let isat_ost = abs(i(vout_p) - i(vout_n))
 let half = isat_ost/2
 echo "isat_ost = $&isat_ost"
