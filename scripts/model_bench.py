@@ -482,9 +482,8 @@ def main():
 
     # block runs
     ea = runner.run("ea", ea_deck(runner.netlist),
-                    ["gm", "aux_ratio", "rin", "rfb", "rf", "cf", "r_cfon", "r_cfsh", "a0_db", "ugb", "phase_ugb",
-                     "bias_ea_ua"])
-    ea_range = runner.run("ea_range", (DECKS / "ea_range.sp").read_text(), ["isat", "vlim"])
+                    ["gm", "aux_ratio", "rin", "rfb", "rf", "cf", "r_cfon", "r_cfsh", "a0_db", "ugb", "phase_ugb"])
+    ea_range = runner.run("ea_range", (DECKS / "ea_range.sp").read_text(), ["isat", "vlim", "bias_ea_ua"])
     ost = runner.run("ost", (DECKS / "ost.sp").read_text(), ["gm_ost", "gout_ost", "c_ost", "r_park_ost"])
     ost_range = runner.run("ost_range", (DECKS / "ost_range.sp").read_text(),
                           ["isat_ost", "vlim_ost", "bias_ost_ua"])
@@ -513,7 +512,7 @@ def main():
     (folder / "model_parameters.md").write_text("\n".join(table) + "\n")
 
     # bias block's current into each characterised block, and into bias.sp's load
-    print(f"bias_ea_ua = {ea['bias_ea_ua']:.6g}")
+    print(f"bias_ea_ua = {ea_range['bias_ea_ua']:.6g}")
     print(f"bias_ost_ua = {ost_range['bias_ost_ua']:.6g}")
     print(f"bias_fbamp_ua = {fbamp['bias_fbamp_ua']:.6g}")
     print(f"bias_block_ua = {bias['bias_final_ua']:.6g}")

@@ -1,6 +1,7 @@
 """Tests of the model bench's measurements and timing."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -420,3 +421,41 @@ def test_with_sample_column():
     assert "wrdata wakeup.txt v(pd) v(ready) v(xdut.samp)\n" in model_bench.with_sample_column(body)
     with pytest.raises(MeasureError):
         model_bench.with_sample_column("title\nwrdata other.txt v(pd)\n.end\n")
+
+
+def deck_with_harnesses(name):
+    """A deck of benches/model with the harness files of benches/model that it includes."""
+    text = (model_bench.DECKS / name).read_text()
+    for included in re.findall(r"^\.include\s+(benches/model/\S+)\s*$", text, re.M):
+        text += (ROOT / included).read_text()
+    return text
+
+
+@pytest.mark.parametrize("deck, sink", [
+    ("ea.sp", "ib_ota"), ("ea_range.sp", "ib_ota"),
+    ("ost.sp", "ib_ost"), ("ost_range.sp", "ib_ost"), ("fbamp.sp", "ib_fbamp"),
+])
+def test_decks_take_ib_from_the_bias_block(deck, sink):
+    text = deck_with_harnesses(deck)
+    ports = ["vdd", "vcm", "ib_ota", "ib_ost", "ib_fbamp"]
+    instances = re.findall(r"^X\w+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+bias_on\s*$", text, re.M | re.I)
+    assert len(instances) == 1
+    nodes = dict(zip(ports, instances[0]))
+    assert nodes[sink] == "ib_sink"
+    assert all(nodes[port] == "vdd" for port in ports[2:] if port != sink)
+    assert re.search(r"^Vib\s+ib\s+ib_sink\s+0\s*$", text, re.M)
+    assert not re.search(r"^(R|I)\w*\s+ib\s", text, re.M | re.I)
+
+
+def test_fbamp_deck_turns_off_the_surround_sink():
+    text = (model_bench.DECKS / "fbamp.sp").read_text()
+    surround = (ROOT / "benches" / "blocks" / "fbamp_surround.spice").read_text()
+    assert re.search(r"^Iib\s+ib\s+0\s+\{ib_ideal\}\s*$", surround, re.M)
+    instances = re.findall(r"^X\w+\s.*\ssurround\s.*$", text, re.M | re.I)
+    assert instances and all(re.search(r"\sib_ideal=0\s*$", line) for line in instances)
+
+
+def test_bias_harness_runs_the_macro_block_powered_up():
+    text = (model_bench.DECKS / "bias_harness.spice").read_text()
+    assert re.search(r"^Xbias\s+vdd\s+0\s+pd_h\s+pd_hb\s+vcm\s+ib_ota\s+ib_ost\s+ib_fbamp\s+\S+\s+bias\s*$", text, re.M)
+    assert re.search(r"^Vpd\s+pd_h\s+0\s+0\s*$", text, re.M)

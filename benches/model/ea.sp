@@ -29,11 +29,6 @@ Copen_p open_p 0 2.3p
 Copen_n open_n 0 2.3p
 
 .control
-* current that the bias block's sink draws from the ib pin
-op
-let bias_ea_ua = i(v.xgm_in.vib) * 1e6
-echo "bias_ea_ua = $&bias_ea_ua"
-
 * 10 Hz and 1 MHz
 ac dec 1 10 1e6
 

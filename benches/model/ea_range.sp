@@ -21,5 +21,11 @@ let isat = abs(i(vsat_p) - i(vsat_n))
 let vlim = v(low_n) - v(low_p)
 echo "isat = $&isat"
 echo "vlim = $&vlim"
+
+* current that the bias block's sink draws from the ib pin
+* The sink's drain sits one diode below vdd whatever the input does, so the
+* overdriven copy draws what the balanced copies of ea.sp draw.
+let bias_ea_ua = i(v.xsat.vib) * 1e6
+echo "bias_ea_ua = $&bias_ea_ua"
 .endc
 .end
