@@ -379,6 +379,16 @@ def two_tone_deck():
     return text.replace("{t_start}", f"{TONE_SETTLE:g}").replace("{t_stop}", f"{TONE_SETTLE + TONE_WINDOW:g}")
 
 
+def log_problem(log):
+    """Why an ngspice log voids its run, or None."""
+    if re.search(r"^\s*(Error|error:)|Timestep too small|failed!", log, re.M):
+        return "ngspice failed"
+    # A pseudo-transient operating point can end before the bias block's slow nodes settle.
+    if re.search(r"^Note: Transient op started", log, re.M):
+        return "the operating point fell back to a pseudo-transient"
+    return None
+
+
 class Runner:
     """Writes and runs decks in the run folder."""
 
@@ -410,8 +420,9 @@ class Runner:
                                 capture_output=True, text=True)
         log = result.stdout + result.stderr
         (self.folder / f"{name}.log").write_text(log)
-        if result.returncode != 0 or re.search(r"^\s*(Error|error:)|Timestep too small|failed!", log, re.M):
-            raise MeasureError(f"{name}: ngspice failed, see {self.folder / (name + '.log')}")
+        problem = "ngspice failed" if result.returncode != 0 else log_problem(log)
+        if problem:
+            raise MeasureError(f"{name}: {problem}, see {self.folder / (name + '.log')}")
         return figures(log, required, name)
 
 

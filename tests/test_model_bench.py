@@ -459,3 +459,11 @@ def test_bias_harness_runs_the_macro_block_powered_up():
     text = (model_bench.DECKS / "bias_harness.spice").read_text()
     assert re.search(r"^Xbias\s+vdd\s+0\s+pd_h\s+pd_hb\s+vcm\s+ib_ota\s+ib_ost\s+ib_fbamp\s+\S+\s+bias\s*$", text, re.M)
     assert re.search(r"^Vpd\s+pd_h\s+0\s+0\s*$", text, re.M)
+
+
+def test_log_problem():
+    assert model_bench.log_problem("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n") is None
+    assert "pseudo-transient" in model_bench.log_problem(
+        "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n")
+    assert model_bench.log_problem("Error on line 12\n") == "ngspice failed"
+    assert model_bench.log_problem("doAnalyses: TRAN:  Timestep too small\n") == "ngspice failed"

@@ -9,7 +9,9 @@ fbamp characterisation for the behavioural model
 .include benches/blocks/fbamp_surround.spice
 
 * closed loop on the bias block
-* Newton needs the node sets near the operating point at ss_cold.
+* Newton needs the node sets near the operating point. Without those on the bias
+* block's nodes, the four copies fell back to a pseudo-transient operating point at
+* tt and ss_cold that ended before the bias settled, 3 to 12% above its current.
 .subckt biasedrun vdd inp inn outp outn g0=0 g1=0
 Xs vdd inp inn outp outn vcm ib pd_h pd_hb g0_h g0_hb g1_h g1_hb surround g0={g0} g1={g1} ib_ideal=0
 Xbias vdd vcm_bias vdd vdd ib_sink bias_on
@@ -17,6 +19,9 @@ Vib ib ib_sink 0
 Xa vdd 0 inp inn outp outn vcm ib pd_h pd_hb g0_h g0_hb g1_h g1_hb fbamp
 .nodeset v(xa.xcore.o1a)={vsup-0.96} v(xa.xcore.o1b)={vsup-0.96} v(xa.xcore.cmc)={vsup-1.28} v(xa.xcore.cmr)={vsup-1.28}
 + v(xa.xcore.nbias)=0.95 v(ib)={vsup-1.0} v(xa.xcore.tail)=0.5 v(xa.xcore.ctail)=0.4 v(outp)={vsup/2} v(outn)={vsup/2}
++ v(xbias.xbias.pg)={vsup-1.08} v(xbias.xbias.ng)=0.85 v(xbias.xbias.nb)=0.85 v(xbias.xbias.nc)=1.21
++ v(xbias.xbias.ns)=0.1 v(xbias.xbias.c)={vsup-0.2} v(xbias.xbias.k)=0 v(xbias.xbias.mid)={vsup/2}
++ v(xbias.xbias.gn)={vsup/2+1.05} v(xbias.xbias.gp)={vsup/2-0.75}
 .ends biasedrun
 
 Vvdd vdd 0 {vsup}
