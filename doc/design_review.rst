@@ -390,15 +390,17 @@ The review cases at the slow and fast corners are listed under R15.
        entry to 90% of that value (``model_hold_rise``) and the time from
        ready to the 1 mV band (``model_settle``), each within 10% of the
        transistors. model_wake stays as the specification's row.
-     - ``model`` at 42a71a7 at tt, ss_cold and ff_hot: model_hold 1.05,
-       9.97 and 12.0%, model_hold_rise 3.67, 5.83 and 15.4%, model_settle
-       4.97, 4.00 and 5.13%. The ff_hot misses come from the
-       characterisation bias (R36) and are listed in signoff/pending. The
-       planted fault ``ost_gm_one_output`` reads the transconductor's Gm
-       from one output (gm_ost 1.99 uS instead of 3.98 uS at tt) and is
-       caught by ``model_hold_rise`` at tt (71.5%, model 6.77 us against
-       3.95 us), while model_wake (0.28%), model_hold (4.7%) and
-       model_settle (4.1%) pass with it.
+     - ``model`` at c62c6bd at tt, ss_cold and ff_hot (model against
+       extracted core): model_hold 0.120, 0.074 and 0.140%,
+       model_hold_rise 2.58, 3.00 and 3.12%, model_settle 4.16,
+       4.02 and 4.20%. The ff_hot misses at 42a71a7 (12.0% and
+       15.4%) came from the characterisation bias and were closed with
+       R36. The planted fault ``ost_gm_one_output`` reads the
+       transconductor's Gm from one output (gm_ost 1.99 uS instead of
+       3.98 uS at tt). On a copy of c62c6bd with the patch applied it is
+       caught by ``model_hold_rise`` at tt (72.5%, model 6.81 us against
+       3.95 us), while model_wake (0.35%), model_hold (4.0%) and
+       model_settle (5.1%) pass with it.
    * - R35
      - medium
      - The flow judged setup at the slow corner and hold at the fast corner
@@ -420,22 +422,28 @@ The review cases at the slow and fast corners are listed under R15.
      - medium
      - The datasheet said that every model parameter came from block runs,
        but t_bias, r_cfsh and g_leak were fixed, and the decks' bias was
-       described wrongly.
+       described wrongly. The decks biased their blocks with about 10 uA
+       at every corner, where the bias block gives 7.6 to 13.4 uA.
      - t_bias comes from a bias deck (``benches/model/bias.sp``, the bias
        block's 1% start-up over ln(100)), g_leak from the hold switch's
        leakage bench at the corner, and r_cfsh from ea.sp, probed at Cf's
        switched plate. The remaining fixed values are listed in the
        datasheet with their reasons, and the bench fails on a model
-       parameter that has neither. The datasheet gives each deck's ib and
-       vcm as they are.
+       parameter that has neither. Every deck that needs a bias current
+       hangs its block on the sink of a powered-up bias block that feeds
+       it in the macro (``benches/model/bias_harness.spice``), and the
+       datasheet gives each deck's ib and vcm as they are.
      - ``model`` prints each ``param_NAME`` with its source and writes
        ``model_parameters.md`` in its run folder. At 42a71a7 t_bias was
        25.5, 26.9 and 24.2 ns and g_leak 0.142, 0.018 and 2.98 pS at tt,
-       ss_cold and ff_hot. It also prints ``bias_ea_ua`` (9.85, 9.39,
-       10.21 uA) against the bias block's ``bias_block_ua`` (10.04, 7.59,
-       13.38 uA), which shows that the decks' bias does not follow the
-       bias block across corners. Open: the decks should take their bias
-       from the bias block.
+       ss_cold and ff_hot. At c62c6bd it prints the bias block's current
+       into each block (``bias_ea_ua``, ``bias_ost_ua``,
+       ``bias_fbamp_ua``): 10.05, 10.04 and 10.05 uA at tt, 7.59 uA into
+       each at ss_cold and 13.39, 13.38 and 13.39 uA at ff_hot, against
+       bias.sp's ``bias_block_ua`` (10.04, 7.59 and 13.38 uA). Unit
+       tests in ``tests/test_model_bench.py`` check that each deck takes
+       its ib from the bias block's sink and that a block run whose
+       operating point falls back to a pseudo-transient fails.
    * - R37
      - low
      - The design notes said their figures were from schematic runs, but

@@ -162,8 +162,10 @@ saying so.
 
 Compile the behavioural model of one channel (`model/emmloop.va`) with
 OpenVAF into `build/model/emmloop.osdi`, which `make test` also does. The
-model bench takes its parameters from block runs at each corner, prints each
-with its source, and compares the model's wake-up with the transistors'.
+model bench takes its parameters from block runs at each corner, with each
+block biased from its own sink of the bias block as in the macro, prints
+each with its source, and compares the model's wake-up with the
+transistors'.
 The specification's row model_wake compares the wake times, but ready comes
 from the same sequencer counts in both views, so it mostly checks the
 sequencer's timing. The rows model_hold, model_hold_rise and model_settle

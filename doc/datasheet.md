@@ -404,7 +404,7 @@ Load it with `osdi build/model/emmloop.osdi` (in `.spiceinit` or a `pre_osdi`
 line) and place it as an N device:
 
     ndut vdd 0 inp inn fbp fbn outp outn pd pre samp osten cfsh cfon g0 g1 emmloop_channel
-    .model emmloop_channel emmloop_model gm=1.81m aux_ratio=0.0337 ...
+    .model emmloop_channel emmloop_model gm=1.84m aux_ratio=0.0334 ...
 
 The sequencer is not part of the model. Its controls (pd, precharge, sample,
 ost enable, Cf short, Cf connect and the gain step g0 and g1) are inputs at
@@ -452,19 +452,24 @@ model, for these reasons.
 The open hold switch has no conductance of its own in the model, because
 its leakage is part of g_leak.
 
-The characterisation decks do not use the bias block. Each biases its block
-as follows, so a shift of the bias block's current with the corner is not in
-the parameters.
+Each deck that needs a bias current takes it from a powered-up copy of the
+bias block (`spice/bias.spice`, in `benches/model/bias_harness.spice`). The
+block under test hangs on the sink that feeds it in the macro and draws its
+ib into its own input diode, so every parameter is taken at the current that
+the bias block gives at the corner. The copy's other sinks return to vdd.
+The reference stays a divider or an ideal source at exactly vdd/2, so that
+the held outputs and the blocks' common-mode loops agree.
 
 | decks | ib pin | vcm |
 |---|---|---|
-| ea.sp, ea_range.sp | a resistor of (vdd - 0.85 V)/10 uA from ib to ground (245 kOhm at 3.3 V), which draws 10 uA only when the error amplifier's ib diode drops 0.85 V; ea.sp prints the current as `bias_ea_ua` | a 20 kOhm to 20 kOhm divider from vdd with 10 pF; the held outputs sit at an ideal vdd/2 |
-| ost.sp, ost_range.sp | an NMOS mirror (10 um by 4 um, 1:1) fed from an ideal 10 uA source | a 20 kOhm to 20 kOhm divider from vdd with 2 pF; the held outputs sit at an ideal vdd/2 |
-| fbamp.sp | an ideal 10 uA sink | an ideal vdd/2 |
+| ea.sp, ea_range.sp | the bias block's ib_ota sink; ea_range.sp prints the current as `bias_ea_ua` | a 20 kOhm to 20 kOhm divider from vdd with 10 pF; the held outputs sit at an ideal vdd/2 |
+| ost.sp, ost_range.sp | the bias block's ib_ost sink; ost_range.sp prints the current as `bias_ost_ua` | a 20 kOhm to 20 kOhm divider from vdd with 2 pF; the held outputs sit at an ideal vdd/2 |
+| fbamp.sp | the bias block's ib_fbamp sink, in place of the block bench's ideal 10 uA; the deck prints the current as `bias_fbamp_ua` | an ideal vdd/2 |
 | hold.sp, benches/cells/hold_switch.sp | none | an ideal vdd/2 |
 
-The bias block's own current into the error amplifier's load is printed as
-`bias_block_ua` by bias.sp, next to `bias_ea_ua`.
+bias.sp prints the bias block's final current into a PMOS diode as
+`bias_block_ua`, and the model bench prints it next to the three blocks'
+currents.
 
 The bench then runs the model's wake-up and the transistor wake-up of the
 same corner in the bench loop, and compares them in four rows, each within
@@ -487,31 +492,28 @@ analog settling, which model_settle compares alone. model_hold and
 model_hold_rise compare the sampling loop, which the wake time does not
 show.
 
-The model bench at commit 42a71a7 (`signoff sim signoff/emmloop.toml model
+The model bench at commit c62c6bd (`signoff sim signoff/emmloop.toml model
 --corner CORNER`, model against the extracted core, with bias, level_shift
 and fbamp from the schematic) gave these figures.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| hold pair at HOLD entry, model / transistors | -100.6 / -101.7 mV | -110.9 / -100.8 mV | -90.2 / -102.5 mV |
-| hold_error_pct (at most 10) | 1.05 | 9.97 | 12.0 (not met) |
-| time to 90% in SAMPLE, model / transistors | 3.80 / 3.95 us | 5.00 / 4.72 us | 2.75 / 3.25 us |
-| hold_rise_error_pct (at most 10) | 3.67 | 5.83 | 15.4 (not met) |
-| ready to the 1 mV band, model / transistors | 1.068 / 1.018 us | 1.204 / 1.158 us | 0.934 / 0.889 us |
-| settle_error_pct (at most 10) | 4.97 | 4.00 | 5.13 |
-| wake_error_pct (at most 10) | 0.315 | 0.281 | 0.289 |
-| bias_ea_ua, the ea decks' resistor | 9.85 uA | 9.39 uA | 10.21 uA |
-| bias_block_ua, the bias block | 10.04 uA | 7.59 uA | 13.38 uA |
+| hold pair at HOLD entry, model / transistors | -101.5 / -101.7 mV | -100.7 / -100.8 mV | -102.4 / -102.5 mV |
+| hold_error_pct (at most 10) | 0.120 | 0.074 | 0.140 |
+| time to 90% in SAMPLE, model / transistors | 3.85 / 3.95 us | 4.59 / 4.73 us | 3.15 / 3.25 us |
+| hold_rise_error_pct (at most 10) | 2.58 | 3.00 | 3.12 |
+| ready to the 1 mV band, model / transistors | 1.068 / 1.025 us | 1.213 / 1.166 us | 0.933 / 0.895 us |
+| settle_error_pct (at most 10) | 4.16 | 4.02 | 4.20 |
+| wake_error_pct (at most 10) | 0.263 | 0.285 | 0.237 |
+| aux_ratio | 0.0334 | 0.0336 | 0.0331 |
+| bias_ea_ua, bias_ost_ua, bias_fbamp_ua | 10.05, 10.04, 10.05 uA | 7.59, 7.59, 7.59 uA | 13.39, 13.38, 13.39 uA |
+| bias_block_ua, bias.sp's load | 10.04 uA | 7.59 uA | 13.38 uA |
 
-The transistors' hold pair stays near 101 mV at every corner, while the
-model's follows 1/aux_ratio as the decks measure it. The decks bias the
-error amplifier with about 10 uA at every corner, where the bias block gives
-7.6 uA at ss_cold and 13.4 uA at ff_hot, and the auxiliary ratio moves with
-the main pair's current. With an ideal 13.38 uA sink in place of the
-resistor, ea.sp gave aux_ratio 0.0331 at ff_hot instead of 0.0375, which
-puts the model's hold pair within 0.3% of the transistors'. Until the decks
-take their bias from the bias block, model_hold and model_hold_rise are not
-met at ff_hot and are listed in signoff/pending.
+The auxiliary ratio falls as the error amplifier's current rises, and the
+model's hold pair follows 1/aux_ratio. With its decks on the bias block, the
+model's hold pair stays within 0.2% of the transistors' at every corner,
+where a fixed 10 uA had put it 12% short at ff_hot (aux_ratio 0.0375,
+model bench at 42a71a7).
 
 The model has no mismatch, noise or offsets of its own, so the residual
 offset and the drift come from the transistor benches only.

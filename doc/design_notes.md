@@ -470,6 +470,30 @@ capacitance figures from its LVS and extraction, recorded at e7c83ea.
   10 Hz, the connect switch is 282 Ohm and the short 1361 Ohm. ea.sp now
   takes r_cfsh from the plate, and r_cfon stays the 1 MHz value that the
   model's closed-loop figures have always used.
+- **The model's hold pair was 12.0% short at ff_hot** (-90.2 mV against
+  -102.5 mV at HOLD entry, and 2.75 us against 3.25 us to 90% in SAMPLE,
+  model bench at 42a71a7, model against extracted core). The error
+  amplifier's decks drew ib through a resistor sized for 10 uA, which gave
+  10.2 uA at ff_hot, where the bias block gives 13.4 uA. The auxiliary
+  ratio falls as the main pair's current rises, so the decks read 0.0375
+  instead of the macro's 0.0331, and the model's sampling loop settled to
+  a smaller hold pair, faster. The transconductor's decks (an ideal 10 uA
+  through a mirror) and the feedback amplifier's (an ideal 10 uA sink) had
+  the same flaw. Every deck now hangs its block on the sink of a powered-up
+  copy of the bias block that feeds it in the macro
+  (`benches/model/bias_harness.spice`). At c62c6bd the model bench gives
+  aux_ratio 0.0331, model_hold 0.14% and model_hold_rise 3.1% at ff_hot
+  (model against extracted core).
+- **The feedback amplifier's deck read its bias 12% high at ss_cold.** With
+  a bias block in each of its four copies, the operating point failed gmin
+  and source stepping at tt and ss_cold, and ngspice fell back to a
+  pseudo-transient that ended before the bias block's nodes had settled.
+  The deck printed 8.48 uA into ib where the block gives 7.59 uA (model
+  bench at 4985dd2, schematic fbamp and bias), and 10.34 uA against
+  10.05 uA at tt. One copy alone converged at once. The deck now sets the
+  bias block's nodes near their operating point, the four copies converge
+  without stepping, and the model bench fails a block run whose log shows
+  the pseudo-transient fallback.
 
 ## Run time
 
