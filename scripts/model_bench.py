@@ -380,6 +380,16 @@ def two_tone_deck():
     return text.replace("{t_start}", f"{TONE_SETTLE:g}").replace("{t_stop}", f"{TONE_SETTLE + TONE_WINDOW:g}")
 
 
+def log_problem(log):
+    """Why an ngspice log voids its run, or None."""
+    if re.search(r"^\s*(Error|error:)|Timestep too small|failed!", log, re.M):
+        return "ngspice failed"
+    # A pseudo-transient operating point can end before the bias block's slow nodes settle.
+    if re.search(r"^Note: Transient op started", log, re.M):
+        return "the operating point fell back to a pseudo-transient"
+    return None
+
+
 class Runner:
     """Writes and runs decks in the run folder."""
 
@@ -411,8 +421,9 @@ class Runner:
                                 capture_output=True, text=True)
         log = result.stdout + result.stderr
         (self.folder / f"{name}.log").write_text(log)
-        if result.returncode != 0 or re.search(r"^\s*(Error|error:)|Timestep too small|failed!", log, re.M):
-            raise MeasureError(f"{name}: ngspice failed, see {self.folder / (name + '.log')}")
+        problem = "ngspice failed" if result.returncode != 0 else log_problem(log)
+        if problem:
+            raise MeasureError(f"{name}: {problem}, see {self.folder / (name + '.log')}")
         return figures(log, required, name)
 
 
@@ -483,14 +494,15 @@ def main():
 
     # block runs
     ea = runner.run("ea", ea_deck(runner.netlist),
-                    ["gm", "aux_ratio", "rin", "rfb", "rf", "cf", "r_cfon", "r_cfsh", "a0_db", "ugb", "phase_ugb",
-                     "bias_ea_ua"])
-    ea_range = runner.run("ea_range", (DECKS / "ea_range.sp").read_text(), ["isat", "vlim"])
+                    ["gm", "aux_ratio", "rin", "rfb", "rf", "cf", "r_cfon", "r_cfsh", "a0_db", "ugb", "phase_ugb"])
+    ea_range = runner.run("ea_range", (DECKS / "ea_range.sp").read_text(), ["isat", "vlim", "bias_ea_ua"])
     ost = runner.run("ost", (DECKS / "ost.sp").read_text(), ["gm_ost", "gout_ost", "c_ost", "r_park_ost"])
-    ost_range = runner.run("ost_range", (DECKS / "ost_range.sp").read_text(), ["isat_ost", "vlim_ost"])
+    ost_range = runner.run("ost_range", (DECKS / "ost_range.sp").read_text(),
+                          ["isat_ost", "vlim_ost", "bias_ost_ua"])
     hold = runner.run("hold", (DECKS / "hold.sp").read_text(), ["r_switch", "r_precharge", "r_short", "c_hold"])
     fbamp = runner.run("fbamp", (DECKS / "fbamp.sp").read_text(),
-                       [f"{name}{step}" for step in range(4) for name in ("gain", "f_fb", "rin_fb")])
+                       [f"{name}{step}" for step in range(4) for name in ("gain", "f_fb", "rin_fb")]
+                       + ["bias_fbamp_ua"])
     bias = runner.run("bias", (DECKS / "bias.sp").read_text(), ["bias_start_us", "bias_final_ua"])
     leak = runner.run("hold_leak", LEAK_DECK.read_text(), ["leak_sum_pa"])
 
@@ -510,7 +522,11 @@ def main():
         print(f"  source of {name}: {source}")
         table.append(f"| {name} | {value:.6g} | {source} |")
     (folder / "model_parameters.md").write_text("\n".join(table) + "\n")
-    print(f"bias_ea_ua = {ea['bias_ea_ua']:.6g}")
+
+    # bias block's current into each characterised block, and into bias.sp's load
+    print(f"bias_ea_ua = {ea_range['bias_ea_ua']:.6g}")
+    print(f"bias_ost_ua = {ost_range['bias_ost_ua']:.6g}")
+    print(f"bias_fbamp_ua = {fbamp['bias_fbamp_ua']:.6g}")
     print(f"bias_block_ua = {bias['bias_final_ua']:.6g}")
 
     # model wake-up in the sequencer's timing
