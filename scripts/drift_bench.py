@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from model_bench import DECKS, ROOT, Runner, transistor_wakeup_deck  # noqa: E402
+from model_bench import DECKS, ROOT, Runner, ea_deck, transistor_wakeup_deck  # noqa: E402
 from wake_measure import MeasureError  # noqa: E402
 
 # time in hold that the drift row names
@@ -48,7 +48,7 @@ def main():
     hold_cm = wake["hold_cm_signed_mv"] * 1e-3
 
     # take k, the network and the hold capacitance from the extracted blocks
-    ea = runner.run("ea", (DECKS / "ea.sp").read_text(), ["aux_ratio", "rin", "rfb", "rf"])
+    ea = runner.run("ea", ea_deck(runner.netlist), ["aux_ratio", "rin", "rfb", "rf"])
     hold = runner.run("hold", (DECKS / "hold.sp").read_text(), ["c_hold"])
     gain = referral(ea["rin"], ea["rfb"], ea["rf"])
 
