@@ -404,8 +404,12 @@ The review cases at the slow and fast corners are listed under R15.
        the correction range was swept at tt only.
      - ``make offset-range`` sweeps every corner and gives both the full
        range, in which every row holds, and the wider range of the null.
-     - ``make offset-range`` outside CI. The sampling loop's crossover at
-       each corner is printed by ``loop`` as ``sample_crossover_khz``.
+     - ``make offset-range`` outside CI, run at ac26015: null range -50 to
+       +40 mV (tt), -41 to +31 mV (ss_cold) and -59 to +49 mV (ff_hot) of
+       source offset; the full range is a few mV near -4 mV at tt and
+       ff_hot and empty at ss_cold, held by the key-up row. The sampling
+       loop's crossover at each corner is printed by ``loop`` as
+       ``sample_crossover_khz``.
    * - R34
      - high
      - model_wake compares wake times in which ready comes from the same

@@ -210,11 +210,12 @@ and outward in 10 mV steps, until the input-referred residual leaves its
 two edges a side: that of the full range, where every row holds (residual,
 key-up within 1 mV, and the hold pair within the 0.3 V split at which drift
 is judged), and that of the wider null range, where the residual alone
-holds. Each round is one `signoff sim` of the wakeup bench with two points
-of each sign on four cores. Every point, failures included, goes to
-`doc/offset_range.md`, and `python3 scripts/offset_range.py --report-only`
-writes that page again from the kept runs in `build/runs/offset_range/`.
-The sweep has not been run on this release of the circuit yet:
+holds. The three corners run side by side, and each round is one `signoff
+sim` of the wakeup bench with one point of each sign on two cores. Every
+point, failures included, goes to `doc/offset_range.md`, and `python3
+scripts/offset_range.py --report-only` writes that page again from the kept
+runs in `build/runs/offset_range/`. The last sweep took 101 to 109 minutes a
+corner beside other runs:
 
     make offset-range
 

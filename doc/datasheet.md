@@ -214,11 +214,26 @@ bench, extracted core) at tt, ss_cold and ff_hot until each range's edge is
 found to 1 mV, and writes every point, failures too, to
 `doc/offset_range.md`.
 
-That sweep has not been run on this release of the circuit, and the page
-still holds the previous release's sweep at tt, which nulled source offsets
-from -50 mV to +40 mV (null range) with the hold pair at up to 0.74 V. While
-the key-up row is not met, no source offset meets every row, so the full
-range is empty. Both are listed in signoff/pending.
+The sweep at each corner gave these ranges of source offset (`make
+offset-range` at ac26015, extracted core, before the sequencer's reset
+repair, which delays ready by 0.2 us and moves none of the figures that
+decide an edge):
+
+| corner | full range (mV) | null range (mV) |
+|---|---|---|
+| tt | -5 to at least -3 | -50 to +40 |
+| ss_cold | none | -41 to +31 |
+| ff_hot | -6 to at least -3 | -59 to +49 |
+
+The null range covers the design range of +-20 mV at every corner. The
+full range is only a few mV wide, and empty at ss_cold, because the key-up
+exceeds 1 mV everywhere except near the source offset at which the hold
+pair stays close to zero (-3 to -6 mV, where it cancels the demodulator's
+5 mV). The sweep did not try source offsets between -3 mV and +3 mV, so
+the upper edge of the full range lies somewhere in that gap. The key-up row
+is listed in signoff/pending. Leaving the key-up aside, the residual and the
+0.3 V split hold at every point tried from -18 mV to +12 mV of source offset
+at every corner.
 
 The range scales with the auxiliary ratio k, which the ea configuration
 holds to 0.027 to 0.041 on the extracted cell (see Layout for its figures).

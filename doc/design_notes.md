@@ -450,6 +450,15 @@ session. loop_sign reads -93.28 at tt with the soft start, and -3.2e-14
 with the planted fault that turns the Cartesian loop positive, so the fault
 still fails its row.
 
+The feedback amplifier's bench keeps optran's own 3 us ramp. The same soft
+start there, with two sections of 0.3 us so that vdd settles within its 6 us
+points, stopped every point on a time step too small at tt, ss_cold and
+ff_hot (fbamp, at the commit that tried it and the one that took it out
+again). With the ramp, the bench converges at every step of the present
+circuit: fbamp_pm_deg 86.45 degrees at tt and 83.43 degrees at ff_hot
+(`signoff sim signoff/emmloop.toml fbamp`, level shifters, bias and feedback
+amplifier as schematics, extracted ea).
+
 ## Hold switch as a transmission gate
 
 - **Hold-node leakage rose to 0.67 pA per node at ff_hot** (block bench
@@ -681,6 +690,14 @@ parameter in place gave the CI figures again (15.364 uV and 15.42 us).
   source offset to 28 mV at the edges (input-referred, after ready).
   It has no limit, and every point within the range woke in 15.93 us or
   less.
+- **At three corners the null ranges are -50 to +40 mV (tt), -41 to +31 mV
+  (ss_cold) and -59 to +49 mV (ff_hot) of source offset** (`make
+  offset-range` at ac26015, extracted core, 21 to 25 runs a corner). ss_cold
+  is narrowest, because its sampling loop is slowest (R29) and the residual
+  at +32 mV is 1.2 mV. The key-up now has its 1 mV row, and it holds only
+  within a few mV of the offset at which the hold pair stays near zero (-3
+  to -6 mV of source offset), so the full range is that sliver at tt and
+  ff_hot and empty at ss_cold, where the best point gave 1.01 mV.
 
 ## Crossed corners
 
