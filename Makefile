@@ -46,7 +46,7 @@ build/model/emmloop.osdi: model/emmloop.va
 # a wire estimate.
 SEQUENCER_PORTS := clk pd cal_en gain_0 gain_1 bias_ok precharge sample ost_enable cf_short cf_connect \
   ready gain_step_0 gain_step_1
-cells: build/sequencer/sequencer_cells.spice build/sequencer/sequencer_cells_short.spice
+cells: build/sequencer/sequencer_cells.spice
 
 build/sequencer/sequencer.json: rtl/sequencer.sv scripts/sequencer_synth.tcl
 	@mkdir -p $(dir $@)
@@ -54,19 +54,6 @@ build/sequencer/sequencer.json: rtl/sequencer.sv scripts/sequencer_synth.tcl
 	  $(YOSYS) -q -l build/sequencer/synth.log -c scripts/sequencer_synth.tcl
 
 build/sequencer/sequencer_cells.spice: build/sequencer/sequencer.json scripts/cell_netlist.py
-	$(PYTHON) scripts/cell_netlist.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
-	  --top sequencer --subckt sequencer_cells --ports "$(SEQUENCER_PORTS)" --wire 2f
-
-# The same RTL with short counts, for the glitch bench: ngspice takes about
-# 20 s a clock cycle on the kit cells, so a wake-up of 145 cycles would not fit
-# in CI. Every state and every change of the outputs is kept.
-SHORT_COUNTS := BIAS_CYCLES=3 SAMPLE_CYCLES=4 HOLD_CYCLES=3
-build/sequencer/sequencer_short.json: rtl/sequencer.sv scripts/sequencer_synth.tcl
-	@mkdir -p $(dir $@)
-	LIBERTY=$(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib OUT=$@ COUNTS="$(SHORT_COUNTS)" \
-	  $(YOSYS) -q -l build/sequencer/synth_short.log -c scripts/sequencer_synth.tcl
-
-build/sequencer/sequencer_cells_short.spice: build/sequencer/sequencer_short.json scripts/cell_netlist.py
 	$(PYTHON) scripts/cell_netlist.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
 	  --top sequencer --subckt sequencer_cells --ports "$(SEQUENCER_PORTS)" --wire 2f
 

@@ -39,12 +39,11 @@ xloop outp outn ready fbp fbn pa pa 0 bench_loop vcm={vdd/2}
 .option method=gear
 .control
 save v(ready) v(pa) v(outp) v(outn) v(xdut.xcore.hold_p) v(xdut.xcore.hold_n) v(xdut.samp)
-* The window starts 1.6 us after ready (pd falls at t_pd, ready 14.6 us later).
-tran 5n 18.7u uic
+tran 5n 18.5u uic
 let hold_diff = v(xdut.xcore.hold_p) - v(xdut.xcore.hold_n)
 
 * with cancellation
-meas tran pa_cal avg v(pa) from=17.7u to=18.7u
+meas tran pa_cal avg v(pa) from=17.5u to=18.5u
 let residual_uv = abs(pa_cal) / 2 * 1e6
 
 * hold pair across HOLD entry
@@ -67,6 +66,10 @@ let ota_out = v(outp) - v(outn)
 meas tran ota_open avg ota_out from=$&t_open to=$&t_open_end
 let raw_uv = abs(ota_open) / 50 * 1e6
 
+* ready must have risen, or a dead loop would read as no residual
+meas tran t_ready when v(ready)=0.6 rise=1
+let ready_us = t_ready * 1e6
+echo "ready_us = $&ready_us"
 echo "residual_uv = $&residual_uv"
 echo "raw_uv = $&raw_uv"
 echo "hold_step_uv = $&hold_step_uv"

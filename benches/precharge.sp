@@ -48,12 +48,15 @@ sforce_n xdut.xcore.hold_n park force 0 park_switch
 .option method=gear
 .control
 save v(ready) v(pa) v(xdut.xcore.hold_p)
-* The window starts 1.6 us after ready (pd falls at t_pd, ready 14.6 us later).
-tran 5n 18.7u uic
+tran 5n 18.5u uic
 meas tran hold_start find v(xdut.xcore.hold_p) at=1.2u
-meas tran pa_end avg v(pa) from=17.7u to=18.7u
+meas tran pa_end avg v(pa) from=17.5u to=18.5u
 let residual_uv = abs(pa_end) / 2 * 1e6
 echo "hold_start_v = $&hold_start"
+* ready must have risen, or a dead loop would read as no residual
+meas tran t_ready when v(ready)=0.6 rise=1
+let ready_us = t_ready * 1e6
+echo "ready_us = $&ready_us"
 echo "residual_uv = $&residual_uv"
 .endc
 .end

@@ -38,14 +38,11 @@ module sequencer #(
   logic [COUNT_BITS-1:0] count;
   logic                  calibrate;
 
-  // Gate the clock off in power-down, and stop it once ready has risen
-  // The gate takes the registered ready, so the edge that raises it still
-  // passes, and the latch of the gate cell closes in the low phase after it.
-  // pd clears ready at once and opens the gate again when it falls.
+  // Gate the clock off in power-down
   sg13g2_lgcp_1 clock_gate (
       .GCLK(gated_clk),
       .CLK (clk),
-      .GATE(~(pd | ready))
+      .GATE(~pd)
   );
 
   // Release reset through two flops

@@ -124,10 +124,9 @@ def control_edges(release, clock_delay, counts, period=100e-9, clock_rise=2e-9):
     """Rising and falling times of each control in a wake-up with cal_en high.
 
     Clock edges are numbered from the first one that the clock gate passes after pd
-    falls (its middle more than 5 ns after pd's). The reset qualifier holds the
-    sequencer for the first two edges after its supply is up, the synchroniser lets
-    go at edge 4, the state enters BIAS at edge 5, and the registered controls
-    follow the state one edge later.
+    falls (its middle more than 5 ns after pd's). Reset leaves its synchroniser at
+    edge 2, the state enters BIAS at edge 3, and the registered controls follow the
+    state one edge later.
     """
     pd_middle = release + clock_rise / 2
     first = math.floor((pd_middle + 5e-9 - clock_delay - clock_rise / 2) / period) + 1
@@ -139,12 +138,12 @@ def control_edges(release, clock_delay, counts, period=100e-9, clock_rise=2e-9):
     bias, sample, hold = counts["BIAS_CYCLES"], counts["SAMPLE_CYCLES"], counts["HOLD_CYCLES"]
     return {
         "pd": (None, pd_middle),
-        "pre": (edge(6), edge(6 + bias)),
-        "samp": (edge(6 + bias), edge(6 + bias + sample)),
-        "osten": (edge(6 + bias), edge(7 + bias + sample)),
-        "cfsh": (None, edge(6 + bias + sample)),
-        "cfon": (edge(6 + bias + sample + hold), None),
-        "ready": (edge(6 + bias + sample + hold), None),
+        "pre": (edge(4), edge(4 + bias)),
+        "samp": (edge(4 + bias), edge(4 + bias + sample)),
+        "osten": (edge(4 + bias), edge(5 + bias + sample)),
+        "cfsh": (None, edge(4 + bias + sample)),
+        "cfon": (edge(4 + bias + sample + hold), None),
+        "ready": (edge(4 + bias + sample + hold), None),
     }
 
 

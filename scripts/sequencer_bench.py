@@ -15,7 +15,7 @@ HARMLESS = "sorry: ifnone with an edge-sensitive path"
 
 # top module, bench sources, figure that it prints
 SIMULATIONS = [
-    ("sequencer_tb", ["sequencer_model.sv", "sequence_trace.sv", "clock_watch.sv", "sequencer_tb.sv"], "failures"),
+    ("sequencer_tb", ["sequencer_model.sv", "sequence_trace.sv", "sequencer_tb.sv"], "failures"),
     ("sequencer_reset_tb", ["sequencer_reset_tb.sv"], "reset_unknowns"),
 ]
 

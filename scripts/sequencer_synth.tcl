@@ -3,16 +3,11 @@ yosys -import
 
 set liberty $::env(LIBERTY)
 set out $::env(OUT)
-# optional count overrides, as NAME=VALUE words (the glitch bench's short counts)
-set overrides {}
-if {[info exists ::env(COUNTS)]} {
-  foreach setting $::env(COUNTS) { lappend overrides -G $setting }
-}
 set dont_use {-dont_use sg13g2_lgcp_1 -dont_use sg13g2_sighold -dont_use sg13g2_slgcp_1 -dont_use sg13g2_dfrbp_2}
 
 # read the cells and the RTL
 read_liberty -lib $liberty
-read_slang --top sequencer {*}$overrides rtl/sequencer.sv
+read_slang --top sequencer rtl/sequencer.sv
 setattr -unset init
 hierarchy -check -top sequencer
 

@@ -56,39 +56,19 @@ xgate_clk clk_seq pd_b clk vdd_digital vss sg13g2_or2_1
 * sequencer supply, off in power-down
 xsupply vdd_digital pd_b vdd_seq vss sequencer_switch
 
-* reset of the sequencer, held until two clock edges after its supply is up,
-* which also holds the output gates below
-xreset vdd_digital pd_b vdd_seq clk_seq pd_seq vss sequencer_reset
-
-* input buffers, always on
-xbuf_cal cal_b cal_en vdd_digital vss sg13g2_buf_1
-xbuf_g1 gain1_b gain1 vdd_digital vss sg13g2_buf_1
-xbuf_g0 gain0_b gain0 vdd_digital vss sg13g2_buf_1
-
 * sequencer, co-simulated (emmloop_cells has it as kit cells)
-xseq clk_seq pd_seq cal_b gain0_b gain1_b bias_ok pre_q samp_q osten_q cfsh_q cfon_q ready_q
-+ g0_q g1_q vdd_seq vss sequencer_cosim
+xseq clk_seq pd_b cal_en gain0 gain1 bias_ok pre_seq samp_seq osten_seq cfsh_seq cfon_seq ready_seq
++ g0_seq g1_seq vdd_seq vdd_digital vss sequencer_cosim
 
-* output buffers on the switched supply
-xbuf_pre pre_seq pre_q vdd_seq vss sg13g2_buf_1
-xbuf_samp samp_seq samp_q vdd_seq vss sg13g2_buf_1
-xbuf_osten osten_seq osten_q vdd_seq vss sg13g2_buf_1
-xbuf_cfsh cfsh_seq cfsh_q vdd_seq vss sg13g2_buf_1
-xbuf_cfon cfon_seq cfon_q vdd_seq vss sg13g2_buf_1
-xbuf_g1q g1_seq g1_q vdd_seq vss sg13g2_buf_1
-xbuf_g0q g0_seq g0_q vdd_seq vss sg13g2_buf_1
-xbuf_ready ready_seq ready_q vdd_seq vss sg13g2_buf_2
-
-* outputs held at their power-down levels until the sequencer has settled
-* into reset on its supply (design review R20)
-xisolate_pre pre pd_seq pre_seq vdd_digital vss sg13g2_nor2b_1
-xisolate_samp samp pd_seq samp_seq vdd_digital vss sg13g2_nor2b_1
-xisolate_osten osten pd_seq osten_seq vdd_digital vss sg13g2_nor2b_1
-xisolate_cfsh cfsh pd_seq cfsh_seq vdd_digital vss sg13g2_or2_1
-xisolate_cfon cfon pd_seq cfon_seq vdd_digital vss sg13g2_nor2b_1
-xisolate_g1 g1 pd_seq g1_seq vdd_digital vss sg13g2_nor2b_1
-xisolate_g0 g0 pd_seq g0_seq vdd_digital vss sg13g2_nor2b_1
-xisolate_ready ready pd_seq ready_seq vdd_digital vss sg13g2_nor2b_2
+* outputs held at their power-down levels while the sequencer is off
+xisolate_pre pre pd_b pre_seq vdd_digital vss sg13g2_nor2b_1
+xisolate_samp samp pd_b samp_seq vdd_digital vss sg13g2_nor2b_1
+xisolate_osten osten pd_b osten_seq vdd_digital vss sg13g2_nor2b_1
+xisolate_cfsh cfsh pd_b cfsh_seq vdd_digital vss sg13g2_or2_1
+xisolate_cfon cfon pd_b cfon_seq vdd_digital vss sg13g2_nor2b_1
+xisolate_g1 g1 pd_b g1_seq vdd_digital vss sg13g2_nor2b_1
+xisolate_g0 g0 pd_b g0_seq vdd_digital vss sg13g2_nor2b_1
+xisolate_ready ready pd_b ready_seq vdd_digital vss sg13g2_nor2b_2
 
 * level shifters
 xshift vdd vdd_digital vss pd_b pre samp osten cfsh cfon g0 g1 bias_ok_h
@@ -105,7 +85,6 @@ xcore vdd vss inp inn fbp fbn outp outn
 cw_pd_h pd_h vss 50f
 cw_pd_hb pd_hb vss 50f
 cw_vdd_seq vdd_seq vss 100f
-cw_pd_seq pd_seq vss 20f
 .ends emmloop
 
 * Switched supply of the sequencer
@@ -118,36 +97,34 @@ XMclamp vdd_seq pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2
 xdecap vdd_seq vss sg13g2_decap_8 m=32 ; kit decoupling cells against the clock edges
 .ends sequencer_switch
 
-* Reset of the switched sequencer, and the release of its output gates
-* The reset holds while pd is high or the switched supply is below the sense
-* buffer's threshold (about half of vdd_digital), and ends at the second clock
-* edge after both have cleared, at least one clock period after the supply
-* passed that threshold, with the cells' load on it 4 to 5 ns to 90%
-* (design review R21). The two flops are a reset synchroniser on the always-on
-* supply: pd or a sagging supply sets pd_seq at once, and its release comes
-* just after a clock edge. pd_seq also holds the always-on gates on the
-* sequencer's outputs, so they pass nothing until the sequencer has sat in
-* reset on a full supply (design review R20). The sequencer's own clock gate
-* opens in the low phase after the release, so its first edge is the next one.
-.subckt sequencer_reset vdd_digital pd vdd_seq clk pd_seq vss
-xsense seq_up vdd_seq vdd_digital vss sg13g2_buf_1
-xclear clear_b pd seq_up vdd_digital vss sg13g2_nor2b_1
-xsync1 sync1 clk vdd_digital clear_b vdd_digital vss sg13g2_dfrbpq_1
-xsync2 sync2 pd_seq clk sync1 clear_b vdd_digital vss sg13g2_dfrbp_1
-.ends sequencer_reset
-
-* Sequencer through d_cosim, with the pins of sequencer_kit. The buffers on
-* its inputs and outputs, and its reset, are the macro's (emmloop), in both
-* top levels alike.
+* Sequencer through d_cosim, with the pins of sequencer_kit. The kit buffers
+* on its inputs and outputs give the bridges real loads and edges, and the
+* output buffers sit on the switched supply as the kit cells do.
 .subckt sequencer_cosim clk pd cal_en gain0 gain1 bias_ok pre samp osten cfsh cfon ready g0 g1
-+ vdd_seq vss
++ vdd_seq vdd_digital vss
 
+* input buffers
+xbuf_cal cal_b cal_en vdd_digital vss sg13g2_buf_1
+xbuf_g1 gain1_b gain1 vdd_digital vss sg13g2_buf_1
+xbuf_g0 gain0_b gain0 vdd_digital vss sg13g2_buf_1
+
+* logic
 * One threshold at mid-supply, because a window between two thresholds
 * gives the logic an unknown clock level, which it counts as a second edge.
-abridge_in [clk pd cal_en gain1 gain0 bias_ok] [d_clk d_pd d_cal d_gain1 d_gain0 d_bias_ok] seq_in
+abridge_in [clk pd cal_b gain1_b gain0_b bias_ok] [d_clk d_pd d_cal d_gain1 d_gain0 d_bias_ok] seq_in
 .model seq_in adc_bridge(in_low={vdd_digital/2} in_high={vdd_digital/2})
 aseq [d_clk d_pd d_cal d_gain1 d_gain0 d_bias_ok] [d_pre d_samp d_osten d_cfsh d_cfon d_ready d_g1 d_g0] seq_logic
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-abridge_out [d_pre d_samp d_osten d_cfsh d_cfon d_ready d_g1 d_g0] [pre samp osten cfsh cfon ready g1 g0] seq_out
+abridge_out [d_pre d_samp d_osten d_cfsh d_cfon d_ready d_g1 d_g0] [pre_d samp_d osten_d cfsh_d cfon_d ready_d g1_d g0_d] seq_out
 .model seq_out dac_bridge(out_low=0 out_high={vdd_digital} out_undef=0 t_rise=0.2n t_fall=0.2n)
+
+* output buffers
+xbuf_pre pre pre_d vdd_seq vss sg13g2_buf_1
+xbuf_samp samp samp_d vdd_seq vss sg13g2_buf_1
+xbuf_osten osten osten_d vdd_seq vss sg13g2_buf_1
+xbuf_cfsh cfsh cfsh_d vdd_seq vss sg13g2_buf_1
+xbuf_cfon cfon cfon_d vdd_seq vss sg13g2_buf_1
+xbuf_g1q g1 g1_d vdd_seq vss sg13g2_buf_1
+xbuf_g0q g0 g0_d vdd_seq vss sg13g2_buf_1
+xbuf_ready ready ready_d vdd_seq vss sg13g2_buf_2
 .ends sequencer_cosim

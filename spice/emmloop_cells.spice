@@ -2,8 +2,7 @@
 
 * The macro of spice/emmloop.spice line for line, with the synthesized
 * sequencer in place of the co-simulated one. A deck that uses it includes
-* spice/emmloop.spice (the core, the supply switch and the sequencer's reset)
-* and build/sequencer/sequencer_cells.spice (make cells) as well.
+* build/sequencer/sequencer_cells.spice (make cells) as well.
 
 .subckt emmloop_cells vdd vss vdd_digital inp inn fbp fbn outp outn pd clk cal_en gain1 gain0 ready
 
@@ -19,39 +18,19 @@ xgate_clk clk_seq pd_b clk vdd_digital vss sg13g2_or2_1
 * sequencer supply, off in power-down
 xsupply vdd_digital pd_b vdd_seq vss sequencer_switch
 
-* reset of the sequencer, held until two clock edges after its supply is up,
-* which also holds the output gates below
-xreset vdd_digital pd_b vdd_seq clk_seq pd_seq vss sequencer_reset
-
-* input buffers, always on
-xbuf_cal cal_b cal_en vdd_digital vss sg13g2_buf_1
-xbuf_g1 gain1_b gain1 vdd_digital vss sg13g2_buf_1
-xbuf_g0 gain0_b gain0 vdd_digital vss sg13g2_buf_1
-
 * sequencer as synthesized kit cells
-xseq clk_seq pd_seq cal_b gain0_b gain1_b bias_ok pre_q samp_q osten_q cfsh_q cfon_q ready_q
-+ g0_q g1_q vdd_seq vss sequencer_kit
+xseq clk_seq pd_b cal_en gain0 gain1 bias_ok pre_seq samp_seq osten_seq cfsh_seq cfon_seq ready_seq
++ g0_seq g1_seq vdd_seq vdd_digital vss sequencer_kit
 
-* output buffers on the switched supply
-xbuf_pre pre_seq pre_q vdd_seq vss sg13g2_buf_1
-xbuf_samp samp_seq samp_q vdd_seq vss sg13g2_buf_1
-xbuf_osten osten_seq osten_q vdd_seq vss sg13g2_buf_1
-xbuf_cfsh cfsh_seq cfsh_q vdd_seq vss sg13g2_buf_1
-xbuf_cfon cfon_seq cfon_q vdd_seq vss sg13g2_buf_1
-xbuf_g1q g1_seq g1_q vdd_seq vss sg13g2_buf_1
-xbuf_g0q g0_seq g0_q vdd_seq vss sg13g2_buf_1
-xbuf_ready ready_seq ready_q vdd_seq vss sg13g2_buf_2
-
-* outputs held at their power-down levels until the sequencer has settled
-* into reset on its supply (design review R20)
-xisolate_pre pre pd_seq pre_seq vdd_digital vss sg13g2_nor2b_1
-xisolate_samp samp pd_seq samp_seq vdd_digital vss sg13g2_nor2b_1
-xisolate_osten osten pd_seq osten_seq vdd_digital vss sg13g2_nor2b_1
-xisolate_cfsh cfsh pd_seq cfsh_seq vdd_digital vss sg13g2_or2_1
-xisolate_cfon cfon pd_seq cfon_seq vdd_digital vss sg13g2_nor2b_1
-xisolate_g1 g1 pd_seq g1_seq vdd_digital vss sg13g2_nor2b_1
-xisolate_g0 g0 pd_seq g0_seq vdd_digital vss sg13g2_nor2b_1
-xisolate_ready ready pd_seq ready_seq vdd_digital vss sg13g2_nor2b_2
+* outputs held at their power-down levels while the sequencer is off
+xisolate_pre pre pd_b pre_seq vdd_digital vss sg13g2_nor2b_1
+xisolate_samp samp pd_b samp_seq vdd_digital vss sg13g2_nor2b_1
+xisolate_osten osten pd_b osten_seq vdd_digital vss sg13g2_nor2b_1
+xisolate_cfsh cfsh pd_b cfsh_seq vdd_digital vss sg13g2_or2_1
+xisolate_cfon cfon pd_b cfon_seq vdd_digital vss sg13g2_nor2b_1
+xisolate_g1 g1 pd_b g1_seq vdd_digital vss sg13g2_nor2b_1
+xisolate_g0 g0 pd_b g0_seq vdd_digital vss sg13g2_nor2b_1
+xisolate_ready ready pd_b ready_seq vdd_digital vss sg13g2_nor2b_2
 
 * level shifters
 xshift vdd vdd_digital vss pd_b pre samp osten cfsh cfon g0 g1 bias_ok_h
@@ -68,13 +47,27 @@ xcore vdd vss inp inn fbp fbn outp outn
 cw_pd_h pd_h vss 50f
 cw_pd_hb pd_hb vss 50f
 cw_vdd_seq vdd_seq vss 100f
-cw_pd_seq pd_seq vss 20f
 .ends emmloop_cells
 
-* Synthesized sequencer, with the pins of sequencer_cosim. Its reset, its
-* input and output buffers and the gates on its outputs are the macro's.
+* Synthesized sequencer on the switched supply, with its reset held until
+* that supply is up. The flops take their reset from pd alone, so a reset
+* that ended before the supply rose would leave them in any state.
 .subckt sequencer_kit clk pd cal_en gain0 gain1 bias_ok pre samp osten cfsh cfon ready g0 g1
-+ vdd_seq vss
-xcells clk pd cal_en gain0 gain1 bias_ok pre samp osten cfsh cfon ready g0 g1 vdd_seq vss
++ vdd_seq vdd_digital vss
+
+* reset until the supply is up
+xreset vdd_digital pd vdd_seq pd_seq vss sequencer_reset
+
+* logic
+xcells clk pd_seq cal_en gain0 gain1 bias_ok pre samp osten cfsh cfon ready g0 g1 vdd_seq vss
 + sequencer_cells
 .ends sequencer_kit
+
+* Reset of the switched sequencer: pd, or its supply not yet up. The delay
+* cell holds the reset on after the buffer's threshold at half the supply,
+* while the rail finishes its rise.
+.subckt sequencer_reset vdd_digital pd vdd_seq pd_seq vss
+xgood seq_up vdd_seq vdd_digital vss sg13g2_buf_1
+xdelay seq_good seq_up vdd_digital vss sg13g2_dlygate4sd3_1
+xreset pd_seq pd seq_good vdd_digital vss sg13g2_nand2b_1
+.ends sequencer_reset

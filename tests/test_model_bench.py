@@ -54,10 +54,10 @@ def test_bench_timing_from_the_wakeup_bench():
 
 
 def test_control_edges_match_the_transistor_ready():
-    # The transistor wake-up gives ready 14.603 us after pd's middle at 2.001 us.
+    # The transistor wake-up gives ready 14.403 us after pd's middle at 2.001 us.
     edges = model_bench.control_edges(2e-6, 1.3e-6, COUNTS)
     ready = edges["ready"][0]
-    assert ready - 2.001e-6 == pytest.approx(14.601e-6, abs=2e-9)
+    assert ready - 2.001e-6 == pytest.approx(14.401e-6, abs=2e-9)
     assert edges["pd"] == (None, pytest.approx(2.001e-6))
 
 

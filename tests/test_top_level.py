@@ -47,45 +47,6 @@ def test_same_macro_but_the_sequencer():
     assert cosim_rest == cells_rest
 
 
-def logic_and_surroundings(lines):
-    """A sequencer body, less its pin list, split into its logic and every other line.
-
-    The logic is what the two views may differ in: the co-simulated one's
-    bridges and d_cosim (XSPICE instances and their models), the kit one's
-    instance of the synthesized cells.
-    """
-    lines = lines[1:]
-    logic = [line for line in lines
-             if line.startswith(("a", ".model ")) or line.split()[-1] == "sequencer_cells"]
-    rest = [line for line in lines if line not in logic]
-    return logic, rest
-
-
-def test_sequencer_bodies_match():
-    cosim = body((SPICE / "emmloop.spice").read_text(), "sequencer_cosim")
-    kit = body((SPICE / "emmloop_cells.spice").read_text(), "sequencer_kit")
-    cosim_logic, cosim_rest = logic_and_surroundings(cosim)
-    kit_logic, kit_rest = logic_and_surroundings(kit)
-    print(f"sequencer: {len(cosim_logic)} logic lines co-simulated, {len(kit_logic)} as kit cells")
-    assert cosim_logic and kit_logic
-    # No buffer, gate or reset inside either: each view's surroundings are
-    # the macro's, which test_same_macro_but_the_sequencer compares.
-    assert cosim_rest == kit_rest == []
-    # The kit cells get every pin of the subcircuit, in its order.
-    header = re.search(r"^\.subckt sequencer_kit (.*?)\n(?!\+)", (SPICE / "emmloop_cells.spice").read_text(),
-                       re.M | re.S).group(1).replace("\n+", " ").split()
-    assert kit_logic[0].split()[1:-1] == header
-
-
-def test_buffer_in_one_sequencer_is_found():
-    text = (SPICE / "emmloop.spice").read_text()
-    changed = text.replace(".ends sequencer_cosim", "xbuf_cal cal_b cal_en vdd_seq vss sg13g2_buf_1\n.ends sequencer_cosim")
-    assert changed != text
-    cosim = logic_and_surroundings(body(changed, "sequencer_cosim"))[1]
-    kit = logic_and_surroundings(body((SPICE / "emmloop_cells.spice").read_text(), "sequencer_kit"))[1]
-    assert cosim != kit
-
-
 def test_sequencer_pins_match():
     cosim = (SPICE / "emmloop.spice").read_text()
     kit = (SPICE / "emmloop_cells.spice").read_text()
@@ -98,7 +59,7 @@ def test_sequencer_pins_match():
 
 def test_changed_line_is_found(tmp_path):
     text = (SPICE / "emmloop_cells.spice").read_text()
-    changed = text.replace("xisolate_samp samp pd_seq samp_seq", "xisolate_samp samp pd_b samp_seq")
+    changed = text.replace("xisolate_samp samp pd_b samp_seq", "xisolate_samp samp pd samp_seq")
     assert changed != text
     cosim = body((SPICE / "emmloop.spice").read_text(), "emmloop")
     cells = body(changed, "emmloop_cells")

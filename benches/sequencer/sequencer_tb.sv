@@ -16,7 +16,6 @@ module sequencer_tb;
   localparam logic [5:0] BIAS_CONTROLS       = 6'b100100;
   localparam int         REPORT_LIMIT        = 30;
   localparam int         COLD_BIAS_DELAY     = 200;
-  localparam int         CLOSE_ENTRIES       = 17;
 
   logic       base_clock = 1'b0;
   logic       clock_on = 1'b1;
@@ -84,15 +83,6 @@ module sequencer_tb;
       .controls(observed[7:2])
   );
 
-  // The flops' own clock in CLOSE: one edge to raise ready, then none
-  clock_watch watch (
-      .clk     (clk),
-      .flop_clk(dut.gated_clk),
-      .pd      (pd),
-      .state   (dut.state),
-      .ready   (observed[2])
-  );
-
   // Power-up with pd low, on a free clock and a late bias_ok
   sequencer cold_dut (
       .clk       (base_clock),
@@ -126,14 +116,6 @@ module sequencer_tb;
       .cf_connect(cold_expected[3]),
       .ready     (cold_expected[2]),
       .gain_step (cold_expected[1:0])
-  );
-
-  clock_watch cold_watch (
-      .clk     (base_clock),
-      .flop_clk(cold_dut.gated_clk),
-      .pd      (1'b0),
-      .state   (cold_dut.state),
-      .ready   (cold_observed[2])
   );
 
   sequence_trace cold_trace (
@@ -433,14 +415,7 @@ module sequencer_tb;
     cold_trace.expect_state("CLOSE", 0);
     cold_trace.check("power-up with pd low");
 
-    // Every wake-up into CLOSE went past the watch of the flops' clock
-    $display("sequencer_tb: CLOSE entered %0d times, %0d and %0d clock edges after ready",
-             watch.closes + cold_watch.closes, watch.late_edges, cold_watch.late_edges);
-    if (watch.closes != CLOSE_ENTRIES || cold_watch.closes != 1)
-      fail($sformatf("CLOSE entered %0d and %0d times, expected %0d and 1", watch.closes,
-                     cold_watch.closes, CLOSE_ENTRIES));
-
-    failures += trace.failures + cold_trace.failures + watch.failures + cold_watch.failures;
+    failures += trace.failures + cold_trace.failures;
     $display("failures = %0d", failures);
     $finish;
   end
