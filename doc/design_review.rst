@@ -6,8 +6,8 @@ specification and the locked limits, with each failing case worked by hand
 from the plan's own numbers. A second reading of the plan added the cases S1
 to S3, a review of the first cut added R11 to R16, and a review of the
 revised plan added R17 to R19. A review of the sequencer's switched supply
-added R20 to R23. A review of the release added R24 to R40, and a review of
-the second release's plan added R43, R44 and R46, which this table
+added R20 to R23, of which R20 to R22 are open. A review of the release added R24 to R40,
+and a review of the second release's plan added R43, R44 and R46, which this table
 also holds. The table gives each case, the fix taken and the test or run that
 covers it now, by bench name.
 The review cases at the slow and fast corners are listed under R15.
@@ -248,61 +248,45 @@ The review cases at the slow and fast corners are listed under R15.
        ``param_aux_ratio``.
    * - R20
      - medium
-     - The always-on gates on the sequencer's outputs released with pd, when
-       the switched supply started from 0 V, so they passed what the
-       unpowered cells showed. cf_short, high in OFF, dropped to 0 V for
-       3.2 to 3.5 ns at ss_cold, 1.7 ns at tt and 1.0 ns at ff_hot at every
-       wake-up, and cfsh_h and cfsh_hb swung with it.
-     - The gates are held by the sequencer's reset, pd_seq, which now ends
-       at the second clock edge after the switched supply has passed half
-       of vdd_digital (a two-flop reset synchroniser on vdd_digital,
-       sequencer_reset in ``spice/emmloop.spice``, in both top levels), so
-       they pass the outputs only after the sequencer has sat in reset on a
-       full supply for a clock period or more.
-     - ``glitch`` at ss_cold and ff_hot (row ``sequencer_glitches``, 0, and
-       ``cfsh_wake_min_v``): the kit-cell digital part of the macro
-       through one wake-up into CLOSE and back, every control on both
-       sides of the level shifters: 0 glitches at both corners, cf_short
-       no lower than 1.080 V (ss_cold) and 1.320 V (ff_hot) from pd falling
-       to HOLD. The same bench on the release's circuit gave 9 glitches at
-       ss_cold (cf_short, cfsh_h and cfsh_hb each dropped for 2.2 to 3.5 ns
-       as pd fell) and 6 at ff_hot (cf_short for 1.0 ns, cfsh_hb for
-       1.5 ns, cfsh_h down to 2.3 V).
+     - The always-on gates on the sequencer's outputs release with pd, when
+       the switched supply starts from 0 V, so they pass what the unpowered
+       cells show. cf_short, high in OFF, drops to 0 V for 3.2 to 3.5 ns at
+       ss_cold, 1.7 ns at tt and 1.0 ns at ff_hot at every wake-up, and
+       cfsh_h and cfsh_hb swing with it. The Cf short switch opens briefly
+       while Cf is disconnected, so the analog harm is small.
+     - Open. A repair was built and taken out again (design notes,
+       Sequencer repairs taken out again). Release the gates only after the sequencer has settled into
+       reset, for example from a flop on vdd_digital released by the first
+       clock edge after the reset ends.
+     - A review run of the digital part with the synthesized cells at
+       ss_cold, tt and ff_hot, which is not a project bench yet. Listed in
+       signoff/pending.
    * - R21
      - low
      - With the cells' own load on the switched supply, it takes 3.7 to
-       4.8 ns to reach 90% at ss_cold, and the reset ended with the supply
-       at 77 to 78% (ss_cold), 76% (tt) and 66% (ff_hot) of vdd_digital.
-       The block bench ``sequencer_supply`` left out that load.
-     - The reset ends at the second clock edge after the supply passes the
-       sense buffer's threshold, at least a clock period after it. The
-       block bench now has the synthesized sequencer, clocked, with the
-       output buffers and gates, on the switched supply in place of a
-       current source, and prints the supply at the reset's end.
-     - Block bench ``sequencer_supply`` (``make block BENCH=sequencer_supply``):
-       the supply reaches 90% 4.70 ns (ss_cold) and 1.87 ns (ff_hot)
-       after pd_b falls, and the reset ends 203 ns and 103 ns after pd with
-       the supply at 99.9% and 99.8% of vdd_digital (at ss_cold the clock
-       edge 1 ns after pd_b came before the supply was up); the rail then dips
-       71.5 mV and 121 mV at the clock edges. The glitch bench runs the
-       same reset on the kit cells through a whole wake-up.
+       4.8 ns to reach 90% at ss_cold, and the reset ends with the supply at
+       77 to 78% (ss_cold), 76% (tt) and 66% (ff_hot) of vdd_digital. In one
+       ss_cold run two flops were still part-way up when the reset ended and
+       settled 1.9 ns later to the right values. The block bench
+       ``sequencer_supply`` leaves out that load.
+     - Open. A repair was built and taken out again (design notes,
+       Sequencer repairs taken out again). Release the reset later (two delay cells, or the first clock
+       edge once the supply is up), and put the cells' load into the block
+       bench.
+     - The same review run. Listed in signoff/pending.
    * - R22
      - low
-     - The two top levels differed inside the sequencer's subcircuits: the
-       co-simulated one had always-on input buffers on cal_en and gain and
-       no reset qualifier, so its logic left reset 1.3 to 2.9 ns earlier,
-       and its output buffers differed. ``tests/test_top_level.py`` skipped
-       the sequencer bodies.
-     - The reset, the input buffers (always on) and the output buffers (on
-       the switched supply) are lines of ``emmloop`` and ``emmloop_cells``,
-       and the co-simulated logic takes its reset from the qualified reset.
-       The sequencer subcircuits hold only the logic.
-     - ``tests/test_top_level.py`` compares the two macros line for line
-       but the sequencer's instance, and the two sequencer bodies, which
-       must hold nothing but the logic. ``wakeup`` at tt runs the
-       qualified reset in the co-simulated macro (residual 15.7 uV, wake
-       15.62 us, hold common mode 1.30 mV), and ``supply`` at ff_hot keeps
-       the kit-cell macro asleep in OFF (pd_ua 7.19 uA, an open row).
+     - The two top levels differ inside the sequencer's subcircuits: the
+       co-simulated one has always-on input buffers on cal_en and gain and
+       no reset qualifier, so its logic leaves reset 1.3 to 2.9 ns earlier,
+       and its output buffers differ. No whole-macro bench runs the reset
+       qualifier, and ``tests/test_top_level.py`` skips the sequencer
+       bodies.
+     - Open. A repair was built and taken out again (design notes,
+       Sequencer repairs taken out again). Move the reset qualifier and the input buffering up to the
+       emmloop level in both top levels, and drive the co-simulated logic's
+       reset from the qualified reset.
+     - Listed in signoff/pending.
    * - R23
      - low
      - The supply bench measures the sleeping macro's ready, cf_short, clock
@@ -373,17 +357,11 @@ The review cases at the slow and fast corners are listed under R15.
        is not met and is listed in signoff/pending with its attempts.
    * - R27
      - low
-     - The sequencer's clock kept toggling through CLOSE, about 0.25 pC an
-       edge on the supply and ground shared with the core.
-     - The sequencer's kit clock-gate cell, which already stopped the clock
-       in power-down, now takes ~(pd | ready) with the registered ready, so
-       no edge reaches the flops once ready has risen. pd still returns the
-       sequencer to OFF at once, and reopens the gate.
-     - ``sequencer`` (row ``sequencer_bench``): the watch of the flops'
-       clock fails on any edge after ready. ``glitch`` at ss_cold and
-       ff_hot counts the kit-cell clock gate's output edges after ready
-       (row ``sequencer_clock_in_close``, 0); on the release's circuit it
-       counted 2 in the same run at ss_cold and at ff_hot.
+     - The sequencer's clock keeps toggling through CLOSE.
+     - Open. A clock gate on the registered ready was built and passed the
+       sequencer bench, but was taken out again with the reset repairs
+       (design notes, Sequencer repairs taken out again).
+     - Listed in signoff/pending.
    * - R28
      - low
      - The error amplifier reached 72.9 MHz at ss_cold against a 10 MHz
@@ -501,21 +479,16 @@ The review cases at the slow and fast corners are listed under R15.
      - Reading ``tests/cases/cells_small.spice``; ``tests/test_cell_netlist.py``.
    * - R40
      - low
-     - The sequencer's reference model copied the RTL's output equations
-       word for word, so the pd-to-BIAS latency and the output decoding
-       were checked only against themselves, and the wake_error_pct
-       formula had no unit test.
-     - ``benches/sequencer/sequencer_model.sv`` is written from the plan's
-       wake-up table: the rows in order with their lengths as a timeline
-       of clock edges, and each row's controls from the table's columns.
-       The model bench computes every percent error in one function that
+     - The wake_error_pct formula had no unit test.
+     - The model bench computes every percent error in one function that
        refuses a reference below its floor (1 mV, 10 ns).
-     - ``sequencer`` (rows ``sequencer_bench`` and ``sequencer_reset``).
-       Planted changes to the RTL's precharge decoding, BIAS's count and
-       the ost's first HOLD cycle fail it with 4732, 94 and 45 failures.
-       ``tests/test_model_bench.py``: known answers, a factor of 2 in
+     - ``tests/test_model_bench.py``: known answers, a factor of 2 in
        either figure, the reference as the denominator, a swapped sign of
-       the hold pair, and tiny or non-finite references.
+       the hold pair, and tiny or non-finite references. The sequencer's
+       reference model, the other half of R40, is open: a model written
+       from the wake-up table was built and taken out again with the
+       sequencer repairs (design notes, Sequencer repairs taken out
+       again), and is listed in signoff/pending.
    * - R43
      - high
      - Holding only Cf's summing-node plate would leave the OTA driving
@@ -542,9 +515,5 @@ The review cases at the slow and fast corners are listed under R15.
      - ready and cf_connect are registered from state == CLOSE, one edge
        after CLOSE is entered, so a clock gate closed on state == CLOSE
        would block that edge and ready would never rise.
-     - The gate takes the registered ready (R27).
-     - ``sequencer``: ready must rise at the pin clock's next edge after
-       CLOSE is entered, in each of the 17 entries of the bench, and no
-       edge of the flops' clock may follow. The gate on state == CLOSE
-       fails it (ready never rises), and so does the release's design.
-
+     - Open, with R27.
+     - Listed in signoff/pending.

@@ -245,7 +245,7 @@ pd must stay high until both vdd and vdd_digital are within their ranges.
 The bias_ok flag only tells that the bias current has started, which happens
 near 2 V, so a wake-up during a supply ramp would take its null with the
 amplifier out of its range. cal_en and gain[1:0] are captured in the first
-clock cycle after the reset synchronisers release, which is 0.4 to 0.5 us
+clock cycle after the reset synchroniser releases, which is 0.2 to 0.3 us
 after pd falls, and must be steady from pd falling until then. The gain step
 stays fixed until the next power-down, because the null includes the
 demodulator's offset at the step in force.
@@ -273,9 +273,11 @@ switch takes that supply from vdd_digital while pd is low, and a clamp holds
 it at vss while pd is high. Always-on gates hold the sequencer's outputs at
 their OFF levels, and the clock pin enters an OR gate with pd, so the clock
 can keep running into a powered-down macro. When pd falls, the sequencer's
-reset, which also holds those gates, ends at the second clock edge after its
-supply has come up (design review R20 to R22). Once ready has risen the
-sequencer stops its own clock until the next power-down (R27).
+reset is held while its supply comes up. The design review's cases R20 to
+R22 on this part are open: at every wake-up the always-on gates let go
+before the sequencer has power, so cf_short drops low for 1 to 3.5 ns, and
+with the cells' own load on the supply the reset ends at 66 to 78% of
+vdd_digital. `signoff/pending` lists them.
 
 ## Layout of the project
 

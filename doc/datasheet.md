@@ -73,9 +73,9 @@ vdd/2 and the bias_ok flag, and the sequencer steps the wake-up at 10 MHz.
 | ready | out | vdd_digital | loop closed, enables the modulator |
 
 pd enters through an sg13g2_buf_1 and clk through an sg13g2_or2_1 with pd,
-both on vdd_digital. cal_en and the gain pins each enter through an
-sg13g2_buf_1 on vdd_digital, and ready leaves through an sg13g2_nor2b_2 on
-vdd_digital, which holds it low until the sequencer has left its reset. The subcircuit is `emmloop` in
+both on vdd_digital. cal_en and the gain pins go to the sequencer's own kit
+cells, and ready leaves through an sg13g2_nor2b_2 on vdd_digital, which
+holds it low in power-down. The subcircuit is `emmloop` in
 `spice/emmloop.spice`, with the pins in this order:
 
     vdd vss vdd_digital inp inn fbp fbn outp outn pd clk cal_en gain1 gain0 ready
@@ -98,9 +98,7 @@ running, because pd holds the sequencer's clock high at the pin's OR gate.
 The sequencer's supply is switched off and clamped to vss, and always-on
 gates hold its outputs at their OFF levels. pd high returns every state to
 OFF at once and ready falls without a clock edge. When pd falls, the
-sequencer's reset is held until the second clock edge after its supply has
-come up, and the always-on gates keep its outputs at their OFF levels until
-that edge.
+sequencer's reset is held while its supply comes up.
 
 The pins in power-down:
 
@@ -112,17 +110,19 @@ The pins in power-down:
 | ready | low |
 | pd, clk, cal_en, gain[1:0] | gate inputs on vdd_digital, and clk may keep running |
 
-A bench of the macro's digital part with the synthesized cells (pin
-buffers, clock gate, switched supply, reset, sequencer, always-on gates and
-level shifters) runs one wake-up into CLOSE and back to OFF at ss_cold and
-ff_hot, and finds no control that changes more often than the wake-up table
-says, and no pulse shorter than a clock period (design review R20; bench
-glitch, with the sequencer's counts shortened to keep the run short).
+Note that the wake-up of the switched sequencer has two known faults, which
+are open (design review R20 and R21). The always-on gates let go when pd
+falls, before the sequencer has power, so cf_short drops low for 1 ns
+(ff_hot) to 3.5 ns (ss_cold) at every wake-up. This opens the Cf short
+switch briefly while Cf is disconnected. With the cells' own load on the
+switched supply, the reset ends with the supply at 66 to 78% of
+vdd_digital. These figures come from a review run of the digital part with
+the synthesized cells, which is not a bench of the project.
 
 | figure | limit | result | corner | source |
 |---|---|---|---|---|
 | active supply current | 2 mA | 1.10 mA | tt | previous release's sign-off run, supply bench, extracted core |
-| power-down current, both supplies and every pin | 1 uA | 0.171 uA | ff_hot | `signoff sim signoff/emmloop.toml supply --corner ff_hot` on this release, extracted core, sequencer as kit cells |
+| power-down current, both supplies and every pin | 1 uA | 0.130 uA | ff_hot | `signoff sim signoff/emmloop.toml supply --corner ff_hot` on this release, extracted core, sequencer as kit cells |
 
 The power-down figure is taken from a macro that stays powered down from
 its power-up, with the clock running. After a wake-up the current from vdd
@@ -132,29 +132,23 @@ design notes give.
 
 ## Wake-up sequence
 
-The sequencer resets on pd. Its reset ends at the second clock edge after pd
-falls, once its switched supply is up, and the sequencer then releases
-through a two-flop synchroniser of its own. The times in the table follow
-from its counts at 10 MHz, counted from pd falling, where the first clock
-edge comes within 100 ns of it. A first edge that comes within about 5 ns
-of pd falling, before the switched supply is up, is not counted, and every
-later edge moves up by one.
+The sequencer resets on pd and releases through a two-flop synchroniser.
+The times in the table follow from its counts at 10 MHz, counted from pd
+falling, where the first clock edge comes within 100 ns of it.
 
 | state | cycles | controls change at clock edge | time after pd falls | ost | hold switch | Cf | ready |
 |---|---|---|---|---|---|---|---|
 | OFF (pd high) | | | | off | open, hold nodes shorted together | out, shorted | 0 |
-| BIAS | 25, and until bias_ok | 6 | 0.5 to 0.6 us | parked at vcm | open, hold nodes precharged to vcm | out, shorted | 0 |
-| SAMPLE | 110 | 31 | 3.0 to 3.1 us | on | closed | out, shorted | 0 |
-| HOLD | 5 | 141 | 14.0 to 14.1 us | on in the first cycle, then parked | open | out | 0 |
-| CLOSE | until pd | 146 | 14.5 to 14.6 us | parked | open | in | 1 |
+| BIAS | 25, and until bias_ok | 4 | 0.3 to 0.4 us | parked at vcm | open, hold nodes precharged to vcm | out, shorted | 0 |
+| SAMPLE | 110 | 29 | 2.8 to 2.9 us | on | closed | out, shorted | 0 |
+| HOLD | 5 | 139 | 13.8 to 13.9 us | on in the first cycle, then parked | open | out | 0 |
+| CLOSE | until pd | 144 | 14.3 to 14.4 us | parked | open | in | 1 |
 
-cal_en and gain[1:0] are captured at the fifth clock edge, 0.4 to 0.5 us
+cal_en and gain[1:0] are captured at the third clock edge, 0.2 to 0.3 us
 after pd falls, and must be steady from pd falling until then. BIAS ends only
 when bias_ok has passed its two synchroniser flops, so a failed start-up
 keeps ready low. A stopped clock freezes the state, and ready stays low until
-the clock returns. Once ready has risen the sequencer stops its own clock, so
-that no clock edge reaches its flops in CLOSE, while the clock pin may keep
-running; pd still returns it to OFF at once, without a clock edge.
+the clock returns.
 
 The wake time is measured from pd falling to the later of ready rising and
 the last instant at which the input-referred output offset exceeds 1 mV. The
@@ -167,10 +161,6 @@ its zero code until then.
 | input-referred offset after wake-up | 1000 uV | 33.4 uV | ss_cold | sign-off run, wakeup bench, extracted core |
 | bias start-up after pd | 2 us | 0.12 us | ss_cold | sign-off run, bias bench, schematic bias block |
 
-The sign-off run above predates the macro's reset synchroniser (design
-review R21), which adds two clock cycles, 0.2 us, to every wake-up; at tt the
-wake-up bench now gives 15.62 us and 15.7 uV.
-
 ![Wake-up at three corners](plots/wakeup_corners.png)
 
 The plot is generated by `make plots` from the sign-off run's output
@@ -180,8 +170,8 @@ The plot is generated by `make plots` from the sign-off run's output
 
 Hold cal_en high for a normal wake-up. The macro then runs BIAS, SAMPLE and
 HOLD, and closes the loop with the offset nulled. With cal_en low the
-sequencer goes from BIAS straight to CLOSE at the 31st clock edge (3.0 to
-3.1 us after pd falls), and the hold nodes stay at the reference. The loop
+sequencer goes from BIAS straight to CLOSE at the 29th clock edge (2.8 to
+2.9 us after pd falls), and the hold nodes stay at the reference. The loop
 then runs with its whole uncorrected offset. The offset bench wakes the
 macro this way to report the offset before cancellation.
 
@@ -255,7 +245,7 @@ closed-loop gain by the same amount.
 | 10 | 1.1220 | -1.0 dB |
 | 11 | 1.1885 | -1.5 dB |
 
-The step is latched with cal_en at the fifth clock edge after pd falls and
+The step is latched with cal_en at the third clock edge after pd falls and
 stays fixed until the next power-down, because the null includes the
 demodulator's offset at the step in force. To change the step, you assert
 pd, set gain[1:0] and release pd, and the macro takes a new null at the new

@@ -66,12 +66,10 @@ name the bench or corner of each run.
 ## Sequencer testbench and flow
 
 - **The Icarus testbench found no fault in the sequencer, and three limits
-  of what it can show.** cal_en and gain are taken at the third edge of the
-  sequencer's own clock, when its reset synchroniser releases (the fifth
-  edge of the pin clock after pd falls, since the macro's reset waits two
-  edges for the switched supply), so a change within the first edges still
-  counts. The port table says so, and the testbench changes them only from
-  the fifth edge of the logic's clock. The flops are reset by
+  of what it can show.** cal_en and gain are taken at the third clock edge
+  after pd falls, when the reset synchroniser releases, so a change within
+  the first two edges still counts. The port table says so, and the
+  testbench changes them only from the fifth edge. The flops are reset by
   the pd edge, so a pd high from time zero with no edge leaves every output
   unknown in Icarus until pd falls; both tests raise pd from unknown at
   10 ns. Icarus starts the flops unknown and they fall to OFF, so the
@@ -844,10 +842,10 @@ while vdd was up and vdd_digital was still too low for its pull-downs
 after the logic, every point of attempt 5 converges at every corner, and so
 does every point of attempt 4. Attempt 5 is in. The input segments are
 shortened by the switch's 140 Ohm at tt, so that the gain steps keep their
-ratios. The supply bench at ff_hot gives 0.171 uA with every pin counted
+ratios. The supply bench at ff_hot gives 0.130 uA with every pin counted
 (`signoff sim signoff/emmloop.toml supply --corner ff_hot`, extracted
-core, sequencer as kit cells, with the sequencer's always-on reset and
-input buffers).
+core, sequencer as kit cells), and 0.171 uA with the sequencer's always-on
+reset and input buffers of the repairs that were taken out again.
 
 The output-end switch had been there only to keep the 0 dB step exactly 1.
 Without it the step moves with the switch's resistance over the corners,
@@ -908,7 +906,18 @@ cascode gave 65.2 dB at ff_hot. The PMOS cascodes are 0.6 um long, because
 cell. The resize was taken out with the power-down repairs (Power-down
 through the pins) and is listed in signoff/pending.
 
-## Sequencer repairs (R20 to R22, R27, R40, R46)
+## Sequencer repairs taken out again (R20 to R22, R27, R40, R46)
+
+The repairs below were built, and every bench named in them passed, but in
+the clean-clone run of `.ci/run` at 489902a the offset bench failed with
+them in. Five of its mismatch samples (four at ss_cold, one at tt) stopped
+on a time step too small at 20 ns, while vdd_digital was still coming up,
+and three more at ss_cold entered SAMPLE up to 2.5 us late or HOLD early and
+never raised ready. The bench read those as a residual of 0 uV, and its edge
+case at ss_cold (15 mV added) gave 4.0 mV. Only the nominal wake-ups had
+been run with the repairs. They were taken out, the cases are open in
+signoff/pending, and the offset and precharge benches now fail a run in
+which ready does not rise.
 
 - **The macro's reset now ends at the second clock edge after the switched
   supply is up** (sequencer_reset in spice/emmloop.spice). A buffer on
