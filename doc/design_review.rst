@@ -7,7 +7,7 @@ from the plan's own numbers. A second reading of the plan added the cases S1
 to S3, a review of the first cut added R11 to R16, and a review of the
 revised plan added R17 to R19. A review of the sequencer's switched supply
 added R20 to R23, of which R20 to R22 are open. A review of the release added R24 to R40,
-and a review of the second release's plan added R43, R44 and R46, which this table
+and a review of the second release's plan added R43 to R46, which this table
 also holds. The table gives each case, the fix taken and the test or run that
 covers it now, by bench name.
 The review cases at the slow and fast corners are listed under R15.
@@ -510,6 +510,23 @@ The review cases at the slow and fast corners are listed under R15.
      - ``supply`` at ff_hot with the baseband common mode at vdd/2 + 0.2 V
        and at vdd/2 - 0.2 V against the demodulator at vdd/2 (row
        ``pd_current``), and ``loop`` at every corner.
+   * - R45
+     - medium
+     - CI was bound by total work, not by its longest run: about 260
+       core-minutes, over the 240 that 30 minutes on 8 cores allows, and
+       the offset bench's 30 wake-ups were half of it.
+     - Not met. The loop bench's points now start behind a soft start and
+       take about 3 minutes a corner instead of 7 to 24, the supply bench
+       runs only what its corner's row needs, and each wake-up stops once
+       its figure is taken. The new model rows, the planted model fault
+       (the model bench at three corners) and the kit's full DRC in the
+       flow added work, and the offset bench's 31 co-simulated wake-ups
+       take about 6 minutes each when eight run side by side.
+     - The whole ``.ci/run`` on a clean clone of ba2cfb5: 2946 s (49.1
+       minutes) on 8 cores, 650 s of it in the macro's planted faults. The
+       largest benches were offset (146 core-minutes), fbamp (35, of which
+       18.4 minutes is its ss_cold run alone), precharge (26), model (25)
+       and wakeup (16).
    * - R46
      - low
      - ready and cf_connect are registered from state == CLOSE, one edge

@@ -174,7 +174,7 @@ def source_of(spec, benches, run, run_extracted):
     entry = benches.get(bench)
     if entry is None:
         raise TableError(f"row {spec['name']}: no bench named {bench}")
-    if "deck" not in entry:
+    if "deck" not in entry and "cell" not in entry:
         raise TableError(f"row {spec['name']}: bench {bench} is a command of unknown kind")
     files = sorted((Path(run) / "spec" / bench).glob("*/cells.spice"))
     if not files:

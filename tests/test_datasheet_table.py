@@ -157,3 +157,11 @@ def test_measured_row_without_values_fails(run):
                               if not line.startswith("failures,")))
     with pytest.raises(datasheet_table.TableError, match="failures"):
         build(run)
+
+
+def test_command_bench_without_cells_is_refused(tmp_path):
+    # a command that names no cells leaves no netlist to describe
+    spec = {"name": "row", "figure": "mystery.value"}
+    benches = {"mystery": {"command": "python3 scripts/mystery.py"}}
+    with pytest.raises(datasheet_table.TableError, match="unknown kind"):
+        datasheet_table.source_of(spec, benches, tmp_path, None)

@@ -27,14 +27,8 @@ One macro is one channel. The Q channel is a second copy.
 
 ## Results
 
-Every figure below is from `signoff run signoff/emmloop.toml` on a clean
-clone of the previous release (02705f5), in ngspice, except two groups. The
-power-down current is from the supply bench at ff_hot recorded at d14a6cc,
-as described below the table, and the flow rows are from `signoff sim
-signoff/emmloop.toml flow` at f410512, which added the kit's DRC and the
-slacks at both corners. The table has not been rerun for the
-transconductor's common-mode repair and the new benches of this release,
-whose open rows are listed in `signoff/pending`. The view column says how
+Every figure below is from `signoff run signoff/emmloop.toml` in `.ci/run`
+on a clean clone of ba2cfb5, in ngspice. The view column says how
 each figure was simulated. Extracted core means that the drawn cells (ea
 with its network, ost, hold_switch and hold_cap) are simulated from their
 extracted layouts, capacitance only, while bias, fbamp, level_shift and the
@@ -44,29 +38,33 @@ only ea drawn in its bench, schematic has no drawn cell, model is the
 behavioural model, RTL is the sequencer in Icarus, and flow is the
 OpenROAD layout. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C)
 and ff_hot (3.6 V, 85 C). Each row gives the worst corner and the bench
-that made it.
+that made it. The key-up row is not met and is listed in `signoff/pending`.
 
 | figure | limit | result | worst at | bench | view |
 |---|---|---|---|---|---|
-| input-referred offset after wake-up | 1000 uV | 33.4 uV | ss_cold | wakeup | extracted core |
-| wake-up time, pd to offset within 1 mV | 20 us | 15.6 us | ss_cold | wakeup | extracted core |
-| key-up peak after ready, input-referred (reported) |  | 4.29 mV | ss_cold | wakeup | extracted core |
-| offset after cancellation, 10 mismatch samples a corner | 1000 uV | 304 uV | ss_cold | offset | extracted core |
-| offset before cancellation (reported) |  | 15.3 mV | ss_cold | offset | extracted core |
-| offset after cancellation, 15 mV more source offset | 1000 uV | 274 uV | ss_cold | offset | extracted core |
-| drift in hold over 100 ms | 500 uV | 321 uV | ff_hot | drift | extracted core |
+| input-referred offset after wake-up | 1000 uV | 33.0 uV | ss_cold | wakeup | extracted core |
+| wake-up time, pd to offset within 1 mV | 20 us | 15.57 us | ss_cold | wakeup | extracted core |
+| hold pair's common mode against vcm at HOLD entry | 10 mV | 3.20 mV | ff_hot | wakeup | extracted core |
+| key-up peak after ready, input-referred | 1 mV | 4.37 mV, not met | ss_cold | wakeup | extracted core |
+| offset after cancellation, 10 mismatch samples a corner | 1000 uV | 230 uV | ss_cold | offset | extracted core |
+| offset before cancellation (reported) |  | 8.68 mV | ss_cold | offset | extracted core |
+| offset after cancellation, 15 mV more source offset | 1000 uV | 217 uV | ss_cold | offset | extracted core |
+| drift in hold over 100 ms, at the wake-up's common mode | 500 uV | 296 uV | ff_hot | drift | extracted core |
 | error amplifier phase margin, full load | 55 deg | 75.3 deg | ss_cold | loop | extracted core |
-| error amplifier unity-gain bandwidth, full load | 10 MHz | 72.9 MHz | ss_cold | loop | extracted core |
+| error amplifier unity-gain bandwidth, full load | 10 MHz | 73.3 MHz | ss_cold | loop | extracted core |
 | Cartesian loop phase margin, every step | 55 deg | 71.8 deg | ff_hot | loop | extracted core |
-| sampling loop phase margin | 55 deg | 88.8 deg | tt | loop | extracted core |
-| common-mode loops' phase margin | 55 deg | 85.0 deg | ff_hot | loop | extracted core |
+| sampling loop phase margin | 55 deg | 88.8 deg | ss_cold | loop | extracted core |
+| common-mode loops' phase margin | 55 deg | 84.7 deg | ff_hot | loop | extracted core |
 | feedback amplifier phase margin, every step | 55 deg | 83.4 deg | ff_hot | fbamp | extracted ea |
-| bias start-up after pd | 2 us | 0.12 us | ss_cold | bias | schematic |
+| bias start-up after pd | 2 us | 0.124 us | ss_cold | bias | schematic |
 | active supply current | 2 mA | 1.10 mA | tt | supply | extracted core |
-| power-down current, sequencer as kit cells | 1 uA | 0.087 uA | ff_hot | supply | extracted core, sequencer as kit cells |
-| full-scale 1 kHz tone, tracking error | 1% | 0.50% | ss_cold, step 0 | tone | extracted core |
-| wake-up from a hold pair parked at a rail | 1000 uV | 31.0 uV | ss_cold | precharge | extracted core |
-| model wake time against the transistors, same corner | 10% | 0.31% | tt | model | model against extracted core |
+| power-down current, both supplies and every pin | 1 uA | 0.130 uA | ff_hot | supply | extracted core, sequencer as kit cells |
+| full-scale 1 kHz tone, tracking error | 1% | 0.48% | ss_cold, step 3 | tone | extracted core |
+| wake-up from a hold pair parked at a rail | 1000 uV | 79.5 uV | ss_cold | precharge | extracted core |
+| model wake time against the transistors, same corner | 10% | 0.28% | ss_cold | model | model against extracted core |
+| model hold pair at HOLD entry against the transistors | 10% | 0.14% | ff_hot | model | model against extracted core |
+| model hold pair's rise in SAMPLE against the transistors | 10% | 3.1% | ff_hot | model | model against extracted core |
+| model settling after ready against the transistors | 10% | 4.2% | ff_hot | model | model against extracted core |
 | two-tone IMD3 improvement, model alone (stretch) | 30 dB | 35.7 dB | ss_cold | model | model |
 | gain step error, model alone (stretch) | 0.1 dB | 0.042 dB | ss_cold | model | model |
 | sequencer testbench failures | 0 | 0 |  | sequencer | RTL |
@@ -77,14 +75,14 @@ that made it.
 | hold slack, slow corner, 5% derate | 0 ns | 0.363 ns | | flow | flow |
 | hold slack, fast corner, 5% derate | 0 ns | 0.115 ns | | flow | flow |
 
-Each drawn cell also passes its own configuration in `signoff/`: zero DRC
-errors in the kit's deck, an LVS match, and one row simulated on the
-extracted cell at every corner.
+Each drawn cell also passes its own configuration in `signoff/` (the same
+clean-clone run): zero DRC errors in the kit's deck, an LVS match, and one
+row simulated on the extracted cell at every corner.
 
 | cell | area | own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| ea | 83,128 um2 | auxiliary to main transconductance, 0.027 to 0.041 | 0.0337 | 0.0305 | 0.0375 |
-| ost | 47,287 um2 | Gm, 3.4 to 4.6 uS | 3.95 uS | 3.64 uS | 4.32 uS |
+| ea | 82,740 um2 | auxiliary to main transconductance, 0.027 to 0.041 | 0.0337 | 0.0305 | 0.0375 |
+| ost | 48,441 um2 | Gm, 3.4 to 4.6 uS | 3.98 uS | 3.67 uS | 4.35 uS |
 | hold_switch | 1,365 um2 | both hold nodes' leakage, at most 1.48 pA | 0.039 pA | 0.003 pA | 0.89 pA |
 | hold_cap | 34,705 um2 | each node against four schematic units, within 2% | 0.64% | 0.58% | 0.71% |
 
@@ -93,8 +91,10 @@ extracted cell at every corner.
 The picture is made by `make layout-plot` from the drawn cells. The loop,
 drift, tone and fbamp benches take their operating points from settled
 transients, because Newton fails on the whole core, and each prints how far
-its main nodes still move (at most 0.038 mV, in drift at ff_hot). The loop bench compares two
-points of each state taken 10 us apart, and the others run on from the point.
+its main nodes still move. The loop bench compares two points of each state
+taken 10 us apart (at most 0.18 uV in this run), and the others run on from
+the point. The loop bench brings vdd up behind a soft start after the logic,
+as a wake-up does.
 The supply bench runs only what its corner's row needs. At tt the
 co-simulated macro wakes up and gives the active current in CLOSE. At ff_hot
 a macro with the core extracted as above and the sequencer as its

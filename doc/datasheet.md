@@ -269,15 +269,16 @@ corner), and that row is listed in signoff/pending.
 
 Holding both plates of Cf with matched followers until CLOSE took the step
 as Cf connects to about 0.1 mV and the key-up to 2.0 mV at tt, but it made
-the closed core's operating points fail in the loop bench, so it is not in
-this release. The part that the followers left is the sampling loop's own
+the closed core's operating points fail in the loop bench (before the
+bench's soft start), so it is not in this release. The part that the followers left is the sampling loop's own
 settling error at ready, which the closing loop carries at about twice its
 level at the OTA output. The design notes give each attempt.
 
 | figure | limit | result | corner | source |
 |---|---|---|---|---|
-| key-up peak after ready, input-referred | 1 mV | 3.93 mV, not met | tt | `signoff sim signoff/emmloop.toml wakeup --corner tt` on this release, extracted core |
-| key-up peak after ready, input-referred | 1 mV | 4.29 mV, not met | ss_cold | previous release's sign-off run (same Cf network), extracted core |
+| key-up peak after ready, input-referred | 1 mV | 4.04 mV, not met | tt | clean-clone sign-off run of ba2cfb5, extracted core |
+| key-up peak after ready, input-referred | 1 mV | 4.37 mV, not met | ss_cold | the same run |
+| key-up peak after ready, input-referred | 1 mV | 3.64 mV, not met | ff_hot | the same run |
 
 The bench loop's modulator follows ready with a 0.5 us ramp, and the figure
 above is taken with it.
@@ -311,37 +312,47 @@ Rows marked extracted core are ngspice runs with ea, hold_cap, hold_switch and o
 
 | parameter | limit | unit | tt | ss_cold | ff_hot | status | source |
 |---|---|---|---|---|---|---|---|
-| input-referred output offset after the wake-up sequence, loop closed, whole circuit with sequencer | at most 1000 | uV | 15.4 |  |  | met | extracted core |
-| input-referred output offset after the wake-up sequence, loop closed, whole circuit with sequencer | at most 1000 | uV | 15.4 | 33.4 | 8.83 | met | extracted core |
+| input-referred output offset after the wake-up sequence, loop closed, whole circuit with sequencer | at most 1000 | uV | 17.2 |  |  | met | extracted core |
+| input-referred output offset after the wake-up sequence, loop closed, whole circuit with sequencer | at most 1000 | uV | 17.2 | 33 | 9.93 | met | extracted core |
 | power-down pin released to output offset within 1 mV and staying there | at most 20 | us | 15.4 | 15.6 | 15.3 | met | extracted core |
-| input-referred offset after cancellation, every mismatch sample | at most 1000 | uV | 173 (sample 9) | 304 (sample 9) | 111 (sample 9) | met | extracted core |
-| input-referred offset with cancellation disabled, reported only | reported | uV | 15,252 (sample 6) | 15,270 (sample 6) | 15,243 (sample 6) | reported | extracted core |
-| input-referred offset drift in hold over 100 ms, from hold-node leakage | at most 500 | uV |  |  | 321 | met | extracted core |
-| error amplifier phase margin, extracted, loaded by the feedback amplifier and the bench loop | at least 55 | deg | 75.6 | 75.3 | 75.4 | met | extracted core |
-| error amplifier unity-gain bandwidth under the same load | at least 10 | MHz |  | 72.9 |  | met | extracted core |
+| input-referred offset after cancellation, every mismatch sample | at most 1000 | uV | 221 (sample 1) | 230 (sample 1) | 211 (sample 1) | met | extracted core |
+| input-referred offset with cancellation disabled, reported only | reported | uV | 8,585 (sample 7) | 8,676 (sample 7) | 8,439 (sample 7) | reported | extracted core |
+| input-referred offset drift in hold over 100 ms, from hold-node leakage | at most 500 | uV |  |  | 296 | met | extracted core |
+| error amplifier phase margin, extracted, loaded by the feedback amplifier and the bench loop | at least 55 | deg | 75.5 | 75.3 | 75.4 | met | extracted core |
+| error amplifier unity-gain bandwidth under the same load | at least 10 | MHz |  | 73.3 |  | met | extracted core |
 | Cartesian loop phase margin through the bench loop, every feedback gain step | at least 55 | deg | 74.6 | 76.8 | 71.8 | met | extracted core |
-| common-mode feedback loops of the error amplifier and the sampling transconductor | at least 55 | deg | 88 | 87.7 | 85 | met | extracted core |
-| offset-sampling loop phase margin during sample | at least 55 | deg | 88.8 | 88.8 | 88.8 | met | extracted core |
+| common-mode feedback loops of the error amplifier and the sampling transconductor | at least 55 | deg | 86.1 | 86.7 | 84.7 | met | extracted core |
+| offset-sampling loop phase margin during sample | at least 55 | deg | 88.9 | 88.8 | 89 | met | extracted core |
 | feedback amplifier phase margin, differential and common-mode loops, every gain step | at least 55 | deg | 86.5 | 88.9 | 83.4 | met | extracted ea |
 | bias within 1% of its final current after the power-down pin is released, from zero current | at most 2 | us | 0.118 | 0.124 | 0.112 | met | schematic |
 | bias within 1% of its final current after a slow supply ramp ends, from zero current | at most 2 | us | 0 | 0 | 0 | met | schematic |
 | active supply current, all supplies, loop closed | at most 2 | mA | 1.1 |  |  | met | extracted core |
-| power-down current, all supplies | at most 1 | uA |  |  | 0.0874 | met | extracted core |
-| model wake-up time against the transistors at the same corner | at most 10 | % | 0.313 | 0.286 | 0.288 | met | model |
-| two-tone IMD3 improvement through the bench amplifier, model alone | at least 30 (stretch) | dB | 36.1 | 35.7 | 36.3 | reported | model |
-| every feedback gain step against its target, model alone | at most 0.1 (stretch) | dB | 0.0415 | 0.0419 | 0.04 | reported | model |
+| power-down current, all supplies | at most 1 | uA |  |  | 0.13 | met | extracted core |
+| model wake-up time against the transistors at the same corner | at most 10 | % | 0.263 | 0.285 | 0.237 | met | model |
+| two-tone IMD3 improvement through the bench amplifier, model alone | at least 30 (stretch) | dB | 36.1 | 35.6 | 36.4 | reported | model |
+| every feedback gain step against its target, model alone | at most 0.1 (stretch) | dB | 0.0415 | 0.0424 | 0.0399 | reported | model |
 | self-checking bench failures | at most 0 |  | 0 |  |  | met | RTL (Icarus) |
 | outputs unknown after reset in Icarus | at most 0 |  | 0 |  |  | met | RTL (Icarus) |
 | routing, DRC and antenna violations after the stock OpenROAD flow | at most 0 |  | 0 |  |  | met | flow |
 | worst setup slack at the slow corner, 5% derate | at least 0 | ns | 78.8 |  |  | met | flow |
 | worst hold slack at the fast corner, 5% derate | at least 0 | ns | 0.115 |  |  | met | flow |
+| worst setup slack at the fast corner, 5% derate | at least 0 | ns | 79.3 |  |  | met | flow |
+| worst hold slack at the slow corner, 5% derate | at least 0 | ns | 0.362 |  |  | met | flow |
+| markers of the kit's KLayout DRC on the routed sequencer, with its main, extra and antenna rules and without the nine global density rules that fill meets on the chip | at most 0 |  | 0 |  |  | met | flow |
 | Cartesian loop gain at 100 Hz, broken at the demodulator input: -100 for a negative loop | at least -150, at most -50 |  | -93.3 |  |  | met | extracted core |
-| residual with 15 mV added to the baseband source's offset, near the edge of the correction range; the bench prints the hold-pair step at HOLD entry | at most 1000 | uV |  | 274 (added_offset 0.015) |  | met | extracted core |
-| residual after wake-up with the hold pair starting at 0 V and at vdd | at most 1000 | uV | 15.1 (hold_level 0) | 31 (hold_level 0) | 8.82 (hold_level 0) | met | extracted core |
-| full-scale 1 kHz tone through the closed loop: largest deviation of the amplifier output from -2/G times the input, in % of full scale | at most 1 | % | 0.41 (step 3) | 0.503 (step 0) |  | met | extracted core |
-| peak differential OTA output with the full-scale tone | at most 0.7 | V | 0.592 (step 0) | 0.592 (step 0) |  | met | extracted core |
+| hold pair's common mode against vcm at HOLD entry, the n-well of the hold switch's PMOS devices | at most 10 | mV | 0.915 | 3.13 | 3.2 | met | extracted core |
+| largest input-referred output offset after ready, the key-up transient as Cf is connected, nominal offsets | at most 1 | mV | 4.04 | 4.37 | 3.64 | not met, open | extracted core |
+| largest move of the loop bench's key nodes between its CLOSE points taken 10 us apart, which shows that the transient operating point has settled | at most 0.1 | mV | 1.52e-05 | 1.64e-05 | 1.44e-05 | met | extracted core |
+| largest move of the loop bench's key nodes between its SAMPLE points taken 10 us apart, which shows that the transient operating point has settled | at most 0.1 | mV | 1.6e-06 | 0.000175 | 2e-07 | met | extracted core |
+| residual with 15 mV added to the baseband source's offset, near the edge of the correction range; the bench prints the hold-pair step at HOLD entry | at most 1000 | uV |  | 217 (added_offset 0.015) |  | met | extracted core |
+| residual after wake-up with the hold pair starting at 0 V and at vdd | at most 1000 | uV | 25.2 (hold_level 1) | 79.4 (hold_level 1) | 0.993 (hold_level 1) | met | extracted core |
+| full-scale 1 kHz tone through the closed loop: largest deviation of the amplifier output from -2/G times the input, in % of full scale | at most 1 | % | 0.436 (step 3) | 0.479 (step 3) |  | met | extracted core |
+| peak differential OTA output with the full-scale tone | at most 0.7 | V | 0.593 (step 0) | 0.593 (step 0) |  | met | extracted core |
+| model's hold-pair differential at HOLD entry against the transistors at the same corner | at most 10 | % | 0.12 | 0.0735 | 0.14 | met | model |
+| model's time from SAMPLE entry to 90% of the hold-pair differential at HOLD entry, against the transistors at the same corner | at most 10 | % | 2.58 | 3 | 3.12 | met | model |
+| model's time from ready until the input-referred output stays within 1 mV, against the transistors at the same corner | at most 10 | % | 4.16 | 4.02 | 4.2 | met | model |
 
-Generated by scripts/datasheet_table.py from the run in `/work/ci-clone/build/signoff/emmloop` (report.json of 2026-12-20).
+Generated by scripts/datasheet_table.py from the run in `/work/ci-clone2/build/signoff/emmloop` (report.json of 2026-12-21).
 
 <!-- electrical table: end -->
 
