@@ -802,6 +802,14 @@ Three findings are kept here because they hold at the locked corners too:
   common-mode loop the points start from zero again and run 80 and 90 us
   instead of 250 and 260 us.
 
+- **The drift bench stopped on its ea deck** (drift at ff_hot, extracted
+  core, after the model's decks gained a probe of Cf's switched plate). The
+  deck now holds a placeholder for the plate's net, which the model bench
+  fills from the netlist, and the drift bench read the file raw, so ngspice
+  found no such vector. The drift bench now takes the deck from the same
+  function as the model bench, and gave 296 uV at ff_hot in the clean-clone
+  run of ba2cfb5, with k = 0.0331 from the ea deck biased by the bias block.
+
 ### Power-down through the pins
 
 The supply bench counts both supplies and every pin source in power-down,
