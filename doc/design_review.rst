@@ -6,10 +6,11 @@ specification and the locked limits, with each failing case worked by hand
 from the plan's own numbers. A second reading of the plan added the cases S1
 to S3, a review of the first cut added R11 to R16, and a review of the
 revised plan added R17 to R19. A review of the sequencer's switched supply
-added R20 to R23, of which R20 to R22 are open. A review of the release added R24 to R40,
-and a review of the second release's plan added R43 to R46, which this table
-also holds. The table gives each case, the fix taken and the test or run that
-covers it now, by bench name.
+added R20 to R23, of which R20 to R22 are open. A review of the release
+added R24 to R40, a review of the second release's plan added R43 to R46,
+and a reading of the datasheet against the drift row added R47, which this
+table also holds. The table gives each case, the fix taken and the test or
+run that covers it now, by bench name.
 The review cases at the slow and fast corners are listed under R15.
 
 .. list-table::
@@ -534,3 +535,9 @@ The review cases at the slow and fast corners are listed under R15.
        would block that edge and ready would never rise.
      - Open, with R27.
      - Listed in signoff/pending.
+   * - R47
+     - low
+     - The datasheet read the +-20 mV design range as the baseband source's
+       allowance, and gave its ranges without saying nominal matching.
+     - The datasheet names it as the whole nulled offset.
+     - None, documents only.

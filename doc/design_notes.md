@@ -165,7 +165,9 @@ cells are always the kit's schematic netlist.
   power-up, while vdd_digital stayed at 73 nA throughout. The supply bench
   takes pd_ua from the macro powered down from its power-up, the state
   to which the current after a wake-up falls, and prints pd_early_ua from
-  the 3 us before its window to show that it has settled.
+  the 3 us before its window to show that it has settled. The longer copy
+  is not kept, so the datasheet gives no figure for the current after a
+  wake-up.
 
 ## Bias, level shifters and feedback amplifier
 
