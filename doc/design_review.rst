@@ -540,4 +540,5 @@ The review cases at the slow and fast corners are listed under R15.
      - The datasheet read the +-20 mV design range as the baseband source's
        allowance, and gave its ranges without saying nominal matching.
      - The datasheet names it as the whole nulled offset.
-     - None, documents only.
+     - ``drift`` at ff_hot judges the row at the range's 0.3 V split (row
+       ``drift``). The wording has no test.

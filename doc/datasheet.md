@@ -206,8 +206,8 @@ sweeps the baseband source's offset on the whole macro's wake-up (wakeup
 bench, extracted core) at tt, ss_cold and ff_hot until each range's edge is
 found to 1 mV, and writes every point, failures too, to
 `doc/offset_range.md`. The wakeup bench has nominal matching and the bench
-loop's demodulator offset of 5 mV, so both ranges are source offsets at
-nominal matching.
+loop's demodulator offset of 5 mV, so every range and span of source offset
+below is taken at nominal matching.
 
 The sweep at each corner gave these ranges of source offset (`make
 offset-range` at ac26015, extracted core, before the sequencer's reset
@@ -220,22 +220,19 @@ decide an edge):
 | ss_cold | none | -41 to +31 |
 | ff_hot | -6 to at least -3 | -59 to +49 |
 
-At nominal matching the hold pair stays close to zero near -3 to -6 mV of
-source offset, where the source cancels the demodulator's 5 mV, and the
-null range reaches past the design range on both sides at every corner.
-The full range is only a few mV wide, and empty at ss_cold, because the
-key-up exceeds 1 mV everywhere except near that point. The sweep did not
-try source offsets between -3 mV and +3 mV, so the upper edge of the full
-range lies somewhere in that gap. The key-up row is listed in
-signoff/pending. Leaving the key-up aside, the residual and the 0.3 V split
-hold at every point tried from -18 mV to +12 mV of source offset at every
-corner, at nominal matching.
+The hold pair stays close to zero near -3 to -6 mV of source offset, where
+the source cancels the demodulator's 5 mV, and the null range reaches past
+the design range on both sides at every corner. The full range is only a few
+mV wide, and empty at ss_cold, because the key-up exceeds 1 mV everywhere
+except near that point. The sweep did not try source offsets between -3 mV
+and +3 mV, so the upper edge of the full range lies somewhere in that gap.
+The key-up row is listed in signoff/pending. Leaving the key-up aside, the
+residual and the 0.3 V split hold at every point tried from -18 mV to +12 mV
+of source offset at every corner.
 
-The macro's own offset comes off these spans. In a mismatch sample it
-shifts the whole offset by its own value, so the source may use only what
-the macro's offset and the demodulator's leave of the design range. The
-offset bench gives the whole offset before cancellation of each sample
-(Offset calibration).
+The macro's own offset comes off these spans, because in a mismatch sample
+it shifts the whole offset by its own value. The offset bench's figure
+before cancellation carries it (Offset calibration).
 
 The range scales with the auxiliary ratio k, which the ea configuration
 holds to 0.027 to 0.041 on the extracted cell (see Layout for its figures).
